@@ -2,13 +2,24 @@
 # Makefile  build, simulation and checks of the KISFAD converter
 # ==============================================================================
 SHELL   := /bin/bash
-PYTHON  ?= python3
 CELLS   := sample_tg chopper sign_comp flash_comp trim_bank ladder clkgen
 NETLIST := $(patsubst %,build/netlist/%.spice,$(CELLS))
+VENV    := build/venv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: netlist
+.PHONY: all netlist sim check test layout model datasheet clean
+
+all: netlist logic
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -17,3 +28,30 @@ netlist: $(NETLIST)
 
 build/netlist/%.spice: cells/%.sch cells/%.sym scripts/netlist_cell.sh
 	scripts/netlist_cell.sh $* build/netlist
+
+# ------------------------------------------------------------------------------
+# Simulation and checks
+# ------------------------------------------------------------------------------
+sim: $(VENV)/done netlist logic
+	signoff sim signoff/kisfad.toml convert --corner tt
+
+test: $(VENV)/done
+	python3 -m pytest -q tests
+
+check: $(VENV)/done netlist logic test test-encoder
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Later steps
+# ------------------------------------------------------------------------------
+layout model datasheet:
+	@echo "make $@: not built yet; see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,172 @@
+=============================
+KISFAD design review of plan
+=============================
+
+1. Scope
+========
+
+The plan of the converter (blocks, ports, timing and budgets) was reviewed
+before design by reviewers who had no part in it and were given only the
+specification and the plan. Each finding below comes with the concrete case
+that fails, its severity, the change made to the plan, and the bench or run
+that covers it. A row whose cover belongs to a later step names that step and
+stands in signoff/pending until it is built.
+
+2. First review
+===============
+
+The first review worked ordinary operation, limits and mode changes, budgets,
+and a general pass. Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A MOS-capacitor trim shifts the threshold by (dC/C)·I/gm, and I/gm
+       grows about 2x from ss_cold to ff_hot and about 1.8x from flash
+       comparator 1 to 15. Fifteen steps of at least 4 mV give 60 mV at the
+       weakest point and 9 to 12 mV steps at the strongest, against the
+       8 mV row.
+     - high
+     - Clocked tail sized to saturate and limit the integration current;
+       trim unit set per comparator; ratio of largest to smallest step
+       budgeted at 2.0; block budgets of 70 mV range at ss_cold and 7 mV
+       step at ff_hot.
+     - trim_sign and trim_flash benches at every corner; early trim
+       figures of Step 1 in the design notes, Section 2
+   * - R2
+     - Dies whose searches missed were dropped from INL, DNL and SNDR, and a
+       successive approximation always returns a code, so a miss could not
+       be seen. At ss_cold the outer thresholds moved by 16 to 44 mV with
+       cut-off aux devices.
+     - high
+     - Aux pair equal to the input pair on taps at the threshold; figures
+       over all 16 dies; a miss flagged by an end-code trial on the far
+       side; model offset sigma from the measured comparator sigma.
+     - adc bench (Step 3); offset bench now
+   * - R3
+     - Chopper enabled on the phi_s edge, while only the previous sign is
+       held: a -0.47 V sample followed by +0.47 V at ss_cold sends 81 to
+       93 % of the sharing through the crossed pair, and code 26 comes out
+       for 31. Near Nyquist nearly every sample is hit; no DC or ramp bench
+       sees it.
+     - high
+     - Each chopper pair driven from the raw StrongARM outputs, on only
+       while its own output is low and the other high; the SR latch feeds
+       only the phi_f register.
+     - fold bench, alternating full-scale and 1 LSB samples; convert bench,
+       sine compared code for code; planted fault
+       tests/faults/chopper_one_sign.patch
+   * - R4
+     - Five trials leave every positive threshold up to one step on one
+       side and every negative one on the other: -0.51 LSB of DNL at code
+       15 with an 8 mV step.
+     - medium
+     - Sixth trial comparing c with c+1, keeping the code nearer one half.
+     - logic bench and adc bench (Step 3)
+   * - R5
+     - Calibration ignored sleep: a cal_start in sleep counts frozen latches
+       and drives every code to an end, a sleep mid-trial decides a bit on
+       frozen outputs, and ready stayed high in sleep.
+     - high
+     - Search only while awake; a cal_start in sleep waits; sleep freezes
+       the search and repeats the trial; ready is search done AND a wake
+       counter cleared by the synchronised enable.
+     - logic bench (Step 3)
+   * - R6
+     - The calibration logic, about 105 flip-flops on the 200 MHz clock,
+       takes about 1 mW with no budget line, and a flash comparator needs
+       about 54 uW against 40 uW budgeted.
+     - medium
+     - Calibration logic on its own clock gate; budget restated at 2.3 mW;
+       the convert deck holds the whole synthesised logic from Step 3.
+     - convert bench power row (conversion logic now, calibration logic
+       from Step 3)
+   * - R7
+     - Folding gain at ff_hot with the MIM at cap low and the real flash
+       load falls to about 0.72 before droop, and a gain read before the
+       flash strobes reads about 0.89 and hides it.
+     - medium
+     - Cs about 0.65 pF; sampling R_on at most 150 ohm at ss_cold; fold gain
+       read at the flash decision instant.
+     - fold bench at every corner, loaded by the flash; extracted in Step 2
+   * - R8
+     - Bench CPU did not close: referring every flash threshold through the
+       folding stage costs about 115 minutes; CI with four faults needs
+       about 176 CPU minutes.
+     - high
+     - trim_flash as a command taking three gains from one fold run, then
+       single comparators; CI budget of 30 minutes on 8 cores.
+     - CPU and wall times in the design notes, Section 2
+   * - R9
+     - The sign comparator shared the flash trim bank, and with 3x widths
+       and no folding gain in front the same dC moves it only about 20 mV.
+     - medium
+     - Its own trim bank with larger units.
+     - trim_sign bench at every corner
+   * - R10
+     - Sleep and wake did not exercise the mode change: the synchroniser
+       takes 3 periods when enable rises just after a clock edge, trim
+       retention was never seen, and any buffer ahead of the clock gate
+       spends the 5 uA budget.
+     - medium
+     - Clock gate as the first stage on clk, on the logic supply; separate
+       analog supply; wake bench with a non-mid trim pattern and enable at
+       several phases.
+     - wake and sleep benches at every corner
+
+3. Second review
+================
+
+A second reading of the plan found the cases in the following table. Each was
+checked by the shortest simulation that shows it, and is kept where it held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - All four devices of an outer flash comparator shared one tail, so at
+       comparator 15 the two devices near vdd/2 - 183 mV are off and the
+       comparator only compares fp with the upper tap. A 10 mV common-mode
+       shift of fp and fn moves the threshold by 20 mV at the flash, 0.8 LSB
+       at the input.
+     - high
+     - Two equal clocked tails, one for fp and the upper tap, one for fn and
+       the lower tap.
+     - flash comparator common-mode run in the design notes, Section 2
+   * - S2
+     - The wake figure was taken against the code the circuit settles to in
+       the same run, so a clock gate that never reopens, or a stale code
+       from before sleep, passes.
+     - high
+     - Wake bench from fully drifted taps, input changed in sleep, each code
+       compared with a run that stays awake, at an inner, a middle and an
+       outer code.
+     - wake bench
+   * - S3
+     - The sleep current counted only vdda, while the ladder runs from refp:
+       a sleep switch stuck on draws up to 60 uA in sleep unseen.
+     - high
+     - sleep.idd_ua is the vdda current plus the magnitude of the refp
+       current, both in sleep after settling.
+     - sleep bench
+   * - S4
+     - The model took its offset sigma from the inner comparator, while the
+       outer ones are about 1.4x worse (only two devices conduct, each with
+       half the input).
+     - medium
+     - Offset measured on the inner, middle and outer flash comparators; the
+       offset row is the outer one.
+     - offset bench; model and trim budget in Step 3
