@@ -3,7 +3,6 @@
 // =============================================================================
 module kisfad_clock_gate (
     input  logic clk,
-    input  logic rst_n,
     input  logic enable,
     output logic clk_gated
 );
@@ -11,11 +10,10 @@ module kisfad_clock_gate (
     logic enable_latched;
 
     // The latch is open only while clk is low, so the AND never sees the
-    // enable change during a high phase.
+    // enable change during a high phase. It has no reset of its own, because
+    // rst_n clears the enable, which passes in the next low phase of clk.
     always_latch begin
-        if (!rst_n)
-            enable_latched <= 1'b0;
-        else if (!clk)
+        if (!clk)
             enable_latched <= enable;
     end
 

@@ -30,7 +30,6 @@ module kisfad_convert (
     // clock gate
     kisfad_clock_gate clock_gate (
         .clk       (clk),
-        .rst_n     (rst_n),
         .enable    (awake),
         .clk_gated (clk_gated)
     );

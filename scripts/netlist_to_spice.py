@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# netlist_to_spice.py  Yosys JSON netlist to a kit-cell SPICE subcircuit
+# ==============================================================================
+"""Writes one .subckt that instantiates the kit's standard-cell subcircuits.
+
+Ports keep the module's order, buses are expanded LSB first (therm0, therm1,
+...), and the supply and ground follow them. A cell missing from the library,
+a pin that can't be mapped, an undriven constant or a file that can't be read
+stops the script with an error.
+"""
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+SUPPLY_PINS = ("VPWR", "VPB")
+GROUND_PINS = ("VGND", "VNB")
+
+
+class NetlistError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------
+def read_library(path):
+    """{cell name: [pin, ...]} from the .subckt lines of a SPICE library."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"can't read the cell library {path}: {error}")
+    text = re.sub(r"\n\+", " ", text)
+    cells = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            cells[words[1]] = [word for word in words[2:] if "=" not in word]
+    if not cells:
+        raise NetlistError(f"no .subckt in the cell library {path}")
+    return cells
+
+
+def read_module(path, top):
+    try:
+        design = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise NetlistError(f"can't read the netlist {path}: {error}")
+    except json.JSONDecodeError as error:
+        raise NetlistError(f"the netlist {path} is not JSON: {error}")
+    modules = design.get("modules") if isinstance(design, dict) else None
+    if not isinstance(modules, dict) or top not in modules:
+        raise NetlistError(f"the netlist {path} has no module {top}")
+    module = modules[top]
+    for key in ("ports", "cells"):
+        if not isinstance(module.get(key), dict):
+            raise NetlistError(f"module {top} has no {key} table")
+    return module
+
+
+# ------------------------------------------------------------------------------
+# Net names
+# ------------------------------------------------------------------------------
+def clean(name):
+    return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\")).strip("_") or "net"
+
+
+def natural(name):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+def bit_names(module, supply, ground):
+    """{bit: SPICE net} with ports first, then named wires, then n<bit>."""
+    names, taken = {"0": ground, "1": supply}, {ground, supply}
+    ports = []
+    for port, body in module["ports"].items():
+        bits = body.get("bits")
+        if not isinstance(bits, list) or not bits:
+            raise NetlistError(f"port {port} has no bits")
+        for index, bit in enumerate(bits):
+            net = clean(port) + (str(index) if len(bits) > 1 else "")
+            if bit in ("x", "z"):
+                raise NetlistError(f"port {port} bit {index} is undriven ({bit})")
+            if bit in names:
+                raise NetlistError(f"port {net} shares its net with {names[bit]}; buffer it in synthesis")
+            names[bit] = net
+            taken.add(net)
+            ports.append(net)
+    # Top-level names win over names inside flattened instances.
+    for wire, body in sorted(module.get("netnames", {}).items(), key=lambda item: (item[0].count("."), item[0])):
+        if body.get("hide_name"):
+            continue
+        bits = body.get("bits", [])
+        for index, bit in enumerate(bits):
+            if bit in names or not isinstance(bit, int):
+                continue
+            net = clean(wire) + (f"_{index}" if len(bits) > 1 else "")
+            if net in taken:
+                net = f"{net}_n{bit}"
+            names[bit] = net
+            taken.add(net)
+    return names, ports
+
+
+# ------------------------------------------------------------------------------
+# Writer
+# ------------------------------------------------------------------------------
+def convert(netlist, library, top, supply="vddd", ground="vss"):
+    cells = read_library(library)
+    module = read_module(netlist, top)
+    names, ports = bit_names(module, supply, ground)
+
+    def net(bit, where):
+        if bit in ("x", "z"):
+            raise NetlistError(f"{where} is undriven ({bit})")
+        return names.setdefault(bit, f"n{bit}")
+
+    lines = [f".subckt {top} {' '.join(ports)} {supply} {ground}"]
+    for instance, body in sorted(module["cells"].items(), key=lambda item: natural(item[0])):
+        kind = body.get("type", "")
+        if kind not in cells:
+            raise NetlistError(f"cell {instance}: {kind or 'no type'} is not in the library")
+        connections = body.get("connections", {})
+        pins = []
+        for pin in cells[kind]:
+            if pin in SUPPLY_PINS:
+                pins.append(supply)
+            elif pin in GROUND_PINS:
+                pins.append(ground)
+            elif pin in connections and len(connections[pin]) == 1:
+                pins.append(net(connections[pin][0], f"pin {pin} of {instance}"))
+            else:
+                raise NetlistError(f"cell {instance} ({kind}): pin {pin} can't be mapped")
+        extra = set(connections) - set(cells[kind])
+        if extra:
+            raise NetlistError(f"cell {instance} ({kind}): pins {sorted(extra)} are not in the library")
+        lines.append(f"X{clean(instance)} {' '.join(pins)} {kind}")
+    lines.append(f".ends {top}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("netlist", help="Yosys JSON netlist")
+    parser.add_argument("--library", required=True, help="SPICE file of the kit's standard cells")
+    parser.add_argument("--top", required=True)
+    parser.add_argument("--supply", default="vddd")
+    parser.add_argument("--ground", default="vss")
+    parser.add_argument("-o", "--output", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        text = convert(arguments.netlist, arguments.library, arguments.top, arguments.supply, arguments.ground)
+    except NetlistError as error:
+        print(f"netlist_to_spice: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
