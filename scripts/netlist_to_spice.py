@@ -2,13 +2,7 @@
 # ==============================================================================
 # netlist_to_spice.py  Yosys JSON netlist to a kit-cell SPICE subcircuit
 # ==============================================================================
-"""Writes one .subckt that instantiates the kit's standard-cell subcircuits.
-
-Ports keep the module's order, buses are expanded LSB first (therm0, therm1,
-...), and the supply and ground follow them. A cell missing from the library,
-a pin that can't be mapped, an undriven constant or a file that can't be read
-stops the script with an error.
-"""
+"""Yosys JSON netlist to a subcircuit of kit standard cells."""
 import argparse
 import json
 import re
@@ -72,7 +66,11 @@ def natural(name):
 
 
 def bit_names(module, supply, ground):
-    """{bit: SPICE net} with ports first, then named wires, then n<bit>."""
+    """{bit: SPICE net} with ports first, then named wires, then n<bit>.
+
+    Buses are expanded LSB first (therm0, therm1, ...) in the module's port
+    order, and the supply and ground follow the ports on the .subckt line.
+    """
     names, taken = {"0": ground, "1": supply}, {ground, supply}
     ports = []
     for port, body in module["ports"].items():

@@ -21,6 +21,13 @@ yosys abc -liberty $liberty
 yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 yosys opt_clean -purge
 yosys rename -enumerate -pattern cell_% t:*
+
+# Clock-gate AND to a stronger drive. It drives the clock generator and the
+# output register, and abc leaves it at the weakest size.
+yosys chtype -set sky130_fd_sc_hd__and2_2 w:clk_gated %ci1:+\[X\] t:sky130_fd_sc_hd__and2_* %i
+yosys select -assert-count 1 w:clk_gated %ci1:+\[X\] t:sky130_fd_sc_hd__and2_2 %i
+
+# checks
 yosys check -assert
 
 # reports and netlist
