@@ -20,8 +20,8 @@ C {iopin.sym} -400 -40 0 0 {name=p_vdda lab=vdda}
 C {iopin.sym} -400 -20 0 0 {name=p_vss lab=vss}
 T {Clocked tails} -100 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M_tail_a
-L=0.15
-W=1
+L=1
+W=0.42
 nf=1
 mult=1
 model=nfet_01v8
@@ -30,10 +30,10 @@ C {lab_pin.sym} 20 -30 0 0 {name=l_M_tail_a_D sig_type=std_logic lab=tail_a}
 C {lab_pin.sym} -20 0 0 1 {name=l_M_tail_a_G sig_type=std_logic lab=phi}
 C {lab_pin.sym} 20 30 0 0 {name=l_M_tail_a_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l_M_tail_a_B sig_type=std_logic lab=vss}
-T {weak tail limits the integration current} 140 45 0 0 0.2 0.2 {}
+T {long tail limits the current} 140 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=M_tail_b
-L=0.15
-W=1
+L=1
+W=0.42
 nf=1
 mult=1
 model=nfet_01v8
@@ -42,50 +42,50 @@ C {lab_pin.sym} 440 -30 0 0 {name=l_M_tail_b_D sig_type=std_logic lab=tail_b}
 C {lab_pin.sym} 400 0 0 1 {name=l_M_tail_b_G sig_type=std_logic lab=phi}
 C {lab_pin.sym} 440 30 0 0 {name=l_M_tail_b_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 0 0 0 {name=l_M_tail_b_B sig_type=std_logic lab=vss}
-T {weak tail limits the integration current} 560 45 0 0 0.2 0.2 {}
+T {long tail limits the current} 560 45 0 0 0.2 0.2 {}
 T {Input and aux pairs} -100 200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M_in_p
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=M_in_p
 L=0.3
 W=2
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l_M_in_p_D sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 320 0 1 {name=l_M_in_p_G sig_type=std_logic lab=fp}
 C {lab_pin.sym} 20 350 0 0 {name=l_M_in_p_S sig_type=std_logic lab=tail_a}
 C {lab_pin.sym} 20 320 0 0 {name=l_M_in_p_B sig_type=std_logic lab=vss}
-T {offset and C_flash set this area} 140 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 320 0 0 {name=M_aux_p
+T {lvt for headroom, area for offset} 140 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 320 0 0 {name=M_aux_p
 L=0.3
 W=2
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 440 290 0 0 {name=l_M_aux_p_D sig_type=std_logic lab=y}
 C {lab_pin.sym} 400 320 0 1 {name=l_M_aux_p_G sig_type=std_logic lab=taph}
 C {lab_pin.sym} 440 350 0 0 {name=l_M_aux_p_S sig_type=std_logic lab=tail_a}
 C {lab_pin.sym} 440 320 0 0 {name=l_M_aux_p_B sig_type=std_logic lab=vss}
 T {equal to the input device} 560 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 320 0 0 {name=M_in_n
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 320 0 0 {name=M_in_n
 L=0.3
 W=2
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 860 290 0 0 {name=l_M_in_n_D sig_type=std_logic lab=y}
 C {lab_pin.sym} 820 320 0 1 {name=l_M_in_n_G sig_type=std_logic lab=fn}
 C {lab_pin.sym} 860 350 0 0 {name=l_M_in_n_S sig_type=std_logic lab=tail_b}
 C {lab_pin.sym} 860 320 0 0 {name=l_M_in_n_B sig_type=std_logic lab=vss}
-T {offset and C_flash set this area} 980 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 320 0 0 {name=M_aux_n
+T {lvt for headroom, area for offset} 980 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 320 0 0 {name=M_aux_n
 L=0.3
 W=2
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1280 290 0 0 {name=l_M_aux_n_D sig_type=std_logic lab=x}
 C {lab_pin.sym} 1240 320 0 1 {name=l_M_aux_n_G sig_type=std_logic lab=tapl}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 20 990 0 0 {name=l_M_reset_ox_D sig_type=std_logic lab=out_x}
 C {lab_pin.sym} -20 960 0 1 {name=l_M_reset_ox_G sig_type=std_logic lab=phi}
 C {lab_pin.sym} 20 930 0 0 {name=l_M_reset_ox_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 960 0 0 {name=l_M_reset_ox_B sig_type=std_logic lab=vdda}
-T {precharge within track} 140 1005 0 0 0.2 0.2 {}
+T {precharge within reset} 140 1005 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 960 0 0 {name=M_reset_oy
 L=0.15
 W=0.42
@@ -165,7 +165,7 @@ C {lab_pin.sym} 440 990 0 0 {name=l_M_reset_oy_D sig_type=std_logic lab=out_y}
 C {lab_pin.sym} 400 960 0 1 {name=l_M_reset_oy_G sig_type=std_logic lab=phi}
 C {lab_pin.sym} 440 930 0 0 {name=l_M_reset_oy_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 440 960 0 0 {name=l_M_reset_oy_B sig_type=std_logic lab=vdda}
-T {precharge within track} 560 1005 0 0 0.2 0.2 {}
+T {precharge within reset} 560 1005 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 960 0 0 {name=M_reset_x
 L=0.15
 W=0.42
