@@ -94,30 +94,30 @@ C {lab_pin.sym} 1280 350 0 0 {name=l_M_aux_n_S sig_type=std_logic lab=tail_b}
 C {lab_pin.sym} 1280 320 0 0 {name=l_M_aux_n_B sig_type=std_logic lab=vss}
 T {equal to the input device} 1400 365 0 0 0.2 0.2 {}
 T {Regenerative latch} -100 520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M_latch_nx
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=M_latch_nx
 L=0.15
 W=3
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 610 0 0 {name=l_M_latch_nx_D sig_type=std_logic lab=dp}
 C {lab_pin.sym} -20 640 0 1 {name=l_M_latch_nx_G sig_type=std_logic lab=dn}
 C {lab_pin.sym} 20 670 0 0 {name=l_M_latch_nx_S sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 640 0 0 {name=l_M_latch_nx_B sig_type=std_logic lab=vss}
-T {regeneration, small load on x} 140 685 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 640 0 0 {name=M_latch_ny
+T {lvt, engages after a short integration} 140 685 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 640 0 0 {name=M_latch_ny
 L=0.15
 W=3
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 440 610 0 0 {name=l_M_latch_ny_D sig_type=std_logic lab=dn}
 C {lab_pin.sym} 400 640 0 1 {name=l_M_latch_ny_G sig_type=std_logic lab=dp}
 C {lab_pin.sym} 440 670 0 0 {name=l_M_latch_ny_S sig_type=std_logic lab=y}
 C {lab_pin.sym} 440 640 0 0 {name=l_M_latch_ny_B sig_type=std_logic lab=vss}
-T {regeneration, small load on x} 560 685 0 0 0.2 0.2 {}
+T {lvt, engages after a short integration} 560 685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 640 0 0 {name=M_latch_px
 L=0.15
 W=3

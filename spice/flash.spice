@@ -5,11 +5,11 @@
 * ------------------------------------------------------------------------------
 * Trim unit of each comparator
 * ------------------------------------------------------------------------------
-* A higher code lowers the threshold. The unit length sets the step of one
-* comparator; all start at the minimum device.
-.param flash_unit_l_1=0.15 flash_unit_l_2=0.15 flash_unit_l_3=0.15 flash_unit_l_4=0.15 flash_unit_l_5=0.15
-.param flash_unit_l_6=0.15 flash_unit_l_7=0.15 flash_unit_l_8=0.15 flash_unit_l_9=0.15 flash_unit_l_10=0.15
-.param flash_unit_l_11=0.15 flash_unit_l_12=0.15 flash_unit_l_13=0.15 flash_unit_l_14=0.15 flash_unit_l_15=0.15
+* A higher code lowers the threshold. The unit length sets the step of each
+* comparator, for a range of 70 mV at ss_cold at the ADC input.
+.param flash_unit_l_1=0.165 flash_unit_l_2=0.165 flash_unit_l_3=0.165 flash_unit_l_4=0.165 flash_unit_l_5=0.165
+.param flash_unit_l_6=0.165 flash_unit_l_7=0.165 flash_unit_l_8=0.160 flash_unit_l_9=0.160 flash_unit_l_10=0.160
+.param flash_unit_l_11=0.160 flash_unit_l_12=0.160 flash_unit_l_13=0.160 flash_unit_l_14=0.160 flash_unit_l_15=0.160
 .param flash_unit_w=0.42
 
 * ------------------------------------------------------------------------------
