@@ -113,8 +113,8 @@ C {lab_pin.sym} 1580 260 0 0 {name=l_M_crossed_negative_p_B sig_type=std_logic l
 T {Flash input reset} -160 430 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 520 0 0 {name=M_reset_n
 L=0.15
-W=3
-nf=1
+W=6
+nf=2
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -122,11 +122,11 @@ C {lab_pin.sym} 20 490 0 0 {name=l_M_reset_n_D sig_type=std_logic lab=fp}
 C {lab_pin.sym} -20 520 0 1 {name=l_M_reset_n_G sig_type=std_logic lab=rst}
 C {lab_pin.sym} 20 550 0 0 {name=l_M_reset_n_S sig_type=std_logic lab=fn}
 C {lab_pin.sym} 20 520 0 0 {name=l_M_reset_n_B sig_type=std_logic lab=vss}
-T {2 kohm, 0.16 ns on the flash pair} 60 560 0 0 0.2 0.2 {}
+T {1 kohm at ss_cold: 0.1 ns, so no memory of full scale} 60 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 520 0 0 {name=M_reset_p
 L=0.35
-W=8
-nf=2
+W=16
+nf=4
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
