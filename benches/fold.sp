@@ -1,0 +1,133 @@
+* fold: folding gain at the flash decision instant, loaded by the flash
+* ==============================================================================
+* fold.sp  folding-stage gain around the inner thresholds
+* ==============================================================================
+
+.include $ROOT/spice/fold_stage.spice
+.include $ROOT/spice/flash.spice
+
+.param vcm   = {vdd/2}
+.param lsb   = 31.25m
+.param fs    = 0.5
+.param hi    = {vdd}
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+vvdda  vdda  0  {vdd}
+vvddd  vddd  0  {vdd}
+vrefp  refp_source  0  {vcm + 0.2}
+vrefn  refn_source  0  {vcm - 0.2}
+rrefp  refp_source  refp  10
+rrefn  refn_source  refn  10
+vwake  wake_source  0  {hi}
+rwake  wake_source  wake  100
+
+* ------------------------------------------------------------------------------
+* Phases
+* ------------------------------------------------------------------------------
+* Stand-in for the clock generator: track 0.1 to 1.35 ns, phi_s 1.4 to 5.05 ns,
+* phi_f 3.45 to 6.05 ns, 100 ps edges, each through 100 ohm.
+vtrk     trk_source     0  pulse(0    {hi} 0.10n 0.1n 0.1n 1.05n 5n)
+vtrkb    trkb_source    0  pulse({hi} 0    0.10n 0.1n 0.1n 1.05n 5n)
+vphi_s   phi_s_source   0  pulse(0    {hi} 1.40n 0.1n 0.1n 3.45n 5n)
+vphi_f   phi_f_source   0  pulse(0    {hi} 3.45n 0.1n 0.1n 2.40n 5n)
+vctrk    ctrk_source    0  0
+vctrkb   ctrkb_source   0  {hi}
+rtrk     trk_source     trk     100
+rtrkb    trkb_source    trkb    100
+rrst     trk_source     rst     100
+rrstb    trkb_source    rstb    100
+rphi_s   phi_s_source   phi_s   100
+rphi_f   phi_f_source   phi_f   100
+rctrk    ctrk_source    ctrk    100
+rctrkb   ctrkb_source   ctrkb   100
+
+* ------------------------------------------------------------------------------
+* Input samples, one a period
+* ------------------------------------------------------------------------------
+* Periods 0-1 at +1 LSB, 2-3 at -1 LSB, then +full scale followed by -1 LSB
+* (4-5) and -full scale followed by +1 LSB (6-7). Each level changes 0.2 ns
+* after track ends and holds through the next track.
+.param level0 = {lsb}
+.param level1 = {lsb}
+.param level2 = {-lsb}
+.param level3 = {-lsb}
+.param level4 = {fs}
+.param level5 = {-lsb}
+.param level6 = {-fs}
+.param level7 = {lsb}
+vinp  inp_source  0  pwl(
++  0.00n {vcm+level0/2}
++  1.55n {vcm+level0/2}   1.65n {vcm+level1/2}
++  6.55n {vcm+level1/2}   6.65n {vcm+level2/2}
++ 11.55n {vcm+level2/2}  11.65n {vcm+level3/2}
++ 16.55n {vcm+level3/2}  16.65n {vcm+level4/2}
++ 21.55n {vcm+level4/2}  21.65n {vcm+level5/2}
++ 26.55n {vcm+level5/2}  26.65n {vcm+level6/2}
++ 31.55n {vcm+level6/2}  31.65n {vcm+level7/2})
+vinn  inn_source  0  pwl(
++  0.00n {vcm-level0/2}
++  1.55n {vcm-level0/2}   1.65n {vcm-level1/2}
++  6.55n {vcm-level1/2}   6.65n {vcm-level2/2}
++ 11.55n {vcm-level2/2}  11.65n {vcm-level3/2}
++ 16.55n {vcm-level3/2}  16.65n {vcm-level4/2}
++ 21.55n {vcm-level4/2}  21.65n {vcm-level5/2}
++ 26.55n {vcm-level5/2}  26.65n {vcm-level6/2}
++ 31.55n {vcm-level6/2}  31.65n {vcm-level7/2})
+vcalp  calp_source  0  {vcm}
+vcaln  caln_source  0  {vcm}
+rinp   inp_source   inp   50
+rinn   inn_source   inn   50
+rcalp  calp_source  calp  50
+rcaln  caln_source  caln  50
+
+* ------------------------------------------------------------------------------
+* Trim codes at mid-code
+* ------------------------------------------------------------------------------
+vcode_high  code_high  0  {hi}
+vcode_low   code_low   0  0
+
+* ------------------------------------------------------------------------------
+* Ladder, folding stage and flash
+* ------------------------------------------------------------------------------
+xladder  refp refn wake mid
++ tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
++ tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 0 ladder
+
+xfold  inp inn calp caln trk trkb ctrk ctrkb rst rstb phi_s mid
++ code_low code_low code_low code_low code_high fp fn sign_q vdda vddd 0 fold_stage
+
+xflash  fp fn phi_f
++ tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
++ tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15
++ code_low code_low code_low code_low code_high  code_low code_low code_low code_low code_high
++ code_low code_low code_low code_low code_high  code_low code_low code_low code_low code_high
++ code_low code_low code_low code_low code_high  code_low code_low code_low code_low code_high
++ code_low code_low code_low code_low code_high  code_low code_low code_low code_low code_high
++ code_low code_low code_low code_low code_high  code_low code_low code_low code_low code_high
++ code_low code_low code_low code_low code_high  code_low code_low code_low code_low code_high
++ code_low code_low code_low code_low code_high  code_low code_low code_low code_low code_high
++ code_low code_low code_low code_low code_high
++ q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdda vddd 0 flash
+
+* ------------------------------------------------------------------------------
+* Gain at the rising edge of phi_f
+* ------------------------------------------------------------------------------
+* The folded output is a magnitude, so each case divides fp - fn by the size
+* of its input, and a wrongly steered chopper gives a negative gain.
+vhalf  half  0  {vdd/2}
+.save v(fp) v(fn) v(phi_f) v(half)
+.tran 100p 40n
+
+.meas tran fold_dc_plus     find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=2
+.meas tran fold_dc_minus    find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=4
+.meas tran fold_step_minus  find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=6
+.meas tran fold_step_plus   find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=8
+.meas tran gain_dc_plus     param='fold_dc_plus/lsb'
+.meas tran gain_dc_minus    param='fold_dc_minus/lsb'
+.meas tran gain_step_minus  param='fold_step_minus/lsb'
+.meas tran gain_step_plus   param='fold_step_plus/lsb'
+.meas tran gain_inner       param='min(min(gain_dc_plus, gain_dc_minus), min(gain_step_minus, gain_step_plus))'
+
+.end

@@ -1,0 +1,62 @@
+* ==============================================================================
+* fold_stage.spice  sampling, sign decision and chopper of the folding stage
+* ==============================================================================
+
+.subckt fold_stage inp inn calp caln trk trkb ctrk ctrkb rst rstb phi_s mid
++ st0 st1 st2 st3 st4 fp fn sign_q vdda vddd vss
+
+* ------------------------------------------------------------------------------
+* Sampling switches
+* ------------------------------------------------------------------------------
+xsample_inp   inp   csp  trk   trkb   vdda vss sample_tg
+xsample_inn   inn   csn  trk   trkb   vdda vss sample_tg
+xsample_calp  calp  csp  ctrk  ctrkb  vdda vss sample_tg
+xsample_caln  caln  csn  ctrk  ctrkb  vdda vss sample_tg
+
+* ------------------------------------------------------------------------------
+* Sampling capacitors
+* ------------------------------------------------------------------------------
+* Four units a side, 745 fF at tt and 650 fF at ff_hot with cap low, so the
+* gain stays above 0.75 against about 190 fF of flash and chopper load.
+xcs_positive_1  csp vss sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 MF=1 m=1
+xcs_positive_2  csp vss sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 MF=1 m=1
+xcs_positive_3  csp vss sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 MF=1 m=1
+xcs_positive_4  csp vss sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 MF=1 m=1
+xcs_negative_1  csn vss sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 MF=1 m=1
+xcs_negative_2  csn vss sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 MF=1 m=1
+xcs_negative_3  csn vss sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 MF=1 m=1
+xcs_negative_4  csn vss sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 MF=1 m=1
+
+* ------------------------------------------------------------------------------
+* Sign comparator and its trim
+* ------------------------------------------------------------------------------
+xsign  csp csn mid phi_s sign_x sign_y dp dn sign_q vdda vss sign_comp
+
+* longer units than the flash: no folding gain stands in front (range 66 mV
+* at ss_cold, largest step 12.8 mV at ff_hot)
+xtrim_x  sign_x st0     st1     st2     st3     st4     vss trim_bank unit_w=0.42 unit_l=0.28
+xtrim_y  sign_y st0_bar st1_bar st2_bar st3_bar st4_bar vss trim_bank unit_w=0.42 unit_l=0.28
+
+* code complements
+xcode_0  st0 vss vss vddd vddd st0_bar sky130_fd_sc_hd__inv_1
+xcode_1  st1 vss vss vddd vddd st1_bar sky130_fd_sc_hd__inv_1
+xcode_2  st2 vss vss vddd vddd st2_bar sky130_fd_sc_hd__inv_1
+xcode_3  st3 vss vss vddd vddd st3_bar sky130_fd_sc_hd__inv_1
+xcode_4  st4 vss vss vddd vddd st4_bar sky130_fd_sc_hd__inv_1
+
+* ------------------------------------------------------------------------------
+* Chopper and flash input reset
+* ------------------------------------------------------------------------------
+xchopper  csp csn fp fn dp dn rst rstb vdda vss chopper
+
+* ------------------------------------------------------------------------------
+* Wire loads, estimates
+* ------------------------------------------------------------------------------
+cwire_csp  csp  vss  10f
+cwire_csn  csn  vss  10f
+cwire_dp   dp   vss  3f
+cwire_dn   dn   vss  3f
+cwire_fp   fp   vss  5f
+cwire_fn   fn   vss  5f
+
+.ends fold_stage
