@@ -58,8 +58,8 @@ x_held    fp_h fn_h tp tn phi_h code_lo code_lo code_lo code_lo code_hi q_h vdda
 +         flash_slice unit_w={flash_unit_w} unit_l={flash_unit_l_1}
 v_out_x   x_held.xcomp.out_x 0 {vdd}
 v_out_y   x_held.xcomp.out_y 0 {vdd}
-r_hold_x  vdda x_held.x 16k noisy=0
-r_hold_y  vdda x_held.y 16k noisy=0
+r_hold_x  vdda x_held.x 9.1k noisy=0
+r_hold_y  vdda x_held.y 9.1k noisy=0
 
 * ------------------------------------------------------------------------------
 * Run and figures
