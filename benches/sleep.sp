@@ -55,7 +55,7 @@ xdut inp inn calp caln refp refn clk en rst_n
 * The current is averaged over the last four periods, after reset and with
 * every ladder tap settled, and counts the ladder reference as well as vdda.
 .save i(vvdda) i(vrefp)
-.tran 20p 60n
+.tran 100p 60n
 
 .control
 run

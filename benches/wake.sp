@@ -8,9 +8,7 @@
 .include $ROOT/spice/flash.spice
 .include $ROOT/build/logic/kisfad_convert.spice
 
-.param period      = 5n
-.param level       = 0.0
-.param enable_time = 20n
+.param period = 5n
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -33,19 +31,21 @@ rreset  reset_source rst_n 50
 * ------------------------------------------------------------------------------
 * Enable
 * ------------------------------------------------------------------------------
-venable enable_source 0 pulse(0 {vdd} {enable_time} 100p 100p 1 2)
+venable enable_source 0 pulse(0 {vdd} 3n 100p 100p 1 2)
 renable enable_source en 50
 
 * ------------------------------------------------------------------------------
 * Input
 * ------------------------------------------------------------------------------
-* The input moves from negative full scale to its level at 10 ns, in sleep,
-* so that the held code is stale until the circuit converts again.
+* The first run stays awake and steps through the three levels at clock falls;
+* the wake runs replace these sources (alter keeps the parsed circuit).
 vcommon_p  common_p 0 {vdd/2}
-vstep_p    source_p common_p pwl(0 -0.25 10n -0.25 10.5n {level/2})
+vstep_p    source_p common_p pwl(0 0.0078 57.5n 0.0078 57.6n 0.1328 92.5n 0.1328
++                                92.6n 0.2266)
 rsource_p  source_p inp 50
 vcommon_n  common_n 0 {vdd/2}
-vstep_n    source_n common_n pwl(0 0.25 10n 0.25 10.5n {-level/2})
+vstep_n    source_n common_n pwl(0 -0.0078 57.5n -0.0078 57.6n -0.1328 92.5n -0.1328
++                                92.6n -0.2266)
 rsource_n  source_n inn 50
 rcal_p     common_p calp 50
 rcal_n     common_n caln 50
@@ -64,28 +64,39 @@ xdut inp inn calp caln refp refn clk en rst_n
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
-* The operating point is taken asleep, so every ladder tap starts fully
-* drifted. The reference of each level is a run awake from 3 ns.
+* Each wake run takes its operating point asleep, so every ladder tap starts
+* fully drifted; the input moves from negative full scale to its level at
+* 10 ns, in sleep, so the held code is stale until the circuit converts again.
+* Levels: +0.5, +8.5 and +14.5 LSB (inner, middle and outer codes).
 .save v(clk) v(en) v(gray0) v(gray1) v(gray2) v(gray3) v(gray4)
-.tran 20p 105n
 
 .control
 set wr_singlescale
 set wr_vecnames
-foreach level 0.0156 0.2656 0.4531
-  alterparam level = $level
-  alterparam enable_time = 3n
-  reset
-  run
-  wrdata wake-$level-awake.dat v(clk) v(en) v(gray0) v(gray1) v(gray2) v(gray3) v(gray4)
-  destroy all
-  foreach start 20.5n 22n 23.5n
-    alterparam enable_time = $start
-    reset
-    run
-    wrdata wake-$level-$start.dat v(clk) v(en) v(gray0) v(gray1) v(gray2) v(gray3) v(gray4)
-    destroy all
-  end
-end
+tran 100p 130n
+wrdata wake-awake.dat v(clk) v(en) v(gray0) v(gray1) v(gray2) v(gray3) v(gray4)
+let high = v(en)[length(v(en)) - 1]
+set enable_high = "$&high"
+destroy all
+
+alter @vstep_p[pwl] = [ 0 -0.25 10n -0.25 10.5n 0.0078 ]
+alter @vstep_n[pwl] = [ 0 0.25 10n 0.25 10.5n -0.0078 ]
+alter @venable[pulse] = [ 0 $enable_high 20.5n 100p 100p 1 2 ]
+tran 100p 95n
+wrdata wake-1.dat v(clk) v(en) v(gray0) v(gray1) v(gray2) v(gray3) v(gray4)
+destroy all
+
+alter @vstep_p[pwl] = [ 0 -0.25 10n -0.25 10.5n 0.1328 ]
+alter @vstep_n[pwl] = [ 0 0.25 10n 0.25 10.5n -0.1328 ]
+alter @venable[pulse] = [ 0 $enable_high 22n 100p 100p 1 2 ]
+tran 100p 95n
+wrdata wake-2.dat v(clk) v(en) v(gray0) v(gray1) v(gray2) v(gray3) v(gray4)
+destroy all
+
+alter @vstep_p[pwl] = [ 0 -0.25 10n -0.25 10.5n 0.2266 ]
+alter @vstep_n[pwl] = [ 0 0.25 10n 0.25 10.5n -0.2266 ]
+alter @venable[pulse] = [ 0 $enable_high 23.5n 100p 100p 1 2 ]
+tran 100p 95n
+wrdata wake-3.dat v(clk) v(en) v(gray0) v(gray1) v(gray2) v(gray3) v(gray4)
 .endc
 .end

@@ -11,11 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import measure  # noqa: E402
 
 PERIOD     = 5e-9
-LEVELS     = ["0.0156", "0.2656", "0.4531"]
-STARTS     = ["20.5n", "22n", "23.5n"]
 READ_DELAY = 1.5e-9     # after the clock fall that updates gray
-REFERENCE  = 3          # last awake codes that must agree
+SAMPLE_AGE = 6.2e-9     # a read shows the input this long before it
+REFERENCE  = 3          # last awake codes of a level that must agree
 SETTLED    = 10e-9      # reset is over and the circuit still asleep
+CHANGES    = [0.0, 57.5e-9, 92.5e-9, 130e-9]   # input steps of the awake run
 BITS       = [f"v(gray{bit})" for bit in range(5)]
 
 
@@ -28,31 +28,35 @@ def codes_after_falls(table, after):
     return falls, measure.read_codes(time, bits, falls + READ_DELAY, supply / 2)
 
 
-def reference_code(path):
+def reference_codes(path):
+    """Settled code of each level in the run that stays awake."""
     table = measure.read_table(path, ["v(clk)", "v(en)"] + BITS)
-    _, codes = codes_after_falls(table, SETTLED)
-    last = codes[-REFERENCE:]
-    if last.size < REFERENCE or np.any(last != last[0]):
-        raise measure.MeasureError(f"{path.name}: the awake codes do not settle ({list(last)})")
-    return int(last[0])
+    falls, codes = codes_after_falls(table, SETTLED)
+    seen = falls + READ_DELAY - SAMPLE_AGE
+    references = []
+    for low, high in zip(CHANGES[:-1], CHANGES[1:]):
+        last = codes[(seen > low) & (seen < high)][-REFERENCE:]
+        if last.size < REFERENCE or np.any(last != last[0]):
+            raise measure.MeasureError(f"{path.name}: the awake codes do not settle ({list(last)})")
+        references.append(int(last[0]))
+    return references
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    references = reference_codes(folder / "wake-awake.dat")
     worst = None
-    for level in LEVELS:
-        reference = reference_code(folder / f"wake-{level}-awake.dat")
-        for start in STARTS:
-            path = folder / f"wake-{level}-{start}.dat"
-            table = measure.read_table(path, ["v(clk)", "v(en)"] + BITS)
-            supply = float(np.max(table["v(clk)"]))
-            enable = measure.crossings(table["time"], table["v(en)"], supply / 2, "rise")
-            if enable.size != 1:
-                raise measure.MeasureError(f"{path.name}: enable rises {enable.size} times")
-            falls, codes = codes_after_falls(table, SETTLED)
-            cycles = measure.wake_cycles(enable[0], falls, codes, reference, PERIOD)
-            print(f"note: level {level} V, enable at {start}: code {reference} after {cycles:.2f} cycles")
-            worst = cycles if worst is None else max(worst, cycles)
+    for case, reference in enumerate(references, start=1):
+        path = folder / f"wake-{case}.dat"
+        table = measure.read_table(path, ["v(clk)", "v(en)"] + BITS)
+        supply = float(np.max(table["v(clk)"]))
+        enable = measure.crossings(table["time"], table["v(en)"], supply / 2, "rise")
+        if enable.size != 1:
+            raise measure.MeasureError(f"{path.name}: enable rises {enable.size} times")
+        falls, codes = codes_after_falls(table, SETTLED)
+        cycles = measure.wake_cycles(enable[0], falls, codes, reference, PERIOD)
+        print(f"note: case {case}, enable at {enable[0] * 1e9:.2f} ns: code {reference} after {cycles:.2f} cycles")
+        worst = cycles if worst is None else max(worst, cycles)
     print(f"wake_cycles = {worst:.2f}")
 
 

@@ -112,16 +112,15 @@ def test_convert_missing_record_fails(tmp_path):
 # ------------------------------------------------------------------------------
 # Wake
 # ------------------------------------------------------------------------------
-LEVELS = {"0.0156": 16, "0.2656": 24, "0.4531": 30}
-STARTS = {"20.5n": 20.5e-9, "22n": 22e-9, "23.5n": 23.5e-9}
+LEVELS = [16, 24, 30]
+STARTS = [20.5e-9, 22e-9, 23.5e-9]
 
 
-def wake_record(path, enable, code, lag_periods):
-    time = np.arange(0, 105e-9, 20e-12)
-    falls = np.arange(2.5e-9, 105e-9, PERIOD) + 0.05e-9
-    first = enable + lag_periods * PERIOD
-    codes = [code if fall >= first else 0 for fall in falls]
-    bits = gray_bits(time, falls, codes)
+def wake_record(path, enable, codes_at, stop=95e-9):
+    """Gray updated at each clock fall to codes_at(fall time)."""
+    time = np.arange(0, stop, 20e-12)
+    falls = np.arange(2.5e-9, stop, PERIOD) + 0.05e-9
+    bits = gray_bits(time, falls, [codes_at(fall) for fall in falls])
     columns = {"time": time, "v(clk)": clock(time),
                "v(en)": np.where(time > enable, VDD, 0.0)}
     for bit, wave in enumerate(bits):
@@ -129,27 +128,36 @@ def wake_record(path, enable, code, lag_periods):
     write_table(path, columns)
 
 
-def wake_records(folder, lag_of):
-    for level, code in LEVELS.items():
-        wake_record(folder / f"wake-{level}-awake.dat", 3e-9, code, 0)
-        for start, enable in STARTS.items():
-            wake_record(folder / f"wake-{level}-{start}.dat", enable, code, lag_of(level, start))
+def wake_records(folder, lags):
+    def awake(fall):
+        if fall < 40e-9:
+            return 0
+        return LEVELS[0] if fall < 62e-9 else LEVELS[1] if fall < 97e-9 else LEVELS[2]
+    wake_record(folder / "wake-awake.dat", 3e-9, awake, stop=130e-9)
+    for case, (code, enable, lag) in enumerate(zip(LEVELS, STARTS, lags), start=1):
+        first = enable + lag * PERIOD
+        wake_record(folder / f"wake-{case}.dat", enable,
+                    lambda fall, first=first, code=code: code if fall >= first else 0)
 
 
 def test_wake_takes_worst_case(tmp_path):
-    lags = {("0.2656", "22n"): 6.0}
-    wake_records(tmp_path, lambda level, start: lags.get((level, start), 4.0))
+    wake_records(tmp_path, [4.0, 6.0, 4.0])
     result = run_post("wake_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert 6.0 <= figures(result.stdout)["wake_cycles"] < 7.0
 
 
+def test_wake_worst_case_in_other_order(tmp_path):
+    wake_records(tmp_path, [6.0, 4.0, 5.0])
+    assert 6.0 <= figures(run_post("wake_post.py", tmp_path).stdout)["wake_cycles"] < 7.0
+
+
 def test_wake_never_waking_fails(tmp_path):
-    wake_records(tmp_path, lambda level, start: 40.0 if level == "0.4531" else 4.0)
+    wake_records(tmp_path, [4.0, 4.0, 40.0])
     assert run_post("wake_post.py", tmp_path).returncode != 0
 
 
 def test_wake_missing_case_fails(tmp_path):
-    wake_records(tmp_path, lambda level, start: 4.0)
-    (tmp_path / "wake-0.0156-22n.dat").unlink()
+    wake_records(tmp_path, [4.0, 4.0, 4.0])
+    (tmp_path / "wake-2.dat").unlink()
     assert run_post("wake_post.py", tmp_path).returncode != 0
