@@ -119,7 +119,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l_M_reset_n_D sig_type=std_logic lab=fp}
-C {lab_pin.sym} -20 520 0 1 {name=l_M_reset_n_G sig_type=std_logic lab=rst}
+C {lab_pin.sym} -20 520 0 1 {name=l_M_reset_n_G sig_type=std_logic lab=reset}
 C {lab_pin.sym} 20 550 0 0 {name=l_M_reset_n_S sig_type=std_logic lab=fn}
 C {lab_pin.sym} 20 520 0 0 {name=l_M_reset_n_B sig_type=std_logic lab=vss}
 T {1 kohm at ss_cold: 0.1 ns, so no memory of full scale} 60 560 0 0 0.2 0.2 {}
@@ -131,189 +131,351 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 540 550 0 0 {name=l_M_reset_p_D sig_type=std_logic lab=fp}
-C {lab_pin.sym} 500 520 0 1 {name=l_M_reset_p_G sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 500 520 0 1 {name=l_M_reset_p_G sig_type=std_logic lab=reset_bar}
 C {lab_pin.sym} 540 490 0 0 {name=l_M_reset_p_S sig_type=std_logic lab=fn}
 C {lab_pin.sym} 540 520 0 0 {name=l_M_reset_p_B sig_type=std_logic lab=vdda}
-T {Raw output inverters} -160 690 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=M_dp_bar_n
+T {Reset held until a pair is chosen} -160 690 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=M_pending_a
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 810 0 0 {name=l_M_pending_a_D sig_type=std_logic lab=decided}
+C {lab_pin.sym} -20 780 0 1 {name=l_M_pending_a_G sig_type=std_logic lab=dp}
+C {lab_pin.sym} 20 750 0 0 {name=l_M_pending_a_S sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 20 780 0 0 {name=l_M_pending_a_B sig_type=std_logic lab=vdda}
+T {smallest, light load on dp and dn} 60 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 780 0 0 {name=M_pending_b
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 540 810 0 0 {name=l_M_pending_b_D sig_type=std_logic lab=decided}
+C {lab_pin.sym} 500 780 0 1 {name=l_M_pending_b_G sig_type=std_logic lab=dn}
+C {lab_pin.sym} 540 750 0 0 {name=l_M_pending_b_S sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 540 780 0 0 {name=l_M_pending_b_B sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 780 0 0 {name=M_pending_c
 L=0.15
 W=0.42
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 750 0 0 {name=l_M_dp_bar_n_D sig_type=std_logic lab=dp_bar}
-C {lab_pin.sym} -20 780 0 1 {name=l_M_dp_bar_n_G sig_type=std_logic lab=dp}
-C {lab_pin.sym} 20 810 0 0 {name=l_M_dp_bar_n_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 780 0 0 {name=l_M_dp_bar_n_B sig_type=std_logic lab=vss}
-T {smallest, to keep the load on dp light} 60 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 780 0 0 {name=M_dp_bar_p
-L=0.15
-W=0.84
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 540 810 0 0 {name=l_M_dp_bar_p_D sig_type=std_logic lab=dp_bar}
-C {lab_pin.sym} 500 780 0 1 {name=l_M_dp_bar_p_G sig_type=std_logic lab=dp}
-C {lab_pin.sym} 540 750 0 0 {name=l_M_dp_bar_p_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 540 780 0 0 {name=l_M_dp_bar_p_B sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 780 0 0 {name=M_dn_bar_n
+C {lab_pin.sym} 1060 750 0 0 {name=l_M_pending_c_D sig_type=std_logic lab=decided}
+C {lab_pin.sym} 1020 780 0 1 {name=l_M_pending_c_G sig_type=std_logic lab=dp}
+C {lab_pin.sym} 1060 810 0 0 {name=l_M_pending_c_S sig_type=std_logic lab=pending_stack}
+C {lab_pin.sym} 1060 780 0 0 {name=l_M_pending_c_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 780 0 0 {name=M_pending_d
 L=0.15
 W=0.42
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1060 750 0 0 {name=l_M_dn_bar_n_D sig_type=std_logic lab=dn_bar}
-C {lab_pin.sym} 1020 780 0 1 {name=l_M_dn_bar_n_G sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1060 810 0 0 {name=l_M_dn_bar_n_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 780 0 0 {name=l_M_dn_bar_n_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 780 0 0 {name=M_dn_bar_p
+C {lab_pin.sym} 1580 750 0 0 {name=l_M_pending_d_D sig_type=std_logic lab=pending_stack}
+C {lab_pin.sym} 1540 780 0 1 {name=l_M_pending_d_G sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1580 810 0 0 {name=l_M_pending_d_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 780 0 0 {name=l_M_pending_d_B sig_type=std_logic lab=vss}
+T {} -160 950 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=M_reset_nand_a
+L=0.15
+W=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 0 {name=l_M_reset_nand_a_D sig_type=std_logic lab=reset}
+C {lab_pin.sym} -20 1040 0 1 {name=l_M_reset_nand_a_G sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 20 1010 0 0 {name=l_M_reset_nand_a_S sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 20 1040 0 0 {name=l_M_reset_nand_a_B sig_type=std_logic lab=vdda}
+T {drives 13 fF of nfet gate} 60 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1040 0 0 {name=M_reset_nand_b
+L=0.15
+W=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 540 1070 0 0 {name=l_M_reset_nand_b_D sig_type=std_logic lab=reset}
+C {lab_pin.sym} 500 1040 0 1 {name=l_M_reset_nand_b_G sig_type=std_logic lab=decided}
+C {lab_pin.sym} 540 1010 0 0 {name=l_M_reset_nand_b_S sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 540 1040 0 0 {name=l_M_reset_nand_b_B sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1040 0 0 {name=M_reset_nand_c
+L=0.15
+W=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1060 1010 0 0 {name=l_M_reset_nand_c_D sig_type=std_logic lab=reset}
+C {lab_pin.sym} 1020 1040 0 1 {name=l_M_reset_nand_c_G sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1060 1070 0 0 {name=l_M_reset_nand_c_S sig_type=std_logic lab=reset_stack}
+C {lab_pin.sym} 1060 1040 0 0 {name=l_M_reset_nand_c_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1040 0 0 {name=M_reset_nand_d
+L=0.15
+W=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1580 1010 0 0 {name=l_M_reset_nand_d_D sig_type=std_logic lab=reset_stack}
+C {lab_pin.sym} 1540 1040 0 1 {name=l_M_reset_nand_d_G sig_type=std_logic lab=decided}
+C {lab_pin.sym} 1580 1070 0 0 {name=l_M_reset_nand_d_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 1040 0 0 {name=l_M_reset_nand_d_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1040 0 0 {name=M_reset_inv_n
+L=0.15
+W=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2100 1010 0 0 {name=l_M_reset_inv_n_D sig_type=std_logic lab=reset_bar}
+C {lab_pin.sym} 2060 1040 0 1 {name=l_M_reset_inv_n_G sig_type=std_logic lab=reset}
+C {lab_pin.sym} 2100 1070 0 0 {name=l_M_reset_inv_n_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 1040 0 0 {name=l_M_reset_inv_n_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1040 0 0 {name=M_reset_inv_p
+L=0.15
+W=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2620 1070 0 0 {name=l_M_reset_inv_p_D sig_type=std_logic lab=reset_bar}
+C {lab_pin.sym} 2580 1040 0 1 {name=l_M_reset_inv_p_G sig_type=std_logic lab=reset}
+C {lab_pin.sym} 2620 1010 0 0 {name=l_M_reset_inv_p_S sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2620 1040 0 0 {name=l_M_reset_inv_p_B sig_type=std_logic lab=vdda}
+T {drives 47 fF of pfet gate} 2660 1080 0 0 0.2 0.2 {}
+T {Raw output inverters} -160 1210 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M_dp_bar_n
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 0 {name=l_M_dp_bar_n_D sig_type=std_logic lab=dp_bar}
+C {lab_pin.sym} -20 1300 0 1 {name=l_M_dp_bar_n_G sig_type=std_logic lab=dp}
+C {lab_pin.sym} 20 1330 0 0 {name=l_M_dp_bar_n_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1300 0 0 {name=l_M_dp_bar_n_B sig_type=std_logic lab=vss}
+T {smallest, to keep the load on dp light} 60 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1300 0 0 {name=M_dp_bar_p
 L=0.15
 W=0.84
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1580 810 0 0 {name=l_M_dn_bar_p_D sig_type=std_logic lab=dn_bar}
-C {lab_pin.sym} 1540 780 0 1 {name=l_M_dn_bar_p_G sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1580 750 0 0 {name=l_M_dn_bar_p_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1580 780 0 0 {name=l_M_dn_bar_p_B sig_type=std_logic lab=vdda}
-T {Straight gate: dp low and dn high} -160 950 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=M_straight_nand_a
+C {lab_pin.sym} 540 1330 0 0 {name=l_M_dp_bar_p_D sig_type=std_logic lab=dp_bar}
+C {lab_pin.sym} 500 1300 0 1 {name=l_M_dp_bar_p_G sig_type=std_logic lab=dp}
+C {lab_pin.sym} 540 1270 0 0 {name=l_M_dp_bar_p_S sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 540 1300 0 0 {name=l_M_dp_bar_p_B sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1300 0 0 {name=M_dn_bar_n
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1060 1270 0 0 {name=l_M_dn_bar_n_D sig_type=std_logic lab=dn_bar}
+C {lab_pin.sym} 1020 1300 0 1 {name=l_M_dn_bar_n_G sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1060 1330 0 0 {name=l_M_dn_bar_n_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1300 0 0 {name=l_M_dn_bar_n_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1300 0 0 {name=M_dn_bar_p
+L=0.15
+W=0.84
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1580 1330 0 0 {name=l_M_dn_bar_p_D sig_type=std_logic lab=dn_bar}
+C {lab_pin.sym} 1540 1300 0 1 {name=l_M_dn_bar_p_G sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1580 1270 0 0 {name=l_M_dn_bar_p_S sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1580 1300 0 0 {name=l_M_dn_bar_p_B sig_type=std_logic lab=vdda}
+T {Straight gate: dp low and dn high, reset open} -160 1470 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=M_straight_nand_a
 L=0.15
 W=1
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 0 {name=l_M_straight_nand_a_D sig_type=std_logic lab=straight_bar}
-C {lab_pin.sym} -20 1040 0 1 {name=l_M_straight_nand_a_G sig_type=std_logic lab=dp_bar}
-C {lab_pin.sym} 20 1010 0 0 {name=l_M_straight_nand_a_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 20 1040 0 0 {name=l_M_straight_nand_a_B sig_type=std_logic lab=vdda}
-T {pull-up, turns the pair off} 60 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1040 0 0 {name=M_straight_nand_b
+C {lab_pin.sym} 20 1590 0 0 {name=l_M_straight_nand_a_D sig_type=std_logic lab=straight_bar}
+C {lab_pin.sym} -20 1560 0 1 {name=l_M_straight_nand_a_G sig_type=std_logic lab=dp_bar}
+C {lab_pin.sym} 20 1530 0 0 {name=l_M_straight_nand_a_S sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 20 1560 0 0 {name=l_M_straight_nand_a_B sig_type=std_logic lab=vdda}
+T {pull-up, turns the pair off} 60 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1560 0 0 {name=M_straight_nand_b
 L=0.15
 W=1
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 540 1070 0 0 {name=l_M_straight_nand_b_D sig_type=std_logic lab=straight_bar}
-C {lab_pin.sym} 500 1040 0 1 {name=l_M_straight_nand_b_G sig_type=std_logic lab=dn}
-C {lab_pin.sym} 540 1010 0 0 {name=l_M_straight_nand_b_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 540 1040 0 0 {name=l_M_straight_nand_b_B sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1040 0 0 {name=M_straight_nand_c
-L=0.15
-W=2
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1060 1010 0 0 {name=l_M_straight_nand_c_D sig_type=std_logic lab=straight_bar}
-C {lab_pin.sym} 1020 1040 0 1 {name=l_M_straight_nand_c_G sig_type=std_logic lab=dp_bar}
-C {lab_pin.sym} 1060 1070 0 0 {name=l_M_straight_nand_c_S sig_type=std_logic lab=straight_stack}
-C {lab_pin.sym} 1060 1040 0 0 {name=l_M_straight_nand_c_B sig_type=std_logic lab=vss}
-T {stack drives 2 x 59 fF of pfet gate} 1100 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 1040 0 0 {name=M_straight_nand_d
-L=0.15
-W=2
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1580 1010 0 0 {name=l_M_straight_nand_d_D sig_type=std_logic lab=straight_stack}
-C {lab_pin.sym} 1540 1040 0 1 {name=l_M_straight_nand_d_G sig_type=std_logic lab=dn}
-C {lab_pin.sym} 1580 1070 0 0 {name=l_M_straight_nand_d_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 1040 0 0 {name=l_M_straight_nand_d_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 1040 0 0 {name=M_straight_inv_n
-L=0.15
-W=1
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2100 1010 0 0 {name=l_M_straight_inv_n_D sig_type=std_logic lab=straight}
-C {lab_pin.sym} 2060 1040 0 1 {name=l_M_straight_inv_n_G sig_type=std_logic lab=straight_bar}
-C {lab_pin.sym} 2100 1070 0 0 {name=l_M_straight_inv_n_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2100 1040 0 0 {name=l_M_straight_inv_n_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 1040 0 0 {name=M_straight_inv_p
-L=0.15
-W=2
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 2620 1070 0 0 {name=l_M_straight_inv_p_D sig_type=std_logic lab=straight}
-C {lab_pin.sym} 2580 1040 0 1 {name=l_M_straight_inv_p_G sig_type=std_logic lab=straight_bar}
-C {lab_pin.sym} 2620 1010 0 0 {name=l_M_straight_inv_p_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2620 1040 0 0 {name=l_M_straight_inv_p_B sig_type=std_logic lab=vdda}
-T {drives 2 x 10 fF of nfet gate} 2660 1080 0 0 0.2 0.2 {}
-T {Crossed gate: dn low and dp high} -160 1210 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=M_crossed_nand_a
+C {lab_pin.sym} 540 1590 0 0 {name=l_M_straight_nand_b_D sig_type=std_logic lab=straight_bar}
+C {lab_pin.sym} 500 1560 0 1 {name=l_M_straight_nand_b_G sig_type=std_logic lab=dn}
+C {lab_pin.sym} 540 1530 0 0 {name=l_M_straight_nand_b_S sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 540 1560 0 0 {name=l_M_straight_nand_b_B sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1560 0 0 {name=M_straight_nand_c
 L=0.15
 W=1
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 1330 0 0 {name=l_M_crossed_nand_a_D sig_type=std_logic lab=crossed_bar}
-C {lab_pin.sym} -20 1300 0 1 {name=l_M_crossed_nand_a_G sig_type=std_logic lab=dn_bar}
-C {lab_pin.sym} 20 1270 0 0 {name=l_M_crossed_nand_a_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 20 1300 0 0 {name=l_M_crossed_nand_a_B sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1300 0 0 {name=M_crossed_nand_b
+C {lab_pin.sym} 1060 1590 0 0 {name=l_M_straight_nand_c_D sig_type=std_logic lab=straight_bar}
+C {lab_pin.sym} 1020 1560 0 1 {name=l_M_straight_nand_c_G sig_type=std_logic lab=reset_bar}
+C {lab_pin.sym} 1060 1530 0 0 {name=l_M_straight_nand_c_S sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1060 1560 0 0 {name=l_M_straight_nand_c_B sig_type=std_logic lab=vdda}
+T {break before make: waits for the reset to open} 1100 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1560 0 0 {name=M_straight_nand_d
+L=0.15
+W=3
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1580 1530 0 0 {name=l_M_straight_nand_d_D sig_type=std_logic lab=straight_bar}
+C {lab_pin.sym} 1540 1560 0 1 {name=l_M_straight_nand_d_G sig_type=std_logic lab=dp_bar}
+C {lab_pin.sym} 1580 1590 0 0 {name=l_M_straight_nand_d_S sig_type=std_logic lab=straight_stack_a}
+C {lab_pin.sym} 1580 1560 0 0 {name=l_M_straight_nand_d_B sig_type=std_logic lab=vss}
+T {stack of three drives 2 x 59 fF of pfet gate} 1620 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1560 0 0 {name=M_straight_nand_e
+L=0.15
+W=3
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2100 1530 0 0 {name=l_M_straight_nand_e_D sig_type=std_logic lab=straight_stack_a}
+C {lab_pin.sym} 2060 1560 0 1 {name=l_M_straight_nand_e_G sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2100 1590 0 0 {name=l_M_straight_nand_e_S sig_type=std_logic lab=straight_stack_b}
+C {lab_pin.sym} 2100 1560 0 0 {name=l_M_straight_nand_e_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1560 0 0 {name=M_straight_nand_f
+L=0.15
+W=3
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2620 1530 0 0 {name=l_M_straight_nand_f_D sig_type=std_logic lab=straight_stack_b}
+C {lab_pin.sym} 2580 1560 0 1 {name=l_M_straight_nand_f_G sig_type=std_logic lab=reset_bar}
+C {lab_pin.sym} 2620 1590 0 0 {name=l_M_straight_nand_f_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 1560 0 0 {name=l_M_straight_nand_f_B sig_type=std_logic lab=vss}
+T {} -160 1730 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1820 0 0 {name=M_straight_inv_n
+L=0.15
+W=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 0 {name=l_M_straight_inv_n_D sig_type=std_logic lab=straight}
+C {lab_pin.sym} -20 1820 0 1 {name=l_M_straight_inv_n_G sig_type=std_logic lab=straight_bar}
+C {lab_pin.sym} 20 1850 0 0 {name=l_M_straight_inv_n_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1820 0 0 {name=l_M_straight_inv_n_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1820 0 0 {name=M_straight_inv_p
+L=0.15
+W=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 540 1850 0 0 {name=l_M_straight_inv_p_D sig_type=std_logic lab=straight}
+C {lab_pin.sym} 500 1820 0 1 {name=l_M_straight_inv_p_G sig_type=std_logic lab=straight_bar}
+C {lab_pin.sym} 540 1790 0 0 {name=l_M_straight_inv_p_S sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 540 1820 0 0 {name=l_M_straight_inv_p_B sig_type=std_logic lab=vdda}
+T {drives 2 x 10 fF of nfet gate} 580 1860 0 0 0.2 0.2 {}
+T {Crossed gate: dn low and dp high, reset open} -160 1990 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2080 0 0 {name=M_crossed_nand_a
 L=0.15
 W=1
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 540 1330 0 0 {name=l_M_crossed_nand_b_D sig_type=std_logic lab=crossed_bar}
-C {lab_pin.sym} 500 1300 0 1 {name=l_M_crossed_nand_b_G sig_type=std_logic lab=dp}
-C {lab_pin.sym} 540 1270 0 0 {name=l_M_crossed_nand_b_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 540 1300 0 0 {name=l_M_crossed_nand_b_B sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1300 0 0 {name=M_crossed_nand_c
+C {lab_pin.sym} 20 2110 0 0 {name=l_M_crossed_nand_a_D sig_type=std_logic lab=crossed_bar}
+C {lab_pin.sym} -20 2080 0 1 {name=l_M_crossed_nand_a_G sig_type=std_logic lab=dn_bar}
+C {lab_pin.sym} 20 2050 0 0 {name=l_M_crossed_nand_a_S sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 20 2080 0 0 {name=l_M_crossed_nand_a_B sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2080 0 0 {name=M_crossed_nand_b
 L=0.15
-W=2
+W=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 540 2110 0 0 {name=l_M_crossed_nand_b_D sig_type=std_logic lab=crossed_bar}
+C {lab_pin.sym} 500 2080 0 1 {name=l_M_crossed_nand_b_G sig_type=std_logic lab=dp}
+C {lab_pin.sym} 540 2050 0 0 {name=l_M_crossed_nand_b_S sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 540 2080 0 0 {name=l_M_crossed_nand_b_B sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2080 0 0 {name=M_crossed_nand_c
+L=0.15
+W=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1060 2110 0 0 {name=l_M_crossed_nand_c_D sig_type=std_logic lab=crossed_bar}
+C {lab_pin.sym} 1020 2080 0 1 {name=l_M_crossed_nand_c_G sig_type=std_logic lab=reset_bar}
+C {lab_pin.sym} 1060 2050 0 0 {name=l_M_crossed_nand_c_S sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1060 2080 0 0 {name=l_M_crossed_nand_c_B sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2080 0 0 {name=M_crossed_nand_d
+L=0.15
+W=3
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1060 1270 0 0 {name=l_M_crossed_nand_c_D sig_type=std_logic lab=crossed_bar}
-C {lab_pin.sym} 1020 1300 0 1 {name=l_M_crossed_nand_c_G sig_type=std_logic lab=dn_bar}
-C {lab_pin.sym} 1060 1330 0 0 {name=l_M_crossed_nand_c_S sig_type=std_logic lab=crossed_stack}
-C {lab_pin.sym} 1060 1300 0 0 {name=l_M_crossed_nand_c_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 1300 0 0 {name=M_crossed_nand_d
+C {lab_pin.sym} 1580 2050 0 0 {name=l_M_crossed_nand_d_D sig_type=std_logic lab=crossed_bar}
+C {lab_pin.sym} 1540 2080 0 1 {name=l_M_crossed_nand_d_G sig_type=std_logic lab=dn_bar}
+C {lab_pin.sym} 1580 2110 0 0 {name=l_M_crossed_nand_d_S sig_type=std_logic lab=crossed_stack_a}
+C {lab_pin.sym} 1580 2080 0 0 {name=l_M_crossed_nand_d_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 2080 0 0 {name=M_crossed_nand_e
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1580 1270 0 0 {name=l_M_crossed_nand_d_D sig_type=std_logic lab=crossed_stack}
-C {lab_pin.sym} 1540 1300 0 1 {name=l_M_crossed_nand_d_G sig_type=std_logic lab=dp}
-C {lab_pin.sym} 1580 1330 0 0 {name=l_M_crossed_nand_d_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 1300 0 0 {name=l_M_crossed_nand_d_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 1300 0 0 {name=M_crossed_inv_n
+C {lab_pin.sym} 2100 2050 0 0 {name=l_M_crossed_nand_e_D sig_type=std_logic lab=crossed_stack_a}
+C {lab_pin.sym} 2060 2080 0 1 {name=l_M_crossed_nand_e_G sig_type=std_logic lab=dp}
+C {lab_pin.sym} 2100 2110 0 0 {name=l_M_crossed_nand_e_S sig_type=std_logic lab=crossed_stack_b}
+C {lab_pin.sym} 2100 2080 0 0 {name=l_M_crossed_nand_e_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 2080 0 0 {name=M_crossed_nand_f
+L=0.15
+W=3
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2620 2050 0 0 {name=l_M_crossed_nand_f_D sig_type=std_logic lab=crossed_stack_b}
+C {lab_pin.sym} 2580 2080 0 1 {name=l_M_crossed_nand_f_G sig_type=std_logic lab=reset_bar}
+C {lab_pin.sym} 2620 2110 0 0 {name=l_M_crossed_nand_f_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 2080 0 0 {name=l_M_crossed_nand_f_B sig_type=std_logic lab=vss}
+T {} -160 2250 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2340 0 0 {name=M_crossed_inv_n
 L=0.15
 W=1
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 2100 1270 0 0 {name=l_M_crossed_inv_n_D sig_type=std_logic lab=crossed}
-C {lab_pin.sym} 2060 1300 0 1 {name=l_M_crossed_inv_n_G sig_type=std_logic lab=crossed_bar}
-C {lab_pin.sym} 2100 1330 0 0 {name=l_M_crossed_inv_n_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2100 1300 0 0 {name=l_M_crossed_inv_n_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 1300 0 0 {name=M_crossed_inv_p
+C {lab_pin.sym} 20 2310 0 0 {name=l_M_crossed_inv_n_D sig_type=std_logic lab=crossed}
+C {lab_pin.sym} -20 2340 0 1 {name=l_M_crossed_inv_n_G sig_type=std_logic lab=crossed_bar}
+C {lab_pin.sym} 20 2370 0 0 {name=l_M_crossed_inv_n_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2340 0 0 {name=l_M_crossed_inv_n_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2340 0 0 {name=M_crossed_inv_p
 L=0.15
 W=2
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 2620 1330 0 0 {name=l_M_crossed_inv_p_D sig_type=std_logic lab=crossed}
-C {lab_pin.sym} 2580 1300 0 1 {name=l_M_crossed_inv_p_G sig_type=std_logic lab=crossed_bar}
-C {lab_pin.sym} 2620 1270 0 0 {name=l_M_crossed_inv_p_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2620 1300 0 0 {name=l_M_crossed_inv_p_B sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 540 2370 0 0 {name=l_M_crossed_inv_p_D sig_type=std_logic lab=crossed}
+C {lab_pin.sym} 500 2340 0 1 {name=l_M_crossed_inv_p_G sig_type=std_logic lab=crossed_bar}
+C {lab_pin.sym} 540 2310 0 0 {name=l_M_crossed_inv_p_S sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 540 2340 0 0 {name=l_M_crossed_inv_p_B sig_type=std_logic lab=vdda}
