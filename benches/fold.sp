@@ -24,31 +24,22 @@ vwake  wake_source  0  {hi}
 rwake  wake_source  wake  100
 
 * ------------------------------------------------------------------------------
-* Phases
+* Clock and phases
 * ------------------------------------------------------------------------------
-* Stand-in for the clock generator: track 0.1 to 1.35 ns, phi_s 1.4 to 5.05 ns,
-* phi_f 3.45 to 6.05 ns, 100 ps edges, each through 100 ohm.
-vtrk     trk_source     0  pulse(0    {hi} 0.10n 0.1n 0.1n 1.05n 5n)
-vtrkb    trkb_source    0  pulse({hi} 0    0.10n 0.1n 0.1n 1.05n 5n)
-vphi_s   phi_s_source   0  pulse(0    {hi} 1.40n 0.1n 0.1n 3.45n 5n)
-vphi_f   phi_f_source   0  pulse(0    {hi} 3.45n 0.1n 0.1n 2.40n 5n)
-vctrk    ctrk_source    0  0
-vctrkb   ctrkb_source   0  {hi}
-rtrk     trk_source     trk     100
-rtrkb    trkb_source    trkb    100
-rrst     trk_source     rst     100
-rrstb    trkb_source    rstb    100
-rphi_s   phi_s_source   phi_s   100
-rphi_f   phi_f_source   phi_f   100
-rctrk    ctrk_source    ctrk    100
-rctrkb   ctrkb_source   ctrkb   100
+vclk    clk_source    0  pulse(0 {hi} 0.05n 0.1n 0.1n 2.4n 5n)
+rclk    clk_source    clk    50
+vawake  awake_source  0  {hi}
+rawake  awake_source  awake  100
+vcal    cal_source    0  0
+rcal    cal_source    cal    100
+xclock  clk awake cal trk trkb ctrk ctrkb rst rstb phi_s phi_f vdda 0 clkgen
 
 * ------------------------------------------------------------------------------
 * Input samples, one a period
 * ------------------------------------------------------------------------------
 * Periods 0-1 at +1 LSB, 2-3 at -1 LSB, then +full scale followed by -1 LSB
-* (4-5) and -full scale followed by +1 LSB (6-7). Each level changes 0.2 ns
-* after track ends and holds through the next track.
+* (4-5) and -full scale followed by +1 LSB (6-7). Each level changes 3 ns
+* after clk rises, after the latest end of track, and holds through the next.
 .param level0 = {lsb}
 .param level1 = {lsb}
 .param level2 = {-lsb}
@@ -59,22 +50,22 @@ rctrkb   ctrkb_source   ctrkb   100
 .param level7 = {lsb}
 vinp  inp_source  0  pwl(
 +  0.00n {vcm+level0/2}
-+  1.55n {vcm+level0/2}   1.65n {vcm+level1/2}
-+  6.55n {vcm+level1/2}   6.65n {vcm+level2/2}
-+ 11.55n {vcm+level2/2}  11.65n {vcm+level3/2}
-+ 16.55n {vcm+level3/2}  16.65n {vcm+level4/2}
-+ 21.55n {vcm+level4/2}  21.65n {vcm+level5/2}
-+ 26.55n {vcm+level5/2}  26.65n {vcm+level6/2}
-+ 31.55n {vcm+level6/2}  31.65n {vcm+level7/2})
++   3.00n {vcm+level0/2}    3.10n {vcm+level1/2}
++   8.00n {vcm+level1/2}    8.10n {vcm+level2/2}
++ 13.00n {vcm+level2/2}  13.10n {vcm+level3/2}
++ 18.00n {vcm+level3/2}  18.10n {vcm+level4/2}
++ 23.00n {vcm+level4/2}  23.10n {vcm+level5/2}
++ 28.00n {vcm+level5/2}  28.10n {vcm+level6/2}
++ 33.00n {vcm+level6/2}  33.10n {vcm+level7/2})
 vinn  inn_source  0  pwl(
 +  0.00n {vcm-level0/2}
-+  1.55n {vcm-level0/2}   1.65n {vcm-level1/2}
-+  6.55n {vcm-level1/2}   6.65n {vcm-level2/2}
-+ 11.55n {vcm-level2/2}  11.65n {vcm-level3/2}
-+ 16.55n {vcm-level3/2}  16.65n {vcm-level4/2}
-+ 21.55n {vcm-level4/2}  21.65n {vcm-level5/2}
-+ 26.55n {vcm-level5/2}  26.65n {vcm-level6/2}
-+ 31.55n {vcm-level6/2}  31.65n {vcm-level7/2})
++   3.00n {vcm-level0/2}    3.10n {vcm-level1/2}
++   8.00n {vcm-level1/2}    8.10n {vcm-level2/2}
++ 13.00n {vcm-level2/2}  13.10n {vcm-level3/2}
++ 18.00n {vcm-level3/2}  18.10n {vcm-level4/2}
++ 23.00n {vcm-level4/2}  23.10n {vcm-level5/2}
++ 28.00n {vcm-level5/2}  28.10n {vcm-level6/2}
++ 33.00n {vcm-level6/2}  33.10n {vcm-level7/2})
 vcalp  calp_source  0  {vcm}
 vcaln  caln_source  0  {vcm}
 rinp   inp_source   inp   50

@@ -25,21 +25,17 @@ xladder  refp refn wake mid
 vhalf  half  0  {vcm}
 
 * ------------------------------------------------------------------------------
-* Phases
+* Clock and phases
 * ------------------------------------------------------------------------------
-* Stand-in for the clock generator, with the timing of the fold bench.
-vtrk     trk_source     0  pulse(0    {hi} 0.10n 0.1n 0.1n 1.05n 5n)
-vtrkb    trkb_source    0  pulse({hi} 0    0.10n 0.1n 0.1n 1.05n 5n)
-vphi_s   phi_s_source   0  pulse(0    {hi} 1.40n 0.1n 0.1n 3.45n 5n)
-vctrk    ctrk_source    0  0
-vctrkb   ctrkb_source   0  {hi}
-rtrk     trk_source     trk     100
-rtrkb    trkb_source    trkb    100
-rrst     trk_source     rst     100
-rrstb    trkb_source    rstb    100
-rphi_s   phi_s_source   phi_s   100
-rctrk    ctrk_source    ctrk    100
-rctrkb   ctrkb_source   ctrkb   100
+vclk    clk_source    0  pulse(0 {hi} 0.05n 0.1n 0.1n 2.4n 5n)
+rclk    clk_source    clk    50
+vawake  awake_source  0  {hi}
+rawake  awake_source  awake  100
+vcal    cal_source    0  0
+rcal    cal_source    cal    100
+xclock  clk awake cal trk trkb ctrk ctrkb rst rstb phi_s phi_f vdda 0 clkgen
+* flash clock load, estimate
+cphi_f  phi_f  0  150f
 
 * ------------------------------------------------------------------------------
 * Tracking search
