@@ -146,7 +146,7 @@ C {lab_pin.sym} 20 810 0 0 {name=l_M_pending_a_D sig_type=std_logic lab=decided}
 C {lab_pin.sym} -20 780 0 1 {name=l_M_pending_a_G sig_type=std_logic lab=dp}
 C {lab_pin.sym} 20 750 0 0 {name=l_M_pending_a_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 780 0 0 {name=l_M_pending_a_B sig_type=std_logic lab=vdda}
-T {smallest, light load on dp and dn} 60 820 0 0 0.2 0.2 {}
+T {light load on dp and dn} 60 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 780 0 0 {name=M_pending_b
 L=0.15
 W=0.42
@@ -160,7 +160,7 @@ C {lab_pin.sym} 540 750 0 0 {name=l_M_pending_b_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 540 780 0 0 {name=l_M_pending_b_B sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 780 0 0 {name=M_pending_c
 L=0.15
-W=0.42
+W=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -169,9 +169,10 @@ C {lab_pin.sym} 1060 750 0 0 {name=l_M_pending_c_D sig_type=std_logic lab=decide
 C {lab_pin.sym} 1020 780 0 1 {name=l_M_pending_c_G sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1060 810 0 0 {name=l_M_pending_c_S sig_type=std_logic lab=pending_stack}
 C {lab_pin.sym} 1060 780 0 0 {name=l_M_pending_c_B sig_type=std_logic lab=vss}
+T {stack fast, opens the reset within 0.1 ns} 1100 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 780 0 0 {name=M_pending_d
 L=0.15
-W=0.42
+W=1
 nf=1
 mult=1
 model=nfet_01v8

@@ -17,7 +17,7 @@ C {iopin.sym} -600 -300 0 0 {name=p_vss lab=vss}
 T {Sampling switch} -160 -90 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M_switch
 L=0.15
-W=12
+W=14
 nf=4
 mult=1
 model=nfet_01v8
@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l_M_switch_D sig_type=std_logic lab=in}
 C {lab_pin.sym} -20 0 0 1 {name=l_M_switch_G sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 30 0 0 {name=l_M_switch_S sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 0 0 0 {name=l_M_switch_B sig_type=std_logic lab=vss}
-T {gate boosted to input + 1.48 V, R_on 95 ohm at ss_cold} 60 40 0 0 0.2 0.2 {}
+T {gate boosted to input + 1.47 V, R_on 82 ohm at ss_cold} 60 40 0 0 0.2 0.2 {}
 T {Boost capacitor and its charge} -160 170 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=C_boost
 model=cap_mim_m3_1

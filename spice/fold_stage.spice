@@ -16,16 +16,16 @@ xsample_caln  caln  csn  ctrk  ctrkb  vdda vss sample_tg
 * ------------------------------------------------------------------------------
 * Sampling capacitors
 * ------------------------------------------------------------------------------
-* Four units a side, 745 fF at tt and 650 fF at ff_hot with cap low, so the
-* gain stays above 0.75 against about 190 fF of flash and chopper load.
-xcs_positive_1  csp vss sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 MF=1 m=1
-xcs_positive_2  csp vss sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 MF=1 m=1
-xcs_positive_3  csp vss sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 MF=1 m=1
-xcs_positive_4  csp vss sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 MF=1 m=1
-xcs_negative_1  csn vss sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 MF=1 m=1
-xcs_negative_2  csn vss sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 MF=1 m=1
-xcs_negative_3  csn vss sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 MF=1 m=1
-xcs_negative_4  csn vss sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5 MF=1 m=1
+* Four units a side, 905 fF at tt and 790 fF at ff_hot with cap low, so the
+* gain stays near 0.8 against about 200 fF of flash and chopper load.
+xcs_positive_1  csp vss sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1 m=1
+xcs_positive_2  csp vss sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1 m=1
+xcs_positive_3  csp vss sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1 m=1
+xcs_positive_4  csp vss sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1 m=1
+xcs_negative_1  csn vss sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1 m=1
+xcs_negative_2  csn vss sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1 m=1
+xcs_negative_3  csn vss sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1 m=1
+xcs_negative_4  csn vss sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1 m=1
 
 * ------------------------------------------------------------------------------
 * Sign comparator and its trim
