@@ -1,0 +1,79 @@
+===================
+KISFAD design notes
+===================
+
+1. Design failures
+==================
+
+Each failure met while designing is kept here with its cause and its fix. The
+figures name the run that showed them; scratch decks of single cells are named
+by what they simulated.
+
+1.1 Comparators and trim
+------------------------
+
+**Threshold depended on the previous decision.** Trim steps of the flash
+comparator alternated between 3.8 and 8.2 mV. A NAND SR latch loaded the two
+StrongARM outputs unequally, by its own state. Fix: inverter buffers on both
+outputs and a NOR latch behind them.
+
+**No decision within phi_f at ss_cold near trim code 0.** The tail was weak and
+the body effect of the latch nfets needed a 0.85 V drop on the integration
+node, so decisions took 2.2 ns. Fix: a shorter tail (L = 0.5 um) and
+nfet_01v8_lvt latch devices, 1.25 ns.
+
+**Standard-Vt input pairs failed at ss_cold on comparator 15.** The fn and tapl
+devices sit near vdd/2 - 183 mV, so tail B carried about 0.1 uA and the
+comparator decided wrongly even 20 mV past its threshold. Fix: nfet_01v8_lvt
+input and aux devices. In sleep they sit in series with a standard-Vt tail that
+is off.
+
+**Offset too high.** 2/0.3 um input devices gave 12 to 14 mV sigma at the flash
+input. Fix: 3/0.45 um, 10.4 to 11.7 mV.
+
+**Sleep leakage of pfet_01v8.** A 0.15 um pfet_01v8 leaks 36.8 nA/um at ff_hot
+(Vgs = 0, Vds = 1.9 V), which would spend the 5 uA budget on a few devices.
+Fix: pfet_01v8_hvt pull-ups in the comparator buffers and latches, and 0.18 um
+pfets in the clock generator (1.3 nA/um).
+
+**Sign comparator too slow at 3x the flash widths.** It took 1.3 to 2 ns for
+1 LSB. Fix: its own strong tail and short input devices, 0.27 ns at ss_cold.
+
+**Current-limiting tails do not saturate.** With the gate on phi at vdd, the
+tail would need about 1.1 V across it, while its drain sits at 0.1 to 0.3 V.
+The tails act as limiting resistors, so tail B carries about one sixth of the
+current of tail A at ss_cold on comparator 15, and the common-mode rejection
+of the two-tail comparator is partial (Section 2). Not fixed in this step.
+
+1.2 Clock generator and logic
+-----------------------------
+
+**Short track and a glitch on phi_s.** With a 0.5 um delay cell and five gates
+from clk to phi_s, the track request ended before the non-overlap handshake had
+started the track. Fix: L = 0.8 um, one AOI21 stage combining clk, the delay and
+awake, and a three-input sign gate.
+
+**Reset latch mapped to a plain latch on a derived gate.** Yosys turned the
+clock-gate latch with reset into a latch gated by both clk and rst_n. Fix: no
+reset on the latch, which maps to sky130_fd_sc_hd__dlxtn and clears in the first
+low phase of clk.
+
+**The clock-gate AND upsizing found nothing.** clk_gated was reached through an
+alias wire before clean-up. Fix: upsizing after clean-up, and the synthesis
+script stops unless exactly one and2_2 is found.
+
+1.3 Whole circuit
+-----------------
+
+**Whole-circuit decks too slow for CI.** One period of the whole converter took
+about 48 s of CPU at tt with a 20 ps maximum step, and parsing alone took 187 s:
+ngspice's subcircuit and parameter expansion grows faster than linearly with
+the instance count (6 s for 500 nfet_01v8, 28 s for 1000, 90 s for 2000). Fix:
+a 100 ps maximum step (1.5 s of CPU a nanosecond) and a wake bench that parses
+once and changes its sources with alter.
+
+2. Early measurements
+=====================
+
+The figures below are the block measurements of the first transistor cut, each
+with the run that made it.
