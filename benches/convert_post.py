@@ -16,6 +16,7 @@ RAMP_SAMPLES = 64
 SINE_SAMPLES = 30
 LATENCY      = 1.5       # periods from the sampling clock rise to the update
 READ_DELAY   = 1.5e-9    # after the update edge, before the next one
+HELD_DELAY   = 0.25e-9   # after the track edge: switch open, chopper not yet on
 
 SOURCES = ["v(source_p)", "v(source_n)", "v(clk)", "v(xdut.xcore.trk)",
            "v(xdut.xcore.xfold.csp)", "v(xdut.xcore.xfold.csn)"]
@@ -52,10 +53,11 @@ def main():
     ramp_ideal = measure.ideal_code(measure.value_at(time, source, instants[ramp]))
     ramp_error = measure.code_error(codes[ramp], ramp_ideal)
 
-    # sine: the ideal quantiser sees the source one aperture delay earlier
+    # Sine: the ideal quantiser sees the source at the effective sampling
+    # instant, which the switch sets and the track edge only approximates.
     sine = slice(RAMP_SAMPLES, RAMP_SAMPLES + SINE_SAMPLES)
-    held = (measure.value_at(time, table["v(xdut.xcore.xfold.csp)"], instants[sine] + 50e-12)
-            - measure.value_at(time, table["v(xdut.xcore.xfold.csn)"], instants[sine] + 50e-12))
+    held = (measure.value_at(time, table["v(xdut.xcore.xfold.csp)"], instants[sine] + HELD_DELAY)
+            - measure.value_at(time, table["v(xdut.xcore.xfold.csn)"], instants[sine] + HELD_DELAY))
     aperture = measure.fit_aperture(time, source, instants[sine], held)
     sine_ideal = measure.ideal_code(measure.value_at(time, source, instants[sine] - aperture))
     sine_error = measure.code_error(codes[sine], sine_ideal)

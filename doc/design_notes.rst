@@ -77,3 +77,13 @@ once and changes its sources with alter.
 
 The figures below are the block measurements of the first transistor cut, each
 with the run that made it.
+
+**Trim banks dominated the whole-circuit run.** Thirty-one unit devices on each
+of 32 integration nodes made 992 of the converter's 2500 devices; they took
+two thirds of the transient time and three quarters of the parse time. Fix:
+one device a bit with m = 2^i. The kit divides each device's threshold draw by
+sqrt(l*w*mult), so a bit keeps the mismatch of 2^i separate units. A 20 ns
+slice of the convert deck at tt then parsed in 46 s instead of 140 s and ran in
+13 s instead of 30 s. Fingers (nf = 2^i) were tried first and failed: the kit
+selects its model bin on the total width, and the 16-finger bit drew a bin
+with a negative mobility.

@@ -113,7 +113,7 @@ def code_error(codes, ideal):
 # ------------------------------------------------------------------------------
 # Aperture
 # ------------------------------------------------------------------------------
-def fit_aperture(time, source, instants, held, low=-100e-12, high=400e-12, steps=501):
+def fit_aperture(time, source, instants, held, low=-400e-12, high=400e-12, steps=801):
     """Delay that best maps the source onto the held samples, with a fitted gain."""
     held = np.asarray(held, dtype=float)
     best_delay, best_residue = None, math.inf
