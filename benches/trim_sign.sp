@@ -214,6 +214,9 @@ xflash_n  fn  0  sky130_fd_pr__cap_mim_m3_1 W=8.85 L=8.85 MF=1 m=1
 * Threshold at the end of each code
 * ------------------------------------------------------------------------------
 .save v(level) v(sign_q)
+* At the default 1e-3 the integration nodes carry about 2 mV of solver error,
+* which moved single thresholds by up to 4 mV at ff_hot.
+.option reltol=1e-4
 .tran 100p 985n
 
 .meas tran threshold_0  find v(level) at=54.0n

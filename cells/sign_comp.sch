@@ -21,8 +21,8 @@ C {iopin.sym} -400 -20 0 0 {name=p_vdda lab=vdda}
 C {iopin.sym} -400 0 0 0 {name=p_vss lab=vss}
 T {Clocked tails} -100 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M_tail_a
-L=0.15
-W=3
+L=0.5
+W=6
 nf=1
 mult=1
 model=nfet_01v8
@@ -31,10 +31,10 @@ C {lab_pin.sym} 20 -30 0 0 {name=l_M_tail_a_D sig_type=std_logic lab=tail_a}
 C {lab_pin.sym} -20 0 0 1 {name=l_M_tail_a_G sig_type=std_logic lab=phi}
 C {lab_pin.sym} 20 30 0 0 {name=l_M_tail_a_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l_M_tail_a_B sig_type=std_logic lab=vss}
-T {strong tail for 0.4 ns} 140 45 0 0 0.2 0.2 {}
+T {limits the current, so I/gm follows the tail} 140 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=M_tail_b
-L=0.15
-W=3
+L=0.5
+W=6
 nf=1
 mult=1
 model=nfet_01v8
@@ -43,12 +43,12 @@ C {lab_pin.sym} 440 -30 0 0 {name=l_M_tail_b_D sig_type=std_logic lab=tail_b}
 C {lab_pin.sym} 400 0 0 1 {name=l_M_tail_b_G sig_type=std_logic lab=phi}
 C {lab_pin.sym} 440 30 0 0 {name=l_M_tail_b_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 0 0 0 {name=l_M_tail_b_B sig_type=std_logic lab=vss}
-T {strong tail for 0.4 ns} 560 45 0 0 0.2 0.2 {}
+T {limits the current, so I/gm follows the tail} 560 45 0 0 0.2 0.2 {}
 T {Input and aux pairs} -100 200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=M_in_p
 L=0.15
-W=6
-nf=1
+W=12
+nf=2
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -56,11 +56,11 @@ C {lab_pin.sym} 20 290 0 0 {name=l_M_in_p_D sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 320 0 1 {name=l_M_in_p_G sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 350 0 0 {name=l_M_in_p_S sig_type=std_logic lab=tail_a}
 C {lab_pin.sym} 20 320 0 0 {name=l_M_in_p_B sig_type=std_logic lab=vss}
-T {wide and short for 0.4 ns} 140 365 0 0 0.2 0.2 {}
+T {wide for 0.4 ns at the limited current} 140 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 320 0 0 {name=M_aux_p
 L=0.15
-W=6
-nf=1
+W=12
+nf=2
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -71,8 +71,8 @@ C {lab_pin.sym} 440 320 0 0 {name=l_M_aux_p_B sig_type=std_logic lab=vss}
 T {equal to the input device} 560 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 320 0 0 {name=M_in_n
 L=0.15
-W=6
-nf=1
+W=12
+nf=2
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
@@ -80,11 +80,11 @@ C {lab_pin.sym} 860 290 0 0 {name=l_M_in_n_D sig_type=std_logic lab=y}
 C {lab_pin.sym} 820 320 0 1 {name=l_M_in_n_G sig_type=std_logic lab=inn}
 C {lab_pin.sym} 860 350 0 0 {name=l_M_in_n_S sig_type=std_logic lab=tail_b}
 C {lab_pin.sym} 860 320 0 0 {name=l_M_in_n_B sig_type=std_logic lab=vss}
-T {wide and short for 0.4 ns} 980 365 0 0 0.2 0.2 {}
+T {wide for 0.4 ns at the limited current} 980 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 320 0 0 {name=M_aux_n
 L=0.15
-W=6
-nf=1
+W=12
+nf=2
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
