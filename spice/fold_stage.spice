@@ -34,8 +34,8 @@ xsign  csp csn mid phi_s sign_x sign_y dp dn sign_q vdda vss sign_comp
 
 * Longer units than the flash's, since no folding gain stands in front. The
 * length sets about 68 mV of range at ss_cold.
-xtrim_x  sign_x st0     st1     st2     st3     st4     vss trim_bank unit_w=0.42 unit_l=0.40
-xtrim_y  sign_y st0_bar st1_bar st2_bar st3_bar st4_bar vss trim_bank unit_w=0.42 unit_l=0.40
+xtrim_x  sign_x st0     st1     st2     st3     st4     vss trim_bank unit_w=0.42 unit_l=0.38
+xtrim_y  sign_y st0_bar st1_bar st2_bar st3_bar st4_bar vss trim_bank unit_w=0.42 unit_l=0.38
 
 * code complements
 xcode_0  st0 vss vss vddd vddd st0_bar sky130_fd_sc_hd__inv_1
