@@ -45,7 +45,48 @@ The tails act as limiting resistors, so tail B carries about one sixth of the
 current of tail A at ss_cold on comparator 15, and the common-mode rejection
 of the two-tail comparator is partial (Section 2). Not fixed in this step.
 
-1.2 Clock generator and logic
+1.2 Folding stage and ladder
+----------------------------
+
+**A regular transmission gate cannot sample at ss_cold.** At 1.7 V and -20 C
+both regular devices are off near mid-rail (over 9 kohm), and low-Vt devices of
+16/32 um still gave 490 ohm. The sampling switch of this cut is therefore a
+bootstrapped nfet (W 14 um, 234 fF boost capacitor), which departs from the
+transmission gate that the specification's technique names; the departure
+stands in signoff/pending.
+
+**A low-Vt transmission gate inflates the folding gain.** A transmission gate
+of nfet_01v8_lvt 30/0.15 um and pfet_01v8_lvt 120/0.35 um met the track window
+(R_on at most 141 ohm at ss_cold, a full-scale step settled to a quarter LSB in
+0.86 ns of a 1.41 ns window), but at turn-off half of its channel charge lands
+on Cs. The signal-dependent parts of the nfet and pfet charges add rather than
+cancel, so the sampled differential came out 1.23 times the input at tt and
+fold.gain_inner read 0.978 (tt), 0.859 (ss_cold) and 0.968 (ff_hot) in
+`signoff sim signoff/kisfad.toml fold` on that cell. With ladder taps set for a
+gain of 0.8, the outer threshold would move about 86 mV, beyond the trim range.
+Half-size dummy switches on the Cs side brought the factor to 1.07 in a single
+switch deck; they add about 150 fF to the track lines and were not carried into
+this cut.
+
+**Bootstrapped gate stuck at 0.67 V.** In the bootstrapped first cut the
+pull-up of the steering node was gated by the switch gate and fought its
+pull-down at turn-on. Fixed by gating it from the track phase; the cell was
+later replaced by the transmission gate.
+
+**Sign comparator decided negative for every input.** The first sign trim unit
+(1 x 0.5 um) made 12 mV steps and left mid-code 33 mV off. Fix: a smaller unit.
+
+**Memory of the previous sample.** After a full-scale sample the gain fell to
+0.69 to 0.74: the flash comparators' reset precharge kicks fp and fn (common
+mode up to +0.35 V, differential up to 33 mV), and the kick outlasted the
+window between flash reset and the end of track. A stronger reset switch was
+not enough. Fix: fp and fn stay shorted until the sign comparator has decided,
+and each chopper pair turns on only after the short has opened.
+
+**The larger flash lowered the ff_hot gain to 0.723.** Fix: Cs units from
+9.5 to 10.5 um and a stronger switch.
+
+1.3 Clock generator and logic
 -----------------------------
 
 **Short track and a glitch on phi_s.** With a 0.5 um delay cell and five gates
@@ -62,7 +103,7 @@ low phase of clk.
 alias wire before clean-up. Fix: upsizing after clean-up, and the synthesis
 script stops unless exactly one and2_2 is found.
 
-1.3 Whole circuit
+1.4 Whole circuit
 -----------------
 
 **Whole-circuit decks too slow for CI.** One period of the whole converter took
@@ -71,12 +112,6 @@ ngspice's subcircuit and parameter expansion grows faster than linearly with
 the instance count (6 s for 500 nfet_01v8, 28 s for 1000, 90 s for 2000). Fix:
 a 100 ps maximum step (1.5 s of CPU a nanosecond) and a wake bench that parses
 once and changes its sources with alter.
-
-2. Early measurements
-=====================
-
-The figures below are the block measurements of the first transistor cut, each
-with the run that made it.
 
 **Trim banks dominated the whole-circuit run.** Thirty-one unit devices on each
 of 32 integration nodes made 992 of the converter's 2500 devices; they took
@@ -87,3 +122,17 @@ slice of the convert deck at tt then parsed in 46 s instead of 140 s and ran in
 13 s instead of 30 s. Fingers (nf = 2^i) were tried first and failed: the kit
 selects its model bin on the total width, and the 16-finger bit drew a bin
 with a negative mobility.
+
+**The sampling instant is not the track edge.** The convert bench first
+reported 2 LSB of error on the sine: the held value was read 50 ps after the
+track edge, while the bootstrapped switch of the first cut was still settling
+onto the input for another 200 ps. Near Nyquist the input moves 0.3 mV/ps, so
+the ideal quantiser was fed a value about 30 mV off. Fix: the held value is
+read 0.25 ns after the track edge, once the switch is open and before the
+chopper shares, and the aperture search spans -400 to +400 ps.
+
+2. Early measurements
+=====================
+
+The figures below are the block measurements of the first transistor cut, each
+with the run that made it.
