@@ -145,7 +145,8 @@ checked by the shortest simulation that shows it, and is kept where it held.
      - high
      - Two equal clocked tails, one for fp and the upper tap, one for fn and
        the lower tap.
-     - flash comparator common-mode run in the design notes, Section 2
+     - common_mode bench and its project row common_mode_shift (at most
+       0.5 LSB for a 10 mV shift, at every corner)
    * - S2
      - The wake figure was taken against the code the circuit settles to in
        the same run, so a clock gate that never reopens, or a stale code
@@ -168,5 +169,6 @@ checked by the shortest simulation that shows it, and is kept where it held.
        half the input).
      - medium
      - Offset measured on the inner, middle and outer flash comparators; the
-       offset row is the outer one.
-     - offset bench; model and trim budget in Step 3
+       offset row is the outer one. The model, not built yet, must draw each
+       comparator's offset from its own sigma.
+     - offset bench; the model and the trim budget of Step 3 (pending)
