@@ -135,6 +135,8 @@ xdut inp inn calp caln refp refn clk en rst_n
 + v(gray0) v(gray1) v(gray2) v(gray3) v(gray4)
 + v(vdda) v(vddd) v(refp_source) v(refn_source)
 + i(vvdda) i(vvddd) i(vrefp) i(vrefn)
+* KLU solves this circuit about a third faster than the default solver.
+.options klu
 .tran 100p 516n
 
 .control

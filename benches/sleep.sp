@@ -55,6 +55,8 @@ xdut inp inn calp caln refp refn clk en rst_n
 * The current is averaged over the last four periods, after reset and with
 * every ladder tap settled, and counts the ladder reference as well as vdda.
 .save i(vvdda) i(vrefp)
+* KLU solves this circuit about a third faster than the default solver.
+.options klu
 .tran 100p 60n
 
 .control

@@ -68,6 +68,8 @@ xdut inp inn calp caln refp refn clk en rst_n
 * fully drifted; the input moves from negative full scale to its level at
 * 10 ns, in sleep, so the held code is stale until the circuit converts again.
 * Levels: +0.5, +8.5 and +14.5 LSB (inner, middle and outer codes).
+* KLU solves this circuit about a third faster than the default solver.
+.options klu
 .save v(clk) v(en) v(gray0) v(gray1) v(gray2) v(gray3) v(gray4)
 
 .control

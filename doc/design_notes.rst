@@ -111,7 +111,9 @@ about 48 s of CPU at tt with a 20 ps maximum step, and parsing alone took 187 s:
 ngspice's subcircuit and parameter expansion grows faster than linearly with
 the instance count (6 s for 500 nfet_01v8, 28 s for 1000, 90 s for 2000). Fix:
 a 100 ps maximum step (1.5 s of CPU a nanosecond) and a wake bench that parses
-once and changes its sources with alter.
+once and changes its sources with alter. The KLU solver later took another
+third off: the convert bench ran in 596 s with the same figures
+(``signoff sim`` of the convert bench at tt, beside one other simulation).
 
 **Trim banks dominated the whole-circuit run.** Thirty-one unit devices on each
 of 32 integration nodes made 992 of the converter's 2500 devices; they took
@@ -134,5 +136,129 @@ chopper shares, and the aperture search spans -400 to +400 ps.
 2. Early measurements
 =====================
 
-The figures below are the block measurements of the first transistor cut, each
-with the run that made it.
+2.1 Trim range and step
+-----------------------
+
+The trim range and step were measured first on the sign comparator and on the
+flash comparators at the weakest and strongest corners, referred to the ADC
+input, as listed in the following table. The flash figures are the worst of
+comparators 1, 8 and 15, each divided by the folding gain of its level from the
+fold run of the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - Range at ss_cold
+     - Largest step at ff_hot
+     - Run
+   * - sign
+     - 63.8 mV
+     - 7.80 mV
+     - ``signoff sim signoff/kisfad.toml trim_sign --corner ss_cold``, and
+       ``--corner ff_hot``
+   * - flash 1, 8 and 15
+     - 67.3 mV
+     - 8.00 mV
+     - ``signoff sim signoff/kisfad.toml trim_flash --corner ss_cold``, and
+       ``--corner ff_hot``
+   * - flash 1 and 15, nominal gain 0.8
+     - 72.4 and 77.1 mV
+     - 7.62 and 7.77 mV
+     - ``scripts/trim_flash.py --gains 0.8,0.8,0.8 --comparators 1,15`` under
+       ``signoff sim`` at each corner, before the fold gains were available
+
+The locked rows (60 mV and 8 mV) hold on both comparators, the flash step at
+ff_hot with no margin. The block budgets of 70 mV and 7 mV do not both hold:
+I/gm of the current-limited pairs still rises about 1.6 times from ss_cold to
+ff_hot, close to the ratio of absolute temperatures (1.41) that sets its floor.
+
+2.2 Simulation time
+-------------------
+
+The CPU times that set the bench budgets were measured as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - CPU time
+     - Run
+   * - one flash comparator decision, with its banks, at ss_cold
+     - 0.15 s
+     - transient of 40 periods of one comparator, divided by 40
+   * - one whole-circuit period at ss_cold, awake
+     - 4.5 s, after 57 s of parsing
+     - convert deck at ss_cold to 40 ns and to 60 ns, the difference divided
+       by 4 periods (periods 8 to 11, input near zero)
+   * - one whole-circuit period at tt, averaged over the convert bench
+     - 8 s
+     - ``signoff sim signoff/kisfad.toml convert --corner tt``: 103 periods in
+       about 14 minutes, run beside one other simulation
+
+The wall time of each bench at one corner in the CI run on 8 cores, which
+replaces the CPU budgets of the plan, is listed in the following table (run 1
+of the step, before KLU, with every bench of a corner running at once).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Plan
+     - Measured, one corner
+   * - convert (tt only)
+     - 6 min
+     - 16 min
+   * - wake
+     - 3 min
+     - 10 to 11 min
+   * - trim_sign
+     - 2 min
+     - 4.5 to 5 min
+   * - trim_flash (comparators 1, 8, 15)
+     - 6 min
+     - 2 min
+   * - fold
+     - 3 min
+     - 0.8 min
+   * - sleep
+     - 1 min
+     - 1 min
+   * - offset (one sample)
+     - 0.5 min
+     - 0.1 min
+   * - noise
+     - 1 min
+     - under 0.1 min
+
+The whole CI run (``bash .ci/run`` in a fresh clone with an empty HOME) took
+33.8 minutes: 16 minutes for the spec check and 17 minutes for the planted
+fault, which reruns the convert bench. The convert, wake and sleep decks then
+moved to the KLU solver. CI_RUN_2
+
+2.3 Leakage
+-----------
+
+The off-state leakage of single devices at ff_hot (Vgs = 0, Vds = 1.9 V), which
+bounds the width that may stand across vdda in sleep, is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Leakage per um of width
+   * - nfet_01v8, L = 0.15 um
+     - 3.2 pA
+   * - nfet_01v8_lvt, L = 0.15 um
+     - 0.37 nA
+   * - pfet_01v8, L = 0.15 um
+     - 36.8 nA
+   * - pfet_01v8, L = 0.18 um
+     - 1.3 nA
+   * - pfet_01v8_hvt, L = 0.15 um
+     - 6 pA
+
+The 5 uA sleep budget therefore allows only about 130 um of minimum-length
+pfet_01v8 across vdda; the comparators use pfet_01v8_hvt pull-ups and the clock
+generator 0.18 um pfets. The sleep bench reads 0.68 uA at ff_hot
+(``signoff sim signoff/kisfad.toml sleep --corner ff_hot``).

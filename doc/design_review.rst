@@ -5,7 +5,7 @@ KISFAD design review of plan
 1. Scope
 ========
 
-The plan of the converter (blocks, ports, timing and budgets) was reviewed
+The plan of the converter (blocks, ports, timing and budgets) was examined
 before design by reviewers who had no part in it and were given only the
 specification and the plan. Each finding below comes with the concrete case
 that fails, its severity, the change made to the plan, and the bench or run
@@ -124,8 +124,11 @@ and a general pass. Its findings are listed in the following table.
 3. Second review
 ================
 
-A second reading of the plan found the cases in the following table. Each was
-checked by the shortest simulation that shows it, and is kept where it held.
+A second reading of the plan found the cases in the following table. Each
+held for the plan. The failing cases themselves were worked by hand and were
+not simulated; the fixed circuit is measured by the bench named beside each,
+and the wake post script is tested on a made-up record of a circuit that never
+wakes.
 
 .. list-table::
    :header-rows: 1

@@ -24,7 +24,37 @@ switched off so that the converter wakes to valid codes in a few cycles.
         ── gray[4:0]
 ```
 
-RESULTS_TABLE
+## 2. Results
+
+The following table gives each row of the specification as the sign-off run of
+CI measured it (`signoff run signoff/kisfad.toml`, called by `bash .ci/run`),
+at the corner where it is worst of tt, ss_cold (ss, 1.7 V, -20 C) and ff_hot
+(ff, 1.9 V, 85 C). Every figure comes from the schematic netlists, with
+junction areas and estimated wire loads; nothing is extracted yet.
+
+| Row | Limit | Result | Worst at | Status |
+|---|---|---|---|---|
+| function_typical: untrimmed 64-step ramp and near-Nyquist sine, largest code error | at most 1 LSB | 1 LSB | tt (only) | met, schematic |
+| power at 200 MS/s, input near Nyquist | at most 3 mW | 1.227 mW | tt (only) | met, schematic |
+| fold_gain: gain at the innermost threshold, loaded by the flash | at least 0.7 | 0.734 | ff_hot | met, schematic |
+| sign_trim_range | at least 60 mV | 63.8 mV | ss_cold | met, schematic |
+| sign_trim_step | at most 8 mV | 7.80 mV | ff_hot | met, schematic |
+| flash_trim_range (comparators 1, 8, 15) | at least 60 mV | 67.3 mV | ss_cold | met, schematic |
+| flash_trim_step (comparators 1, 8, 15) | at most 8 mV | 7.997 mV | ff_hot | met, schematic |
+| wake: enable to the first correct code | at most 10 cycles | 4.8 cycles | ss_cold | met, schematic |
+| sleep_current: vdda plus refp, asleep | at most 5 uA | 0.68 uA | ff_hot | met, schematic |
+| noise (stretch), estimate from .noise | at most 4 mV | 0.95 mV | ff_hot | met, schematic |
+| offset_sigma (stretch), outer flash comparator, 20 samples | reported | 16.3 mV | tt | measured, schematic |
+| common_mode_shift (project row), outer threshold for a 10 mV shift | at most 0.5 LSB | 0.41 LSB | ss_cold | met, schematic |
+| inl, dnl, sndr, function, agreement (model and adc bench) | | | | not built, pending |
+| logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | | | not built, pending |
+
+The same run plants one circuit fault, the crossed chopper pair gated from the
+same sign output as the straight one (tests/faults/chopper_one_sign.patch), and
+function_typical fails under it as it must. In this cut the sampling switch is
+a bootstrapped nfet, not the transmission gate that the specification's
+technique names (KISFAD design notes, Section 1.2). That departure and every
+other open item stand with their reasons in signoff/pending.
 
 ## 3. Use
 
