@@ -234,7 +234,9 @@ of the step, before KLU, with every bench of a corner running at once).
 The whole CI run (``bash .ci/run`` in a fresh clone with an empty HOME) took
 33.8 minutes: 16 minutes for the spec check and 17 minutes for the planted
 fault, which reruns the convert bench. The convert, wake and sleep decks then
-moved to the KLU solver. CI_RUN_2
+moved to the KLU solver, and the next whole CI run took 20.1 minutes: 10.2
+minutes for the spec check and 9.2 for the planted fault, with the same
+figures.
 
 2.3 Leakage
 -----------
