@@ -162,6 +162,10 @@ fold run of the same corner.
      - 8.00 mV
      - ``signoff sim signoff/kisfad.toml trim_flash --corner ss_cold``, and
        ``--corner ff_hot``
+   * - all fifteen flash comparators
+     - 67.2 mV (comparator 2)
+     - 8.00 mV (comparator 15)
+     - the same bench searching every comparator, 8 minutes a corner
    * - flash 1 and 15, nominal gain 0.8
      - 72.4 and 77.1 mV
      - 7.62 and 7.77 mV
@@ -215,9 +219,9 @@ of the step, before KLU, with every bench of a corner running at once).
    * - trim_sign
      - 2 min
      - 4.5 to 5 min
-   * - trim_flash (comparators 1, 8, 15)
+   * - trim_flash (comparators 1, 8, 15; all fifteen since)
      - 6 min
-     - 2 min
+     - 2 min (8 min for all fifteen)
    * - fold
      - 3 min
      - 0.8 min

@@ -39,8 +39,8 @@ junction areas and estimated wire loads; nothing is extracted yet.
 | fold_gain: gain at the innermost threshold, loaded by the flash | at least 0.7 | 0.734 | ff_hot | met, schematic |
 | sign_trim_range | at least 60 mV | 63.8 mV | ss_cold | met, schematic |
 | sign_trim_step | at most 8 mV | 7.80 mV | ff_hot | met, schematic |
-| flash_trim_range (comparators 1, 8, 15) | at least 60 mV | 67.3 mV | ss_cold | met, schematic |
-| flash_trim_step (comparators 1, 8, 15) | at most 8 mV | 7.997 mV | ff_hot | met, schematic |
+| flash_trim_range (all fifteen comparators) | at least 60 mV | 67.2 mV | ss_cold | met, schematic |
+| flash_trim_step (all fifteen comparators) | at most 8 mV | 7.997 mV | ff_hot | met, schematic |
 | wake: enable to the first correct code | at most 10 cycles | 4.8 cycles | ss_cold | met, schematic |
 | sleep_current: vdda plus refp, asleep | at most 5 uA | 0.68 uA | ff_hot | met, schematic |
 | noise (stretch), estimate from .noise | at most 4 mV | 0.95 mV | ff_hot | met, schematic |
