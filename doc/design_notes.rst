@@ -240,7 +240,8 @@ The whole CI run (``bash .ci/run`` in a fresh clone with an empty HOME) took
 fault, which reruns the convert bench. The convert, wake and sleep decks then
 moved to the KLU solver, and the next whole CI run took 20.1 minutes: 10.2
 minutes for the spec check and 9.2 for the planted fault, with the same
-figures.
+figures. With the flash trim bench searching all fifteen comparators the whole
+CI run took 23.0 minutes (12.9 for the spec check, 9.4 for the fault).
 
 2.3 Leakage
 -----------
