@@ -36,6 +36,21 @@ input. Fix: 3/0.45 um, 10.4 to 11.7 mV.
 Fix: pfet_01v8_hvt pull-ups in the comparator buffers and latches, and 0.18 um
 pfets in the clock generator (1.3 nA/um).
 
+**Sign trim step 2.3 times larger at ff_hot than at ss_cold.** The sign
+comparator's minimum-length tail acted as a resistor, so its pair current
+followed vdd/2 - Vth (158 to 403 uA a side, I/gm from 83 to 166 mV), and the
+step reached 15.75 mV at ff_hot (``signoff sim signoff/kisfad.toml trim_sign
+--corner ff_hot``). Fix: 6/0.5 um current-limiting tails, 12 um input pairs
+to keep the decision within 0.4 ns, and 0.42/0.38 um trim units; 7.80 mV at
+ff_hot and 63.8 mV of range at ss_cold in the same bench.
+
+**Apparent memory in the sign trim search was solver error.** At reltol 1e-3
+and a 100 ps maximum step, single thresholds moved by up to 4 mV between runs
+of the same deck; with reltol 1e-4 (or a 5 ps step) the thresholds agree to
+0.2 mV and a fixed-input sweep shows a clean threshold. Fix: reltol 1e-4 in
+the sign trim bench. The circuit's own memory after a 100 mV sample is 1 to
+2 mV.
+
 **Sign comparator too slow at 3x the flash widths.** It took 1.3 to 2 ns for
 1 LSB. Fix: its own strong tail and short input devices, 0.27 ns at ss_cold.
 
