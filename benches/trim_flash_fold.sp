@@ -32,7 +32,7 @@ vawake  awake_source  0  {hi}
 rawake  awake_source  awake  100
 vcal    cal_source    0  0
 rcal    cal_source    cal    100
-xclock  clk awake cal trk trkb ctrk ctrkb rst rstb phi_s phi_f vdda 0 clkgen
+xclock  clk awake awake cal trk trkb ctrk ctrkb rst rstb phi_s phi_f vdda 0 clkgen
 
 * ------------------------------------------------------------------------------
 * Input samples, one a period

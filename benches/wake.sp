@@ -31,7 +31,7 @@ rreset  reset_source rst_n 50
 * ------------------------------------------------------------------------------
 * Enable
 * ------------------------------------------------------------------------------
-venable enable_source 0 pulse(0 {vdd} 3n 100p 100p 1 2)
+venable enable_source 0 pwl(0 0 3n 0 3.1n {vdd})
 renable enable_source en 50
 
 * ------------------------------------------------------------------------------
@@ -68,6 +68,8 @@ xdut inp inn calp caln refp refn clk en rst_n
 * fully drifted; the input moves from negative full scale to its level at
 * 10 ns, in sleep, so the held code is stale until the circuit converts again.
 * Levels: +0.5, +8.5 and +14.5 LSB (inner, middle and outer codes).
+* The last run holds the input at code 22 through four sleeps of 40 ns, long
+* enough for the taps to drift, and wakes at four clock phases.
 * KLU solves this circuit about a third faster than the default solver.
 .options klu
 .save v(clk) v(en) v(gray0) v(gray1) v(gray2) v(gray3) v(gray4)
@@ -83,22 +85,34 @@ destroy all
 
 alter @vstep_p[pwl] = [ 0 -0.25 10n -0.25 10.5n 0.0078 ]
 alter @vstep_n[pwl] = [ 0 0.25 10n 0.25 10.5n -0.0078 ]
-alter @venable[pulse] = [ 0 $enable_high 20.5n 100p 100p 1 2 ]
+alter @venable[pwl] = [ 0 0 20.5n 0 20.6n $enable_high ]
 tran 100p 95n
 wrdata wake-1.dat v(clk) v(en) v(gray0) v(gray1) v(gray2) v(gray3) v(gray4)
 destroy all
 
 alter @vstep_p[pwl] = [ 0 -0.25 10n -0.25 10.5n 0.1328 ]
 alter @vstep_n[pwl] = [ 0 0.25 10n 0.25 10.5n -0.1328 ]
-alter @venable[pulse] = [ 0 $enable_high 22n 100p 100p 1 2 ]
+alter @venable[pwl] = [ 0 0 22n 0 22.1n $enable_high ]
 tran 100p 95n
 wrdata wake-2.dat v(clk) v(en) v(gray0) v(gray1) v(gray2) v(gray3) v(gray4)
 destroy all
 
 alter @vstep_p[pwl] = [ 0 -0.25 10n -0.25 10.5n 0.2266 ]
 alter @vstep_n[pwl] = [ 0 0.25 10n 0.25 10.5n -0.2266 ]
-alter @venable[pulse] = [ 0 $enable_high 23.5n 100p 100p 1 2 ]
+alter @venable[pwl] = [ 0 0 23.5n 0 23.6n $enable_high ]
 tran 100p 95n
 wrdata wake-3.dat v(clk) v(en) v(gray0) v(gray1) v(gray2) v(gray3) v(gray4)
+destroy all
+
+* held input, code 22, through four sleeps that end at four clock phases
+alter @vstep_p[pwl] = [ 0 0.1016 1u 0.1016 ]
+alter @vstep_n[pwl] = [ 0 -0.1016 1u -0.1016 ]
+alter @venable[pwl] = [ 0 0 3n 0 3.1n $enable_high 45n $enable_high 45.1n 0
++                      85.5n 0 85.6n $enable_high 120.5n $enable_high 120.6n 0
++                      161.7n 0 161.8n $enable_high 196.7n $enable_high 196.8n 0
++                      238n 0 238.1n $enable_high 273n $enable_high 273.1n 0
++                      314.2n 0 314.3n $enable_high ]
+tran 100p 350n
+wrdata wake-held.dat v(clk) v(en) v(gray0) v(gray1) v(gray2) v(gray3) v(gray4)
 .endc
 .end

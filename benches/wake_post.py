@@ -17,6 +17,7 @@ REFERENCE  = 3          # last awake codes of a level that must agree
 SETTLED    = 10e-9      # reset is over and the circuit still asleep
 CHANGES    = [0.0, 57.5e-9, 92.5e-9, 130e-9]   # input steps of the awake run
 BITS       = [f"v(gray{bit})" for bit in range(5)]
+HELD_WAKES = 4          # sleeps of the held-input run
 
 
 def codes_after_falls(table, after):
@@ -58,6 +59,26 @@ def main():
         print(f"note: case {case}, enable at {enable[0] * 1e9:.2f} ns: code {reference} after {cycles:.2f} cycles")
         worst = cycles if worst is None else max(worst, cycles)
     print(f"wake_cycles = {worst:.2f}")
+    print(f"wrong_codes = {held_input_wrong_codes(folder / 'wake-held.dat')}")
+
+
+def held_input_wrong_codes(path):
+    """Codes after each wake of the held-input run that are neither the held
+    code nor the code the first awake stretch settled to."""
+    table = measure.read_table(path, ["v(clk)", "v(en)"] + BITS)
+    supply = float(np.max(table["v(clk)"]))
+    rises = measure.crossings(table["time"], table["v(en)"], supply / 2, "rise")
+    falls = measure.crossings(table["time"], table["v(en)"], supply / 2, "fall")
+    if rises.size != HELD_WAKES + 1 or falls.size != HELD_WAKES:
+        raise measure.MeasureError(f"{path.name}: enable rises {rises.size} and falls {falls.size} times")
+    updates, codes = codes_after_falls(table, SETTLED)
+    settled = codes[updates < falls[0]][-REFERENCE:]
+    if settled.size < REFERENCE or np.any(settled != settled[0]):
+        raise measure.MeasureError(f"{path.name}: the held input does not settle ({list(settled)})")
+    correct = int(settled[0])
+    wrong = measure.wrong_wake_codes(rises[1:], falls, updates, codes, correct)
+    print(f"note: held input at code {correct}, {HELD_WAKES} wakes: {wrong} wrong codes")
+    return wrong
 
 
 if __name__ == "__main__":

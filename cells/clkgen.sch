@@ -11,6 +11,7 @@ E {}
 C {ipin.sym} -400 -300 0 0 {name=p_clk lab=clk}
 C {ipin.sym} -400 -280 0 0 {name=p_awake lab=awake}
 C {ipin.sym} -400 -260 0 0 {name=p_cal lab=cal}
+C {ipin.sym} -400 -40 0 0 {name=p_strobe_enable lab=strobe_enable}
 C {opin.sym} -400 -240 0 0 {name=p_trk lab=trk}
 C {opin.sym} -400 -220 0 0 {name=p_trkb lab=trkb}
 C {opin.sym} -400 -200 0 0 {name=p_ctrk lab=ctrk}
@@ -22,7 +23,7 @@ C {opin.sym} -400 -100 0 0 {name=p_phi_f lab=phi_f}
 C {iopin.sym} -400 -80 0 0 {name=p_vdda lab=vdda}
 C {iopin.sym} -400 -60 0 0 {name=p_vss lab=vss}
 T {Every pfet is 0.18 um long. At ff_hot a 0.15 um pfet leaks about 48 nA/um, which would spend the sleep current budget.} -400 -420 0 0 0.25 0.25 {}
-T {Asleep (awake low): track held on, rst high, phi_s and phi_f low.} -400 -390 0 0 0.25 0.25 {}
+T {Asleep (awake low): track held on, rst high, phi_s low. phi_f is gated by strobe_enable, which the logic raises only on the first gated clock fall after a wake.} -400 -390 0 0 0.25 0.25 {}
 T {Input buffer} 0 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M_clock_in_p
 L=0.18
@@ -138,7 +139,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1420 130 0 1 {name=l_M_strobe_gate_pb_D sig_type=std_logic lab=strobe_n}
-C {lab_pin.sym} 1380 100 0 0 {name=l_M_strobe_gate_pb_G sig_type=std_logic lab=awake}
+C {lab_pin.sym} 1380 100 0 0 {name=l_M_strobe_gate_pb_G sig_type=std_logic lab=strobe_enable}
 C {lab_pin.sym} 1420 70 0 1 {name=l_M_strobe_gate_pb_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1420 100 0 1 {name=l_M_strobe_gate_pb_B sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M_strobe_gate_na
@@ -160,7 +161,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 1 {name=l_M_strobe_gate_nb_D sig_type=std_logic lab=strobe_n_stack}
-C {lab_pin.sym} 1380 300 0 0 {name=l_M_strobe_gate_nb_G sig_type=std_logic lab=awake}
+C {lab_pin.sym} 1380 300 0 0 {name=l_M_strobe_gate_nb_G sig_type=std_logic lab=strobe_enable}
 C {lab_pin.sym} 1420 330 0 1 {name=l_M_strobe_gate_nb_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 300 0 1 {name=l_M_strobe_gate_nb_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 440 0 0 {name=M_strobe_d1_p

@@ -21,6 +21,9 @@ T {clk} -56 4 0 0 0.2 0.2 {}
 B 5 -82.5 27.5 -77.5 32.5 {name=awake dir=in}
 L 4 -80 30 -60 30 {}
 T {awake} -56 24 0 0 0.2 0.2 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=strobe_enable dir=in}
+L 4 -80 70 -60 70 {}
+T {strobe_enable} -56 64 0 0 0.2 0.2 {}
 B 5 -82.5 47.5 -77.5 52.5 {name=cal dir=in}
 L 4 -80 50 -60 50 {}
 T {cal} -56 44 0 0 0.2 0.2 {}

@@ -10,7 +10,9 @@ module kisfad_convert (
     input  logic [14:0] therm,
     output logic [4:0]  gray,
     output logic        clk_gated,
-    output logic        awake
+    output logic        awake,
+    output logic        track_enable,
+    output logic        strobe_enable
 );
 
     logic [1:0] en_sync;
@@ -33,6 +35,25 @@ module kisfad_convert (
         .enable    (awake),
         .clk_gated (clk_gated)
     );
+
+    // Phase enables. The clock generator starts tracking on the first gated
+    // rising edge and strobes the flash only after the first gated falling
+    // edge, so a wake never strobes the flash on an unsampled input. Both
+    // clear at once while awake is low, because the gate stops the clock on
+    // the edge on which awake falls.
+    always_ff @(posedge clk_gated or negedge awake) begin
+        if (!awake)
+            track_enable <= 1'b0;
+        else
+            track_enable <= awake;
+    end
+
+    always_ff @(negedge clk_gated or negedge awake) begin
+        if (!awake)
+            strobe_enable <= 1'b0;
+        else
+            strobe_enable <= track_enable;
+    end
 
     // Sign register. The sign comparator decides the next sample before the
     // output register samples, so the sign is taken on the flash strobe.

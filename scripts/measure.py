@@ -162,3 +162,29 @@ def wake_cycles(enable_time, update_times, codes, reference, period):
     if update_times[first] < enable_time:
         raise MeasureError("the output was correct before enable: the input did not change")
     return (update_times[first] - enable_time) / period
+
+
+def wrong_wake_codes(rises, falls, update_times, codes, correct):
+    """Codes after each enable rise, up to the next enable fall, that are
+    neither the code held through the sleep before it nor the correct one."""
+    codes = np.asarray(codes)
+    update_times = np.asarray(update_times, dtype=float)
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if codes.size == 0 or codes.shape != update_times.shape:
+        raise MeasureError("codes and update times differ in number or are empty")
+    if rises.size == 0:
+        raise MeasureError("enable never rises")
+    wrong = 0
+    for rise in rises:
+        before = np.nonzero(update_times < rise)[0]
+        if before.size == 0:
+            raise MeasureError("no code is held before enable rises")
+        held = codes[before[-1]]
+        later = falls[falls > rise]
+        end = later[0] if later.size else np.inf
+        window = codes[(update_times > rise) & (update_times < end)]
+        if window.size == 0:
+            raise MeasureError("no code is read between enable rising and falling")
+        wrong += int(np.count_nonzero((window != held) & (window != correct)))
+    return wrong

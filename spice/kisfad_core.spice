@@ -1,7 +1,8 @@
 * ==============================================================================
 * kisfad_core.spice  analog core: folding stage, flash, ladder, clocks
 * ==============================================================================
-.subckt kisfad_core inp inn calp caln refp refn clk_gated awake cal
+.subckt kisfad_core inp inn calp caln refp refn clk_gated awake track_enable
++ strobe_enable cal
 + st0 st1 st2 st3 st4 t1_0 t1_1 t1_2 t1_3 t1_4 t2_0 t2_1 t2_2 t2_3 t2_4 t3_0
 + t3_1 t3_2 t3_3 t3_4 t4_0 t4_1 t4_2 t4_3 t4_4 t5_0 t5_1 t5_2 t5_3 t5_4 t6_0
 + t6_1 t6_2 t6_3 t6_4 t7_0 t7_1 t7_2 t7_3 t7_4 t8_0 t8_1 t8_2 t8_3 t8_4 t9_0
@@ -14,8 +15,8 @@
 * ------------------------------------------------------------------------------
 * Clock generator
 * ------------------------------------------------------------------------------
-xclock clk_gated awake cal trk trkb ctrk ctrkb rst rstb phi_s phi_f vdda vss
-+ clkgen
+xclock clk_gated track_enable strobe_enable cal trk trkb ctrk ctrkb rst rstb phi_s
++ phi_f vdda vss clkgen
 
 * ------------------------------------------------------------------------------
 * Threshold ladder
@@ -51,13 +52,15 @@ xflash fp fn phi_f
 * ------------------------------------------------------------------------------
 * Estimates for the routing between blocks, about 0.2 fF/um of metal 2 over
 * the lengths of the planned floorplan; the bus inside the flash is in flash.
-cwire_phi_f  phi_f  vss 30f
-cwire_phi_s  phi_s  vss 10f
-cwire_trk    trk    vss 10f
-cwire_trkb   trkb   vss 10f
-cwire_rst    rst    vss 8f
-cwire_rstb   rstb   vss 8f
-cwire_fp     fp     vss 6f
-cwire_fn     fn     vss 6f
-cwire_awake  awake  vss 30f
+cwire_phi_f   phi_f          vss 30f
+cwire_phi_s   phi_s          vss 10f
+cwire_trk     trk            vss 10f
+cwire_trkb    trkb           vss 10f
+cwire_rst     rst            vss 8f
+cwire_rstb    rstb           vss 8f
+cwire_fp      fp             vss 6f
+cwire_fn      fn             vss 6f
+cwire_awake   awake          vss 30f
+cwire_track   track_enable   vss 20f
+cwire_strobe  strobe_enable  vss 20f
 .ends kisfad_core

@@ -116,19 +116,35 @@ LEVELS = [16, 24, 30]
 STARTS = [20.5e-9, 22e-9, 23.5e-9]
 
 
-def wake_record(path, enable, codes_at, stop=95e-9):
+HELD_EDGES = [3e-9, 45e-9, 85.5e-9, 120.5e-9, 161.7e-9, 196.7e-9, 238e-9, 273e-9, 314.2e-9]
+
+
+def enable_wave(time, edges):
+    """High after the first edge, toggling at each further one."""
+    return np.where(np.searchsorted(edges, time) % 2 == 1, VDD, 0.0)
+
+
+def wake_record(path, enable, codes_at, stop=95e-9, edges=None):
     """Gray updated at each clock fall to codes_at(fall time)."""
     time = np.arange(0, stop, 20e-12)
     falls = np.arange(2.5e-9, stop, PERIOD) + 0.05e-9
     bits = gray_bits(time, falls, [codes_at(fall) for fall in falls])
     columns = {"time": time, "v(clk)": clock(time),
-               "v(en)": np.where(time > enable, VDD, 0.0)}
+               "v(en)": enable_wave(time, edges or [enable])}
     for bit, wave in enumerate(bits):
         columns[f"v(gray{bit})"] = wave
     write_table(path, columns)
 
 
-def wake_records(folder, lags):
+def held_record(folder, strays=()):
+    """Code 22 from 30 ns on, with a stray code 25 at each given fall index."""
+    def held(fall):
+        index = int(round((fall - 2.55e-9) / PERIOD))
+        return 25 if index in strays else 22 if fall > 30e-9 else 0
+    wake_record(folder / "wake-held.dat", None, held, stop=350e-9, edges=HELD_EDGES)
+
+
+def wake_records(folder, lags, strays=()):
     def awake(fall):
         if fall < 40e-9:
             return 0
@@ -138,6 +154,7 @@ def wake_records(folder, lags):
         first = enable + lag * PERIOD
         wake_record(folder / f"wake-{case}.dat", enable,
                     lambda fall, first=first, code=code: code if fall >= first else 0)
+    held_record(folder, strays)
 
 
 def test_wake_takes_worst_case(tmp_path):
@@ -160,4 +177,23 @@ def test_wake_never_waking_fails(tmp_path):
 def test_wake_missing_case_fails(tmp_path):
     wake_records(tmp_path, [4.0, 4.0, 4.0])
     (tmp_path / "wake-2.dat").unlink()
+    assert run_post("wake_post.py", tmp_path).returncode != 0
+
+
+def test_wake_counts_wrong_codes_after_wakes(tmp_path):
+    # falls 17 and 48 follow the wakes at 85.5 and 238 ns; 12 lies in sleep
+    wake_records(tmp_path, [4.0, 4.0, 4.0], strays=(12, 17, 48))
+    result = run_post("wake_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["wrong_codes"] == 2
+
+
+def test_wake_held_input_without_strays(tmp_path):
+    wake_records(tmp_path, [4.0, 4.0, 4.0])
+    assert figures(run_post("wake_post.py", tmp_path).stdout)["wrong_codes"] == 0
+
+
+def test_wake_missing_held_record_fails(tmp_path):
+    wake_records(tmp_path, [4.0, 4.0, 4.0])
+    (tmp_path / "wake-held.dat").unlink()
     assert run_post("wake_post.py", tmp_path).returncode != 0

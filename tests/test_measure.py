@@ -181,3 +181,35 @@ def test_wake_with_unchanged_input_fails():
     updates = 7.5e-9 + 5e-9 * np.arange(4)
     with pytest.raises(measure.MeasureError):
         measure.wake_cycles(10e-9, updates, [20, 20, 20, 20], 20, 5e-9)
+
+
+def test_wrong_wake_codes_counts_strays_in_each_window():
+    updates = 2.5e-9 + 5e-9 * np.arange(20)
+    codes = [22] * 6 + [22, 25, 17, 22] + [22] * 4 + [22, 26, 22] + [22] * 3
+    rises = [30e-9, 70e-9]
+    falls = [50e-9, 90e-9]
+    assert measure.wrong_wake_codes(rises, falls, updates, codes, 22) == 3
+
+
+def test_wrong_wake_codes_accepts_held_and_correct_codes():
+    updates = 2.5e-9 + 5e-9 * np.arange(10)
+    codes = [9, 9, 9, 9, 9, 9, 22, 22, 22, 22]
+    assert measure.wrong_wake_codes([20e-9], [], updates, codes, 22) == 0
+
+
+def test_wrong_wake_codes_ignores_codes_in_sleep():
+    updates = 2.5e-9 + 5e-9 * np.arange(10)
+    codes = [22, 22, 22, 22, 30, 30, 22, 22, 22, 22]
+    assert measure.wrong_wake_codes([5e-9, 31e-9], [20e-9], updates, codes, 22) == 0
+
+
+def test_wrong_wake_codes_without_rise_fails():
+    updates = 2.5e-9 + 5e-9 * np.arange(4)
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_wake_codes([], [], updates, [22] * 4, 22)
+
+
+def test_wrong_wake_codes_without_held_code_fails():
+    updates = 2.5e-9 + 5e-9 * np.arange(4)
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_wake_codes([1e-9], [], updates, [22] * 4, 22)
