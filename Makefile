@@ -69,6 +69,28 @@ check: $(VENV)/done netlist logic test test-encoder
 	@cat signoff/pending
 
 # ------------------------------------------------------------------------------
+# Recorded runs, outside CI
+# ------------------------------------------------------------------------------
+# Each prints figures that the design notes quote with the command.
+SIGMA_RUN := signoff sim signoff/kisfad.toml offset --corner tt --samples 50
+
+.PHONY: sigma thresholds crossed
+
+sigma: $(VENV)/done netlist
+	$(SIGMA_RUN) -j 4 --out build/sigma
+	python3 scripts/offset_sigma.py build/sigma/spec/offset --run "make sigma ($(SIGMA_RUN))" \
+	    -o benches/offset_sigma.tsv
+
+thresholds: $(VENV)/done netlist
+	signoff sim signoff/records/characterise.toml core_thresholds --corner tt
+
+crossed: $(VENV)/done netlist logic
+	signoff sim signoff/records/characterise.toml $(CROSSED_BENCHES) -j 6 \
+	    --corner ss_hot,ff_hot_low,ff_cold_rc_high,ss_cold_rc_low
+
+CROSSED_BENCHES := track fold trim_sign trim_flash_outer sleep noise common_mode wake
+
+# ------------------------------------------------------------------------------
 # Later steps
 # ------------------------------------------------------------------------------
 layout model datasheet:

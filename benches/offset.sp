@@ -6,6 +6,9 @@ offset bench: untrimmed comparator thresholds
 
 .param vcm     = {vdd/2}
 .param period  = 5n
+* folding gain that the ladder taps are set for
+.param tap_gain = 0.8
+.csparam tap_gain = {tap_gain}
 
 * ------------------------------------------------------------------------------
 * Supplies, clock and references
@@ -15,12 +18,6 @@ v_vddd    vddd    0  {vdd}
 v_phi     phi_src 0  pulse(0 {vdd} 1n 100p 100p 2.4n {period})
 r_phi     phi_src phi 50
 v_mid     mid     0  {vcm}
-v_tp1     tp1     0  {vcm + 1 * 12.5m}
-v_tn1     tn1     0  {vcm - 1 * 12.5m}
-v_tp8     tp8     0  {vcm + 8 * 12.5m}
-v_tn8     tn8     0  {vcm - 8 * 12.5m}
-v_tp15    tp15    0  {vcm + 15 * 12.5m}
-v_tn15    tn15    0  {vcm - 15 * 12.5m}
 
 * mid-code 16
 v_code_hi code_hi 0  {vdd}
@@ -48,81 +45,112 @@ r_search error 0 1t
 .ends
 
 * ------------------------------------------------------------------------------
+* Flash comparator with its own search
+* ------------------------------------------------------------------------------
+* The taps sit at the nominal threshold of comparator k, so the search node
+* ends on its untrimmed error at the flash input.
+.subckt flash_search window step phi code_hi code_lo vdda vddd vss
++ k=1 unit_l=0.165
+x_search  q error window step threshold_search
+v_tp      tp     vss {vcm + k * 12.5m}
+v_tn      tn     vss {vcm - k * 12.5m}
+b_fp      fp_src vss v = {vcm} + (k * 25m + v(error)) / 2
+b_fn      fn_src vss v = {vcm} - (k * 25m + v(error)) / 2
+r_fp      fp_src fp 50
+r_fn      fn_src fn 50
+c_fp      fp vss 650f
+c_fn      fn vss 650f
+x_slice   fp fn tp tn phi code_lo code_lo code_lo code_lo code_hi q vdda vddd vss
++         flash_slice unit_w={flash_unit_w} unit_l={unit_l}
+x_load    q vss vss vddd vddd q_load sky130_fd_sc_hd__inv_1
+.ends flash_search
+
+* ------------------------------------------------------------------------------
 * Sign comparator
 * ------------------------------------------------------------------------------
-x_search_s  q_s error_s window step threshold_search
-b_inp_s     inp_src 0 v = {vcm} + v(error_s) / 2
-b_inn_s     inn_src 0 v = {vcm} - v(error_s) / 2
-r_inp_s     inp_src inp_s 50
-r_inn_s     inn_src inn_s 50
-c_inp_s     inp_s 0 650f
-c_inn_s     inn_s 0 650f
-x_sign      inp_s inn_s mid phi x_s y_s dp_s dn_s q_s vdda 0 sign_comp
+x_search_0  q_0 error_0 window step threshold_search
+b_inp_0     inp_src 0 v = {vcm} + v(error_0) / 2
+b_inn_0     inn_src 0 v = {vcm} - v(error_0) / 2
+r_inp_0     inp_src inp_0 50
+r_inn_0     inn_src inn_0 50
+c_inp_0     inp_0 0 650f
+c_inn_0     inn_0 0 650f
+x_sign      inp_0 inn_0 mid phi x_0 y_0 dp_0 dn_0 q_0 vdda 0 sign_comp
 
-* own bank pair, estimate of the unit until the folding stage sets it
-x_bank_xs   x_s code_lo code_lo code_lo code_lo code_hi 0 trim_bank unit_w=0.84 unit_l=0.15
-x_bank_ys   y_s code_hi code_hi code_hi code_hi code_lo 0 trim_bank unit_w=0.84 unit_l=0.15
+* own bank pair at mid-code, units as in the folding stage
+x_bank_x0   x_0 code_lo code_lo code_lo code_lo code_hi 0 trim_bank unit_w=0.42 unit_l=0.38
+x_bank_y0   y_0 code_hi code_hi code_hi code_hi code_lo 0 trim_bank unit_w=0.42 unit_l=0.38
 
 * chopper gate load, estimate
-c_dp_s      dp_s 0 10f
-c_dn_s      dn_s 0 10f
-x_load_s    q_s 0 0 vddd vddd q_load_s sky130_fd_sc_hd__inv_1
+c_dp_0      dp_0 0 10f
+c_dn_0      dn_0 0 10f
+x_load_0    q_0 0 0 vddd vddd q_load_0 sky130_fd_sc_hd__inv_1
 
 * ------------------------------------------------------------------------------
-* Flash comparators 1, 8 and 15
+* Flash comparators
 * ------------------------------------------------------------------------------
-x_search_1  q_1 error_1 window step threshold_search
-b_fp_1      fp_src_1 0 v = {vcm} + ( 1 * 25m + v(error_1)) / 2
-b_fn_1      fn_src_1 0 v = {vcm} - ( 1 * 25m + v(error_1)) / 2
-r_fp_1      fp_src_1 fp_1 50
-r_fn_1      fn_src_1 fn_1 50
-c_fp_1      fp_1 0 650f
-c_fn_1      fn_1 0 650f
-x_slice_1   fp_1 fn_1 tp1 tn1 phi code_lo code_lo code_lo code_lo code_hi q_1 vdda vddd 0
-+           flash_slice unit_w={flash_unit_w} unit_l={flash_unit_l_1}
-x_load_1    q_1 0 0 vddd vddd q_load_1 sky130_fd_sc_hd__inv_1
-
-x_search_8  q_8 error_8 window step threshold_search
-b_fp_8      fp_src_8 0 v = {vcm} + ( 8 * 25m + v(error_8)) / 2
-b_fn_8      fn_src_8 0 v = {vcm} - ( 8 * 25m + v(error_8)) / 2
-r_fp_8      fp_src_8 fp_8 50
-r_fn_8      fn_src_8 fn_8 50
-c_fp_8      fp_8 0 650f
-c_fn_8      fn_8 0 650f
-x_slice_8   fp_8 fn_8 tp8 tn8 phi code_lo code_lo code_lo code_lo code_hi q_8 vdda vddd 0
-+           flash_slice unit_w={flash_unit_w} unit_l={flash_unit_l_8}
-x_load_8    q_8 0 0 vddd vddd q_load_8 sky130_fd_sc_hd__inv_1
-
-x_search_15 q_15 error_15 window step threshold_search
-b_fp_15     fp_src_15 0 v = {vcm} + (15 * 25m + v(error_15)) / 2
-b_fn_15     fn_src_15 0 v = {vcm} - (15 * 25m + v(error_15)) / 2
-r_fp_15     fp_src_15 fp_15 50
-r_fn_15     fn_src_15 fn_15 50
-c_fp_15     fp_15 0 650f
-c_fn_15     fn_15 0 650f
-x_slice_15  fp_15 fn_15 tp15 tn15 phi code_lo code_lo code_lo code_lo code_hi q_15 vdda vddd 0
-+           flash_slice unit_w={flash_unit_w} unit_l={flash_unit_l_15}
-x_load_15   q_15 0 0 vddd vddd q_load_15 sky130_fd_sc_hd__inv_1
+x_flash_1   window step phi code_hi code_lo vdda vddd 0 flash_search k=1  unit_l={flash_unit_l_1}
+x_flash_2   window step phi code_hi code_lo vdda vddd 0 flash_search k=2  unit_l={flash_unit_l_2}
+x_flash_3   window step phi code_hi code_lo vdda vddd 0 flash_search k=3  unit_l={flash_unit_l_3}
+x_flash_4   window step phi code_hi code_lo vdda vddd 0 flash_search k=4  unit_l={flash_unit_l_4}
+x_flash_5   window step phi code_hi code_lo vdda vddd 0 flash_search k=5  unit_l={flash_unit_l_5}
+x_flash_6   window step phi code_hi code_lo vdda vddd 0 flash_search k=6  unit_l={flash_unit_l_6}
+x_flash_7   window step phi code_hi code_lo vdda vddd 0 flash_search k=7  unit_l={flash_unit_l_7}
+x_flash_8   window step phi code_hi code_lo vdda vddd 0 flash_search k=8  unit_l={flash_unit_l_8}
+x_flash_9   window step phi code_hi code_lo vdda vddd 0 flash_search k=9  unit_l={flash_unit_l_9}
+x_flash_10  window step phi code_hi code_lo vdda vddd 0 flash_search k=10 unit_l={flash_unit_l_10}
+x_flash_11  window step phi code_hi code_lo vdda vddd 0 flash_search k=11 unit_l={flash_unit_l_11}
+x_flash_12  window step phi code_hi code_lo vdda vddd 0 flash_search k=12 unit_l={flash_unit_l_12}
+x_flash_13  window step phi code_hi code_lo vdda vddd 0 flash_search k=13 unit_l={flash_unit_l_13}
+x_flash_14  window step phi code_hi code_lo vdda vddd 0 flash_search k=14 unit_l={flash_unit_l_14}
+x_flash_15  window step phi code_hi code_lo vdda vddd 0 flash_search k=15 unit_l={flash_unit_l_15}
 
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
 .control
-save v(error_s) v(error_1) v(error_8) v(error_15)
+save v(error_0) v(x_flash_1.error) v(x_flash_2.error) v(x_flash_3.error) v(x_flash_4.error) v(x_flash_5.error) v(x_flash_6.error) v(x_flash_7.error) v(x_flash_8.error) v(x_flash_9.error) v(x_flash_10.error) v(x_flash_11.error) v(x_flash_12.error) v(x_flash_13.error) v(x_flash_14.error) v(x_flash_15.error)
 tran 50p 66n
 
 * last decision at 61 ns, read after its update
-meas tran error_s  find v(error_s)  at=65.95n
-meas tran error_1  find v(error_1)  at=65.95n
-meas tran error_8  find v(error_8)  at=65.95n
-meas tran error_15 find v(error_15) at=65.95n
+meas tran error_0 find v(error_0) at=65.95n
+meas tran error_1 find v(x_flash_1.error) at=65.95n
+meas tran error_2 find v(x_flash_2.error) at=65.95n
+meas tran error_3 find v(x_flash_3.error) at=65.95n
+meas tran error_4 find v(x_flash_4.error) at=65.95n
+meas tran error_5 find v(x_flash_5.error) at=65.95n
+meas tran error_6 find v(x_flash_6.error) at=65.95n
+meas tran error_7 find v(x_flash_7.error) at=65.95n
+meas tran error_8 find v(x_flash_8.error) at=65.95n
+meas tran error_9 find v(x_flash_9.error) at=65.95n
+meas tran error_10 find v(x_flash_10.error) at=65.95n
+meas tran error_11 find v(x_flash_11.error) at=65.95n
+meas tran error_12 find v(x_flash_12.error) at=65.95n
+meas tran error_13 find v(x_flash_13.error) at=65.95n
+meas tran error_14 find v(x_flash_14.error) at=65.95n
+meas tran error_15 find v(x_flash_15.error) at=65.95n
 
-* flash errors referred to the ADC input through the nominal folding gain 0.8
-let sign_offset_mv   = 1000 * error_s
-let inner_offset_mv  = 1000 * error_1  / 0.8
-let middle_offset_mv = 1000 * error_8  / 0.8
-let outer_offset_mv  = 1000 * error_15 / 0.8
-let offset_mv        = outer_offset_mv
-print sign_offset_mv inner_offset_mv middle_offset_mv outer_offset_mv offset_mv
+* flash errors referred to the ADC input through the gain the taps assume
+let offset_0_mv = 1000 * error_0
+let offset_1_mv = 1000 * error_1 / tap_gain
+let offset_2_mv = 1000 * error_2 / tap_gain
+let offset_3_mv = 1000 * error_3 / tap_gain
+let offset_4_mv = 1000 * error_4 / tap_gain
+let offset_5_mv = 1000 * error_5 / tap_gain
+let offset_6_mv = 1000 * error_6 / tap_gain
+let offset_7_mv = 1000 * error_7 / tap_gain
+let offset_8_mv = 1000 * error_8 / tap_gain
+let offset_9_mv = 1000 * error_9 / tap_gain
+let offset_10_mv = 1000 * error_10 / tap_gain
+let offset_11_mv = 1000 * error_11 / tap_gain
+let offset_12_mv = 1000 * error_12 / tap_gain
+let offset_13_mv = 1000 * error_13 / tap_gain
+let offset_14_mv = 1000 * error_14 / tap_gain
+let offset_15_mv = 1000 * error_15 / tap_gain
+let offset_mv = offset_15_mv
+print offset_0_mv offset_1_mv offset_2_mv offset_3_mv offset_4_mv offset_5_mv
+print offset_6_mv offset_7_mv offset_8_mv offset_9_mv offset_10_mv
+print offset_11_mv offset_12_mv offset_13_mv offset_14_mv offset_15_mv
+print offset_mv
 .endc
 .end
