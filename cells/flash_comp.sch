@@ -336,3 +336,53 @@ C {lab_pin.sym} 1240 1760 0 1 {name=l_M_qb_nb_G sig_type=std_logic lab=q}
 C {lab_pin.sym} 1280 1790 0 0 {name=l_M_qb_nb_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 1760 0 0 {name=l_M_qb_nb_B sig_type=std_logic lab=vss}
 T {minimum size} 1400 1805 0 0 0.2 0.2 {}
+T {Kickback neutralisation} 1800 200 0 0 0.4 0.4 {}
+T {Each gate also sees the opposite integration node through a MOS capacitor, so the fall of x and y kicks fp and fn alike. Without it the fourteen other comparators kick the floating flash input by up to 16 mV at the ADC input while one decides.} 1800 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 320 0 0 {name=M_neutral_p
+L=0.15
+W=1.5
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1920 290 0 0 {name=l_M_neutral_p_D sig_type=std_logic lab=y}
+C {lab_pin.sym} 1880 320 0 1 {name=l_M_neutral_p_G sig_type=std_logic lab=fp}
+C {lab_pin.sym} 1920 350 0 0 {name=l_M_neutral_p_S sig_type=std_logic lab=y}
+C {lab_pin.sym} 1920 320 0 0 {name=l_M_neutral_p_B sig_type=std_logic lab=vss}
+T {half the input width; L = 0.15 keeps the gate load on fp small} 2040 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 320 0 0 {name=M_neutral_n
+L=0.15
+W=1.5
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 2320 290 0 0 {name=l_M_neutral_n_D sig_type=std_logic lab=x}
+C {lab_pin.sym} 2280 320 0 1 {name=l_M_neutral_n_G sig_type=std_logic lab=fn}
+C {lab_pin.sym} 2320 350 0 0 {name=l_M_neutral_n_S sig_type=std_logic lab=x}
+C {lab_pin.sym} 2320 320 0 0 {name=l_M_neutral_n_B sig_type=std_logic lab=vss}
+T {same as the fp side} 2440 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 320 0 0 {name=M_neutral_h
+L=0.15
+W=1.5
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 2720 290 0 0 {name=l_M_neutral_h_D sig_type=std_logic lab=x}
+C {lab_pin.sym} 2680 320 0 1 {name=l_M_neutral_h_G sig_type=std_logic lab=taph}
+C {lab_pin.sym} 2720 350 0 0 {name=l_M_neutral_h_S sig_type=std_logic lab=x}
+C {lab_pin.sym} 2720 320 0 0 {name=l_M_neutral_h_B sig_type=std_logic lab=vss}
+T {keeps the aux pair equal} 2840 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 320 0 0 {name=M_neutral_l
+L=0.15
+W=1.5
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 3120 290 0 0 {name=l_M_neutral_l_D sig_type=std_logic lab=y}
+C {lab_pin.sym} 3080 320 0 1 {name=l_M_neutral_l_G sig_type=std_logic lab=tapl}
+C {lab_pin.sym} 3120 350 0 0 {name=l_M_neutral_l_S sig_type=std_logic lab=y}
+C {lab_pin.sym} 3120 320 0 0 {name=l_M_neutral_l_B sig_type=std_logic lab=vss}
+T {keeps the aux pair equal} 3240 365 0 0 0.2 0.2 {}
