@@ -11,6 +11,7 @@ module kisfad_convert (
     output logic [4:0]  gray,
     output logic        clk_gated,
     output logic        awake,
+    output logic        ladder_on,
     output logic        track_enable,
     output logic        strobe_enable
 );
@@ -28,6 +29,10 @@ module kisfad_convert (
     end
 
     assign awake = en_sync[1];
+
+    // The ladder needs no synchronised enable, and its taps take several
+    // periods to settle from refp, so it starts on en itself.
+    assign ladder_on = en & rst_n;
 
     // clock gate
     kisfad_clock_gate clock_gate (

@@ -1,7 +1,7 @@
 * ==============================================================================
 * kisfad_core.spice  analog core: folding stage, flash, ladder, clocks
 * ==============================================================================
-.subckt kisfad_core inp inn calp caln refp refn clk_gated awake track_enable
+.subckt kisfad_core inp inn calp caln refp refn clk_gated ladder_on track_enable
 + strobe_enable cal
 + st0 st1 st2 st3 st4 t1_0 t1_1 t1_2 t1_3 t1_4 t2_0 t2_1 t2_2 t2_3 t2_4 t3_0
 + t3_1 t3_2 t3_3 t3_4 t4_0 t4_1 t4_2 t4_3 t4_4 t5_0 t5_1 t5_2 t5_3 t5_4 t6_0
@@ -21,7 +21,7 @@ xclock clk_gated track_enable strobe_enable cal trk trkb ctrk ctrkb rst rstb phi
 * ------------------------------------------------------------------------------
 * Threshold ladder
 * ------------------------------------------------------------------------------
-xladder refp refn awake mid
+xladder refp refn ladder_on mid
 + tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
 + tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15
 + vss ladder
@@ -60,7 +60,7 @@ cwire_rst     rst            vss 8f
 cwire_rstb    rstb           vss 8f
 cwire_fp      fp             vss 6f
 cwire_fn      fn             vss 6f
-cwire_awake   awake          vss 30f
+cwire_ladder  ladder_on      vss 30f
 cwire_track   track_enable   vss 20f
 cwire_strobe  strobe_enable  vss 20f
 .ends kisfad_core
