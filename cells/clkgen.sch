@@ -509,8 +509,8 @@ C {lab_pin.sym} 4220 130 0 1 {name=l_M_cal_inv_n_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4220 100 0 1 {name=l_M_cal_inv_n_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 240 0 0 {name=M_input_gate_pa
 L=0.18
-W=1.3
-nf=1
+W=6
+nf=3
 mult=1
 model=pfet_01v8
 spiceprefix=X}
@@ -518,11 +518,11 @@ C {lab_pin.sym} 4220 270 0 1 {name=l_M_input_gate_pa_D sig_type=std_logic lab=in
 C {lab_pin.sym} 4180 240 0 0 {name=l_M_input_gate_pa_G sig_type=std_logic lab=track_on}
 C {lab_pin.sym} 4220 210 0 1 {name=l_M_input_gate_pa_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 4220 240 0 1 {name=l_M_input_gate_pa_B sig_type=std_logic lab=vdda}
-T {series pair x2, trk driver load} 4320 230 0 0 0.2 0.2 {}
+T {series pair x2, drives the trk and trkb pre-drivers} 4320 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 340 0 0 {name=M_input_gate_pb
 L=0.18
-W=1.3
-nf=1
+W=6
+nf=3
 mult=1
 model=pfet_01v8
 spiceprefix=X}
@@ -532,8 +532,8 @@ C {lab_pin.sym} 4220 310 0 1 {name=l_M_input_gate_pb_S sig_type=std_logic lab=vd
 C {lab_pin.sym} 4220 340 0 1 {name=l_M_input_gate_pb_B sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 440 0 0 {name=M_input_gate_na
 L=0.15
-W=2
-nf=1
+W=9
+nf=5
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -543,8 +543,8 @@ C {lab_pin.sym} 4220 470 0 1 {name=l_M_input_gate_na_S sig_type=std_logic lab=in
 C {lab_pin.sym} 4220 440 0 1 {name=l_M_input_gate_na_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 540 0 0 {name=M_input_gate_nb
 L=0.15
-W=2
-nf=1
+W=9
+nf=5
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -554,8 +554,8 @@ C {lab_pin.sym} 4220 570 0 1 {name=l_M_input_gate_nb_S sig_type=std_logic lab=vs
 C {lab_pin.sym} 4220 540 0 1 {name=l_M_input_gate_nb_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 680 0 0 {name=M_cal_gate_pa
 L=0.18
-W=1.3
-nf=1
+W=6
+nf=3
 mult=1
 model=pfet_01v8
 spiceprefix=X}
@@ -563,11 +563,11 @@ C {lab_pin.sym} 4220 710 0 1 {name=l_M_cal_gate_pa_D sig_type=std_logic lab=cal_
 C {lab_pin.sym} 4180 680 0 0 {name=l_M_cal_gate_pa_G sig_type=std_logic lab=track_on}
 C {lab_pin.sym} 4220 650 0 1 {name=l_M_cal_gate_pa_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 4220 680 0 1 {name=l_M_cal_gate_pa_B sig_type=std_logic lab=vdda}
-T {series pair x2, ctrk driver load} 4320 670 0 0 0.2 0.2 {}
+T {series pair x2, drives the ctrk and ctrkb pre-drivers} 4320 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 780 0 0 {name=M_cal_gate_pb
 L=0.18
-W=1.3
-nf=1
+W=6
+nf=3
 mult=1
 model=pfet_01v8
 spiceprefix=X}
@@ -577,8 +577,8 @@ C {lab_pin.sym} 4220 750 0 1 {name=l_M_cal_gate_pb_S sig_type=std_logic lab=vdda
 C {lab_pin.sym} 4220 780 0 1 {name=l_M_cal_gate_pb_B sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 880 0 0 {name=M_cal_gate_na
 L=0.15
-W=2
-nf=1
+W=9
+nf=5
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -588,8 +588,8 @@ C {lab_pin.sym} 4220 910 0 1 {name=l_M_cal_gate_na_S sig_type=std_logic lab=cal_
 C {lab_pin.sym} 4220 880 0 1 {name=l_M_cal_gate_na_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 980 0 0 {name=M_cal_gate_nb
 L=0.15
-W=2
-nf=1
+W=9
+nf=5
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -623,31 +623,31 @@ C {lab_pin.sym} 4220 1220 0 1 {name=l_M_reset_inv_n_B sig_type=std_logic lab=vss
 T {Track drivers} 4900 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4900 0 0 0 {name=M_trk_drv_p
 L=0.18
-W=8
-nf=4
+W=48
+nf=24
 mult=1
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 4920 30 0 1 {name=l_M_trk_drv_p_D sig_type=std_logic lab=trk}
-C {lab_pin.sym} 4880 0 0 0 {name=l_M_trk_drv_p_G sig_type=std_logic lab=input_n}
+C {lab_pin.sym} 4880 0 0 0 {name=l_M_trk_drv_p_G sig_type=std_logic lab=input_d}
 C {lab_pin.sym} 4920 -30 0 1 {name=l_M_trk_drv_p_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 4920 0 0 1 {name=l_M_trk_drv_p_B sig_type=std_logic lab=vdda}
-T {60 fF of two sampling gates} 5020 -10 0 0 0.2 0.2 {}
+T {about 0.45 pF: two pass nfets and two pfet dummies} 5020 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4900 100 0 0 {name=M_trk_drv_n
 L=0.15
-W=3
-nf=2
+W=18
+nf=9
 mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 4920 70 0 1 {name=l_M_trk_drv_n_D sig_type=std_logic lab=trk}
-C {lab_pin.sym} 4880 100 0 0 {name=l_M_trk_drv_n_G sig_type=std_logic lab=input_n}
+C {lab_pin.sym} 4880 100 0 0 {name=l_M_trk_drv_n_G sig_type=std_logic lab=input_d}
 C {lab_pin.sym} 4920 130 0 1 {name=l_M_trk_drv_n_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4920 100 0 1 {name=l_M_trk_drv_n_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4900 240 0 0 {name=M_trkb_pre_p
 L=0.18
-W=1.3
-nf=1
+W=12
+nf=6
 mult=1
 model=pfet_01v8
 spiceprefix=X}
@@ -655,11 +655,11 @@ C {lab_pin.sym} 4920 270 0 1 {name=l_M_trkb_pre_p_D sig_type=std_logic lab=input
 C {lab_pin.sym} 4880 240 0 0 {name=l_M_trkb_pre_p_G sig_type=std_logic lab=input_n}
 C {lab_pin.sym} 4920 210 0 1 {name=l_M_trkb_pre_p_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 4920 240 0 1 {name=l_M_trkb_pre_p_B sig_type=std_logic lab=vdda}
-T {light load, keeps the skew small} 5020 230 0 0 0.2 0.2 {}
+T {drives the trkb driver, delay matched below} 5020 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4900 340 0 0 {name=M_trkb_pre_n
 L=0.15
-W=0.65
-nf=1
+W=4.5
+nf=3
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -669,8 +669,8 @@ C {lab_pin.sym} 4920 370 0 1 {name=l_M_trkb_pre_n_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4920 340 0 1 {name=l_M_trkb_pre_n_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4900 480 0 0 {name=M_trkb_drv_p
 L=0.18
-W=8
-nf=4
+W=48
+nf=24
 mult=1
 model=pfet_01v8
 spiceprefix=X}
@@ -678,11 +678,11 @@ C {lab_pin.sym} 4920 510 0 1 {name=l_M_trkb_drv_p_D sig_type=std_logic lab=trkb}
 C {lab_pin.sym} 4880 480 0 0 {name=l_M_trkb_drv_p_G sig_type=std_logic lab=input_p}
 C {lab_pin.sym} 4920 450 0 1 {name=l_M_trkb_drv_p_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 4920 480 0 1 {name=l_M_trkb_drv_p_B sig_type=std_logic lab=vdda}
-T {60 fF of two sampling gates} 5020 470 0 0 0.2 0.2 {}
+T {about 0.65 pF: two pass pfets and two nfet dummies} 5020 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4900 580 0 0 {name=M_trkb_drv_n
 L=0.15
-W=3
-nf=2
+W=18
+nf=9
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -692,31 +692,31 @@ C {lab_pin.sym} 4920 610 0 1 {name=l_M_trkb_drv_n_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4920 580 0 1 {name=l_M_trkb_drv_n_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4900 720 0 0 {name=M_ctrk_drv_p
 L=0.18
-W=8
-nf=4
+W=48
+nf=24
 mult=1
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 4920 750 0 1 {name=l_M_ctrk_drv_p_D sig_type=std_logic lab=ctrk}
-C {lab_pin.sym} 4880 720 0 0 {name=l_M_ctrk_drv_p_G sig_type=std_logic lab=cal_n}
+C {lab_pin.sym} 4880 720 0 0 {name=l_M_ctrk_drv_p_G sig_type=std_logic lab=cal_d}
 C {lab_pin.sym} 4920 690 0 1 {name=l_M_ctrk_drv_p_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 4920 720 0 1 {name=l_M_ctrk_drv_p_B sig_type=std_logic lab=vdda}
-T {60 fF of two sampling gates} 5020 710 0 0 0.2 0.2 {}
+T {about 0.45 pF: two pass nfets and two pfet dummies} 5020 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4900 820 0 0 {name=M_ctrk_drv_n
 L=0.15
-W=3
-nf=2
+W=18
+nf=9
 mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 4920 790 0 1 {name=l_M_ctrk_drv_n_D sig_type=std_logic lab=ctrk}
-C {lab_pin.sym} 4880 820 0 0 {name=l_M_ctrk_drv_n_G sig_type=std_logic lab=cal_n}
+C {lab_pin.sym} 4880 820 0 0 {name=l_M_ctrk_drv_n_G sig_type=std_logic lab=cal_d}
 C {lab_pin.sym} 4920 850 0 1 {name=l_M_ctrk_drv_n_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4920 820 0 1 {name=l_M_ctrk_drv_n_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4900 960 0 0 {name=M_ctrkb_pre_p
 L=0.18
-W=1.3
-nf=1
+W=12
+nf=6
 mult=1
 model=pfet_01v8
 spiceprefix=X}
@@ -724,11 +724,11 @@ C {lab_pin.sym} 4920 990 0 1 {name=l_M_ctrkb_pre_p_D sig_type=std_logic lab=cal_
 C {lab_pin.sym} 4880 960 0 0 {name=l_M_ctrkb_pre_p_G sig_type=std_logic lab=cal_n}
 C {lab_pin.sym} 4920 930 0 1 {name=l_M_ctrkb_pre_p_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 4920 960 0 1 {name=l_M_ctrkb_pre_p_B sig_type=std_logic lab=vdda}
-T {light load, keeps the skew small} 5020 950 0 0 0.2 0.2 {}
+T {drives the ctrkb driver, delay matched below} 5020 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4900 1060 0 0 {name=M_ctrkb_pre_n
 L=0.15
-W=0.65
-nf=1
+W=4.5
+nf=3
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -738,8 +738,8 @@ C {lab_pin.sym} 4920 1090 0 1 {name=l_M_ctrkb_pre_n_S sig_type=std_logic lab=vss
 C {lab_pin.sym} 4920 1060 0 1 {name=l_M_ctrkb_pre_n_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4900 1200 0 0 {name=M_ctrkb_drv_p
 L=0.18
-W=8
-nf=4
+W=48
+nf=24
 mult=1
 model=pfet_01v8
 spiceprefix=X}
@@ -747,11 +747,11 @@ C {lab_pin.sym} 4920 1230 0 1 {name=l_M_ctrkb_drv_p_D sig_type=std_logic lab=ctr
 C {lab_pin.sym} 4880 1200 0 0 {name=l_M_ctrkb_drv_p_G sig_type=std_logic lab=cal_p}
 C {lab_pin.sym} 4920 1170 0 1 {name=l_M_ctrkb_drv_p_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 4920 1200 0 1 {name=l_M_ctrkb_drv_p_B sig_type=std_logic lab=vdda}
-T {60 fF of two sampling gates} 5020 1190 0 0 0.2 0.2 {}
+T {about 0.65 pF: two pass pfets and two nfet dummies} 5020 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4900 1300 0 0 {name=M_ctrkb_drv_n
 L=0.15
-W=3
-nf=2
+W=18
+nf=9
 mult=1
 model=nfet_01v8
 spiceprefix=X}
@@ -828,3 +828,50 @@ C {lab_pin.sym} 4920 1990 0 1 {name=l_M_rstb_drv_n_D sig_type=std_logic lab=rstb
 C {lab_pin.sym} 4880 2020 0 0 {name=l_M_rstb_drv_n_G sig_type=std_logic lab=reset_p}
 C {lab_pin.sym} 4920 2050 0 1 {name=l_M_rstb_drv_n_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4920 2020 0 1 {name=l_M_rstb_drv_n_B sig_type=std_logic lab=vss}
+T {Skew match} 5600 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 0 0 0 {name=M_trk_delay_n
+L=0.15
+W=4.5
+nf=3
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 5620 -30 0 1 {name=l_M_trk_delay_n_D sig_type=std_logic lab=input_n}
+C {lab_pin.sym} 5580 0 0 0 {name=l_M_trk_delay_n_G sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 5620 30 0 1 {name=l_M_trk_delay_n_S sig_type=std_logic lab=input_d}
+C {lab_pin.sym} 5620 0 0 1 {name=l_M_trk_delay_n_B sig_type=std_logic lab=vss}
+T {always on: the delay of the trkb pre-inverter, so trk and trkb switch together} 5720 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 100 0 0 {name=M_trk_delay_p
+L=0.18
+W=12
+nf=6
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 5620 130 0 1 {name=l_M_trk_delay_p_D sig_type=std_logic lab=input_d}
+C {lab_pin.sym} 5580 100 0 0 {name=l_M_trk_delay_p_G sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5620 70 0 1 {name=l_M_trk_delay_p_S sig_type=std_logic lab=input_n}
+C {lab_pin.sym} 5620 100 0 1 {name=l_M_trk_delay_p_B sig_type=std_logic lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 240 0 0 {name=M_ctrk_delay_n
+L=0.15
+W=4.5
+nf=3
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 5620 210 0 1 {name=l_M_ctrk_delay_n_D sig_type=std_logic lab=cal_n}
+C {lab_pin.sym} 5580 240 0 0 {name=l_M_ctrk_delay_n_G sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 5620 270 0 1 {name=l_M_ctrk_delay_n_S sig_type=std_logic lab=cal_d}
+C {lab_pin.sym} 5620 240 0 1 {name=l_M_ctrk_delay_n_B sig_type=std_logic lab=vss}
+T {always on: the delay of the ctrkb pre-inverter, so ctrk and ctrkb switch together} 5720 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 340 0 0 {name=M_ctrk_delay_p
+L=0.18
+W=12
+nf=6
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 5620 370 0 1 {name=l_M_ctrk_delay_p_D sig_type=std_logic lab=cal_d}
+C {lab_pin.sym} 5580 340 0 0 {name=l_M_ctrk_delay_p_G sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5620 310 0 1 {name=l_M_ctrk_delay_p_S sig_type=std_logic lab=cal_n}
+C {lab_pin.sym} 5620 340 0 1 {name=l_M_ctrk_delay_p_B sig_type=std_logic lab=vdda}

@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2
 * ==============================================================================
-* sample_tg.sym  bootstrapped sampling switch onto Cs
+* sample_tg.sym  transmission gate onto Cs with charge-cancelling dummies
 * ==============================================================================
 }
 G {}

@@ -51,10 +51,10 @@ junction areas and estimated wire loads; nothing is extracted yet.
 
 The same run plants one circuit fault, the crossed chopper pair gated from the
 same sign output as the straight one (tests/faults/chopper_one_sign.patch), and
-function_typical fails under it as it must. In this cut the sampling switch is
-a bootstrapped nfet, not the transmission gate that the specification's
-technique names (KISFAD design notes, Section 1.2). That departure and every
-other open item stand with their reasons in signoff/pending.
+function_typical fails under it as it must. The sampling switches are low-Vt
+transmission gates with half-size dummies in antiphase, which take back the
+channel charge that the gate leaves on Cs (KISFAD design notes, Section 1.2).
+Every open item stands with its reason in signoff/pending.
 
 ## 3. Use
 
