@@ -13,22 +13,14 @@
 .param flash_unit_w=0.42
 
 * ------------------------------------------------------------------------------
-* One comparator with its trim bank pair
+* One comparator with its trim banks
 * ------------------------------------------------------------------------------
 .subckt flash_slice fp fn taph tapl phi t0 t1 t2 t3 t4 q vdda vddd vss
 + unit_w=0.42 unit_l=0.15
 xcomp   fp fn taph tapl phi x y q vdda vss flash_comp
 
-* code lines high make x small
-xbank_x x t0 t1 t2 t3 t4 vss trim_bank unit_w={unit_w} unit_l={unit_l}
-
-* complement for y
-xinv0   t0 vss vss vddd vddd tb0 sky130_fd_sc_hd__inv_1
-xinv1   t1 vss vss vddd vddd tb1 sky130_fd_sc_hd__inv_1
-xinv2   t2 vss vss vddd vddd tb2 sky130_fd_sc_hd__inv_1
-xinv3   t3 vss vss vddd vddd tb3 sky130_fd_sc_hd__inv_1
-xinv4   t4 vss vss vddd vddd tb4 sky130_fd_sc_hd__inv_1
-xbank_y y tb0 tb1 tb2 tb3 tb4 vss trim_bank unit_w={unit_w} unit_l={unit_l}
+* both banks, code drivers inside
+xbank   x y t0 t1 t2 t3 t4 vddd vss trim_bank unit_w={unit_w} unit_l={unit_l}
 .ends flash_slice
 
 * ------------------------------------------------------------------------------

@@ -34,15 +34,7 @@ xsign  csp csn mid phi_s sign_x sign_y dp dn sign_q vdda vss sign_comp
 
 * Longer units than the flash's, since no folding gain stands in front. The
 * length sets about 64 mV of range at ss_cold.
-xtrim_x  sign_x st0     st1     st2     st3     st4     vss trim_bank unit_w=0.42 unit_l=0.38
-xtrim_y  sign_y st0_bar st1_bar st2_bar st3_bar st4_bar vss trim_bank unit_w=0.42 unit_l=0.38
-
-* code complements
-xcode_0  st0 vss vss vddd vddd st0_bar sky130_fd_sc_hd__inv_1
-xcode_1  st1 vss vss vddd vddd st1_bar sky130_fd_sc_hd__inv_1
-xcode_2  st2 vss vss vddd vddd st2_bar sky130_fd_sc_hd__inv_1
-xcode_3  st3 vss vss vddd vddd st3_bar sky130_fd_sc_hd__inv_1
-xcode_4  st4 vss vss vddd vddd st4_bar sky130_fd_sc_hd__inv_1
+xtrim  sign_x sign_y st0 st1 st2 st3 st4 vddd vss trim_bank unit_w=0.42 unit_l=0.38
 
 * ------------------------------------------------------------------------------
 * Chopper and flash input reset
