@@ -1,6 +1,6 @@
-* trim_flash_fold: folding gain at the inner, middle and outer thresholds
+* trim_flash_fold: folding gain at five flash thresholds, both signs
 * ==============================================================================
-* trim_flash_fold.sp  folding gain at three flash thresholds
+* trim_flash_fold.sp  folding gain at five flash thresholds
 * ==============================================================================
 
 .include $ROOT/spice/fold_stage.spice
@@ -8,7 +8,6 @@
 
 .param vcm   = {vdd/2}
 .param lsb   = 31.25m
-.param fs    = 0.5
 .param hi    = {vdd}
 
 * ------------------------------------------------------------------------------
@@ -37,45 +36,25 @@ xclock  clk awake cal trk trkb ctrk ctrkb rst rstb phi_s phi_f vdda 0 clkgen
 * ------------------------------------------------------------------------------
 * Input samples, one a period
 * ------------------------------------------------------------------------------
-* Each level is held for two periods and read in the second, so that the
-* gain is the steady one that a calibration level sees: +1 LSB (0-1), -1 LSB
-* (2), +8 and -8 LSB (3-6), +15 and -15 LSB (7-10). Levels change 3 ns after
-* clk rises, after the latest end of track.
-.param level0  = {lsb}
-.param level1  = {lsb}
-.param level2  = {-lsb}
-.param level3  = {8*lsb}
-.param level4  = {8*lsb}
-.param level5  = {-8*lsb}
-.param level6  = {-8*lsb}
-.param level7  = {15*lsb}
-.param level8  = {15*lsb}
-.param level9  = {-15*lsb}
-.param level10 = {-15*lsb}
-vinp  inp_source  0  pwl(
-+  0.00n {vcm+level0/2}
-+   3.00n {vcm+level0/2}    3.10n {vcm+level1/2}
-+   8.00n {vcm+level1/2}    8.10n {vcm+level2/2}
-+  13.00n {vcm+level2/2}   13.10n {vcm+level3/2}
-+  18.00n {vcm+level3/2}   18.10n {vcm+level4/2}
-+  23.00n {vcm+level4/2}   23.10n {vcm+level5/2}
-+  28.00n {vcm+level5/2}   28.10n {vcm+level6/2}
-+  33.00n {vcm+level6/2}   33.10n {vcm+level7/2}
-+  38.00n {vcm+level7/2}   38.10n {vcm+level8/2}
-+  43.00n {vcm+level8/2}   43.10n {vcm+level9/2}
-+  48.00n {vcm+level9/2}   48.10n {vcm+level10/2})
-vinn  inn_source  0  pwl(
-+  0.00n {vcm-level0/2}
-+   3.00n {vcm-level0/2}    3.10n {vcm-level1/2}
-+   8.00n {vcm-level1/2}    8.10n {vcm-level2/2}
-+  13.00n {vcm-level2/2}   13.10n {vcm-level3/2}
-+  18.00n {vcm-level3/2}   18.10n {vcm-level4/2}
-+  23.00n {vcm-level4/2}   23.10n {vcm-level5/2}
-+  28.00n {vcm-level5/2}   28.10n {vcm-level6/2}
-+  33.00n {vcm-level6/2}   33.10n {vcm-level7/2}
-+  38.00n {vcm-level7/2}   38.10n {vcm-level8/2}
-+  43.00n {vcm-level8/2}   43.10n {vcm-level9/2}
-+  48.00n {vcm-level9/2}   48.10n {vcm-level10/2})
+* Five threshold levels, inner to outer, each held for two periods and read
+* in the second, so that the gain is the steady one that a calibration
+* level sees: +k LSB for two periods, then -k LSB for two. The levels
+* crowd inwards, where the gain bends; the gain between two of them is
+* interpolated. Levels change 3 ns after clk rises, after the latest end
+* of track.
+vlevel  level  0  pwl(
++    0.00n    31.25m
++    8.00n    31.25m    8.10n   -31.25m
++   18.00n   -31.25m   18.10n     62.5m
++   28.00n     62.5m   28.10n    -62.5m
++   38.00n    -62.5m   38.10n      125m
++   48.00n      125m   48.10n     -125m
++   58.00n     -125m   58.10n      250m
++   68.00n      250m   68.10n     -250m
++   78.00n     -250m   78.10n   468.75m
++   88.00n   468.75m   88.10n  -468.75m)
+binp   inp_source   0  v = {vcm} + v(level)/2
+binn   inn_source   0  v = {vcm} - v(level)/2
 vcalp  calp_source  0  {vcm}
 vcaln  caln_source  0  {vcm}
 rinp   inp_source   inp   50
@@ -112,23 +91,42 @@ xflash  fp fn phi_f
 + code_low code_low code_low code_low code_high
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdda vddd 0 flash
 
+* phi_s is high at t = 0: start the sign comparator decided, not balanced
+.nodeset v(xfold.dp)={hi} v(xfold.dn)=0
+
 * ------------------------------------------------------------------------------
 * Gain at the rising edge of phi_f
 * ------------------------------------------------------------------------------
 * The folded output is a magnitude: each level divides fp - fn by the size of
-* its input, and each figure is the smaller gain of the two signs.
+* its input, for each sign.
 vhalf  half  0  {vdd/2}
 .save v(fp) v(fn) v(phi_f) v(half)
-.tran 100p 55n
+* At the default 1e-3 the comparator nodes carry about 2 mV of solver error.
+.option reltol=1e-4
+* KLU runs this deck in 4.9 minutes at ff_hot instead of more than 7.
+.options klu
+.tran 100p 100n
 
-.meas tran fold_inner_plus   find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=2
-.meas tran fold_inner_minus  find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=3
-.meas tran fold_middle_plus  find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=5
-.meas tran fold_middle_minus find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=7
-.meas tran fold_outer_plus   find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=9
-.meas tran fold_outer_minus  find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=11
-.meas tran gain_inner   param='min(fold_inner_plus, fold_inner_minus)/lsb'
-.meas tran gain_middle  param='min(fold_middle_plus, fold_middle_minus)/(8*lsb)'
-.meas tran gain_outer   param='min(fold_outer_plus, fold_outer_minus)/(15*lsb)'
+.meas tran fold_plus_1   find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=2
+.meas tran fold_minus_1  find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=4
+.meas tran fold_plus_2   find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=6
+.meas tran fold_minus_2  find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=8
+.meas tran fold_plus_4   find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=10
+.meas tran fold_minus_4  find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=12
+.meas tran fold_plus_8   find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=14
+.meas tran fold_minus_8  find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=16
+.meas tran fold_plus_15  find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=18
+.meas tran fold_minus_15 find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=20
+
+.meas tran gain_plus_1   param='fold_plus_1/(1*lsb)'
+.meas tran gain_minus_1  param='fold_minus_1/(1*lsb)'
+.meas tran gain_plus_2   param='fold_plus_2/(2*lsb)'
+.meas tran gain_minus_2  param='fold_minus_2/(2*lsb)'
+.meas tran gain_plus_4   param='fold_plus_4/(4*lsb)'
+.meas tran gain_minus_4  param='fold_minus_4/(4*lsb)'
+.meas tran gain_plus_8   param='fold_plus_8/(8*lsb)'
+.meas tran gain_minus_8  param='fold_minus_8/(8*lsb)'
+.meas tran gain_plus_15  param='fold_plus_15/(15*lsb)'
+.meas tran gain_minus_15 param='fold_minus_15/(15*lsb)'
 
 .end

@@ -1,13 +1,18 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# trim_flash.py  flash comparator trim range and step
+# trim_flash.py  flash comparator trim range, steps and coverage
 # ==============================================================================
 import argparse
-import math
+import concurrent.futures
 import os
 import re
 import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from trim_measure import (CODES, LSB, SIGMA_FILE, TrimError,  # noqa: E402
+                          coverage, largest_step, read_figures, read_sigma,
+                          read_thresholds, smallest_step, trim_range)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -15,77 +20,102 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # Search settings
 # ------------------------------------------------------------------------------
 PERIOD_NS      = 5.0
-CODES          = list(range(32))
-MID_CODE       = 16
 FIRST_PERIODS  = 14        # wide search at code 0, reach 256 mV
 FIRST_STEP     = 0.128
 TRACK_PERIODS  = 9         # tracking search from the previous code, reach 16 mV
 TRACK_STEP     = 0.008
+TAP_STEP       = 0.025     # tap difference per comparator, V at the flash input
+LEVELS         = [1, 2, 4, 8, 15]      # levels of the fold run
 DEFAULT_SEARCH = [1, 8, 15]
+JOBS           = 4
 GAIN_NAMES     = ["gain_inner", "gain_middle", "gain_outer"]
-NUMBER         = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class TrimError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------
 # Reading ngspice output
 # ------------------------------------------------------------------------------
-def read_figures(text, names):
-    """Values printed as 'name = number'; every name must be there exactly."""
-    values = {}
-    for name in names:
-        match = re.search(r"^\s*%s\s*=\s*(\S+)" % re.escape(name), text, re.M)
-        if match is None:
-            raise TrimError("no value printed for %s" % name)
-        word = match.group(1)
-        if not re.fullmatch(NUMBER, word):
-            raise TrimError("garbled value for %s: %r" % (name, word))
-        value = float(word)
-        if not math.isfinite(value):
-            raise TrimError("value for %s is not finite" % name)
-        values[name] = value
-    return values
-
-
 def thresholds_from_output(text):
     """Threshold error in volts at the flash input, for each code."""
-    names = ["th_%d" % code for code in CODES]
+    return read_thresholds(text, "th_")
+
+
+def gains_from_output(text):
+    """Folding gain of each level of the fold run for both signs:
+    {level: (plus, minus)}."""
+    names = ["gain_%s_%d" % (sign, level) for level in LEVELS for sign in ("plus", "minus")]
     values = read_figures(text, names)
-    return [values[name] for name in names]
+    gains = {level: (values["gain_plus_%d" % level], values["gain_minus_%d" % level])
+             for level in LEVELS}
+    if min(min(pair) for pair in gains.values()) <= 0:
+        raise TrimError("a folding gain is not positive")
+    return gains
+
+
+def level_gains(gains, comparator):
+    """Gains of both signs at the threshold of a comparator, interpolated
+    linearly between the measured levels on either side."""
+    levels = sorted(gains)
+    if not levels or comparator < levels[0] or comparator > levels[-1]:
+        raise TrimError("no folding gain around level %d" % comparator)
+    if comparator in gains:
+        return gains[comparator]
+    upper = min(level for level in levels if level > comparator)
+    lower = max(level for level in levels if level < comparator)
+    share = (comparator - lower) / (upper - lower)
+    return tuple(low + share * (high - low) for low, high in zip(gains[lower], gains[upper]))
 
 
 # ------------------------------------------------------------------------------
-# Range and step
+# Range, steps and coverage
 # ------------------------------------------------------------------------------
 def comparator_trim(thresholds):
-    """Range and step in volts at the flash input. A higher code lowers the
-    threshold, so a trim that runs the other way gives a negative range."""
-    if len(thresholds) != len(CODES):
-        raise TrimError("expected %d thresholds, got %d" % (len(CODES), len(thresholds)))
-    down = thresholds[0] - thresholds[MID_CODE]
-    up = thresholds[MID_CODE] - thresholds[-1]
-    steps = [abs(thresholds[code + 1] - thresholds[code]) for code in CODES[:-1]]
-    return min(down, up), max(steps)
+    """Range, largest step and smallest step in volts at the flash input."""
+    return trim_range(thresholds), largest_step(thresholds), smallest_step(thresholds)
 
 
-def trim_figures(thresholds_by_comparator, gains):
-    """Worst range and step at the ADC input, in mV. The range is divided by
-    the largest folding gain and the step by the smallest."""
+def comparator_coverage(comparator, thresholds, pair, sigma_mv):
+    """Worst coverage over the gains of both signs at its level, at the ADC
+    input, in mV: (S, R_dir, coverage)."""
+    worst = None
+    for gain in pair:
+        at_input = [(comparator * TAP_STEP + value) / gain for value in thresholds]
+        result = coverage(at_input, comparator * LSB, sigma_mv / 1000)
+        if worst is None or result[2] < worst[2]:
+            worst = result
+    return tuple(1000 * value for value in worst)
+
+
+def trim_figures(thresholds_by_comparator, gains, sigma):
+    """Figures at the ADC input, in mV, each comparator through the folding
+    gain at its own threshold: range and smallest step through the larger
+    gain of the two signs, largest step through the smaller, coverage
+    through the worse."""
     if not thresholds_by_comparator:
         raise TrimError("no comparator was searched")
-    if len(gains) != 3 or min(gains) <= 0:
-        raise TrimError("three positive folding gains are needed, got %r" % (gains,))
-    largest, smallest = max(gains), min(gains)
     per_comparator = {}
     for comparator, thresholds in thresholds_by_comparator.items():
-        trim_range, step = comparator_trim(thresholds)
-        per_comparator[comparator] = (1000 * trim_range / largest, 1000 * step / smallest)
-    range_mv = min(value[0] for value in per_comparator.values())
-    step_mv = max(value[1] for value in per_comparator.values())
-    return range_mv, step_mv, per_comparator
+        if comparator not in sigma:
+            raise TrimError("no offset sigma for comparator %d" % comparator)
+        pair = level_gains(gains, comparator)
+        if min(pair) <= 0:
+            raise TrimError("folding gain of level %d is not positive" % comparator)
+        trim, step, least = comparator_trim(thresholds)
+        error, reach, margin = comparator_coverage(comparator, thresholds, pair, sigma[comparator])
+        per_comparator[comparator] = {
+            "range":     1000 * trim / max(pair),
+            "step":      1000 * step / min(pair),
+            "min_step":  1000 * least / max(pair),
+            "mid_error": error,
+            "reach":     reach,
+            "coverage":  margin,
+        }
+    figures = {
+        "range_mv":    min(value["range"] for value in per_comparator.values()),
+        "step_mv":     max(value["step"] for value in per_comparator.values()),
+        "min_step_mv": min(value["min_step"] for value in per_comparator.values()),
+        "coverage_mv": min(value["coverage"] for value in per_comparator.values()),
+    }
+    return figures, per_comparator
 
 
 def check_tracking(thresholds):
@@ -112,7 +142,9 @@ def schedule():
 
 
 def pwl(points):
-    return " ".join("%.4gn %.6g" % point for point in points)
+    """Times in ns to 1 ps: four significant digits merged the 100 ps edges
+    past 1000 ns into single time points."""
+    return " ".join("%.3fn %.6g" % point for point in points)
 
 
 def search_deck(comparator, header, netlist):
@@ -166,16 +198,20 @@ def search_deck(comparator, header, netlist):
               "+        unit_w={flash_unit_w} unit_l={flash_unit_l_%d}" % comparator,
               "x_load   q 0 0 vddd vddd q_load sky130_fd_sc_hd__inv_1",
               "",
+              "* solver error moved single thresholds by up to 4 mV at 1e-3",
+              ".option reltol=1e-4",
+              "",
               ".control",
+              "set num_threads=1",
               "save v(error)",
-              "tran 50p %.4gn" % (len(periods) * PERIOD_NS + 1.0)]
+              "tran 50p %.3fn" % (len(periods) * PERIOD_NS + 1.0)]
 
     # each code read after the update of its last decision
     last = {}
     for index, (code, _) in enumerate(periods):
         last[code] = index
     for code in CODES:
-        lines.append("meas tran th_%d find v(error) at=%.4gn" % (code, (last[code] + 1) * PERIOD_NS + 0.95))
+        lines.append("meas tran th_%d find v(error) at=%.3fn" % (code, (last[code] + 1) * PERIOD_NS + 0.95))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -198,11 +234,15 @@ def deck_for_signoff(path, header, netlist):
 # Simulation
 # ------------------------------------------------------------------------------
 def run_ngspice(deck_text, name, folder):
-    deck = os.path.join(folder, name + ".sp")
-    log = os.path.join(folder, name + ".log")
+    """One deck in its own run folder. A .spiceinit there would hide the one
+    that signoff gives, with one thread and its compatibility mode."""
+    run_folder = os.path.join(folder, name)
+    os.makedirs(run_folder, exist_ok=True)
+    deck = os.path.join(run_folder, name + ".sp")
+    log = os.path.join(run_folder, name + ".log")
     with open(deck, "w") as handle:
         handle.write(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=folder)
+    result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=run_folder)
     with open(log, "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -212,17 +252,27 @@ def run_ngspice(deck_text, name, folder):
     return result.stdout
 
 
-def folding_gains(options, header, netlist, folder):
-    if options.gains:
-        values = [float(word) for word in options.gains.split(",")]
-        print("folding gains from the command line, for trials only")
-        return values
-    fold_deck = os.path.join(ROOT, "benches", "trim_flash_fold.sp")
-    if not os.path.exists(fold_deck):
+def fold_deck(header, netlist):
+    path = os.path.join(ROOT, "benches", "trim_flash_fold.sp")
+    if not os.path.exists(path):
         raise TrimError("benches/trim_flash_fold.sp is missing, so there are no folding gains")
-    output = run_ngspice(deck_for_signoff(fold_deck, header, netlist), "trim_flash_fold", folder)
-    values = read_figures(output, GAIN_NAMES)
-    return [values[name] for name in GAIN_NAMES]
+    return deck_for_signoff(path, header, netlist)
+
+
+def run_all(decks, folder, jobs):
+    """Outputs of the named decks, at most jobs at once; the first failure
+    stops the rest."""
+    outputs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        running = {pool.submit(run_ngspice, text, name, folder): name for name, text in decks}
+        try:
+            for done in concurrent.futures.as_completed(running):
+                outputs[running[done]] = done.result()
+        except BaseException:
+            for future in running:
+                future.cancel()
+            raise
+    return outputs
 
 
 # ------------------------------------------------------------------------------
@@ -231,12 +281,13 @@ def folding_gains(options, header, netlist, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--comparators", default=",".join(str(k) for k in DEFAULT_SEARCH))
-    parser.add_argument("--gains", help="inner,middle,outer gains, for trials without the fold deck")
+    parser.add_argument("--gain", type=float, help="one folding gain for every level, for trials without the fold deck")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="decks at once, one thread each")
     options = parser.parse_args(argv)
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
+        header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
+        netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
+        folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
     except KeyError as missing:
         print("trim_flash: %s is not set" % missing, file=sys.stderr)
         return 1
@@ -244,30 +295,43 @@ def main(argv=None):
         comparators = [int(word) for word in options.comparators.split(",")]
         if any(k < 1 or k > 15 for k in comparators):
             raise TrimError("comparators are numbered 1 to 15")
-        gains = folding_gains(options, header, netlist, folder)
+        if not 1 <= options.jobs <= JOBS:
+            raise TrimError("at most %d decks at once" % JOBS)
+        sigma = read_sigma(os.path.join(ROOT, SIGMA_FILE))
 
-        # searches
+        # fold run and searches
+        decks = [("trim_flash_%d" % k, search_deck(k, header, netlist)) for k in comparators]
+        if options.gain is None:
+            decks.insert(0, ("trim_flash_fold", fold_deck(header, netlist)))
+        outputs = run_all(decks, folder, options.jobs)
+        if options.gain is None:
+            gains = gains_from_output(outputs["trim_flash_fold"])
+        else:
+            print("folding gain from the command line, for trials only")
+            gains = {level: (options.gain, options.gain) for level in LEVELS}
         thresholds = {}
         for comparator in comparators:
-            output = run_ngspice(search_deck(comparator, header, netlist), "trim_flash_%d" % comparator, folder)
-            thresholds[comparator] = thresholds_from_output(output)
+            thresholds[comparator] = thresholds_from_output(outputs["trim_flash_%d" % comparator])
             check_tracking(thresholds[comparator])
 
-        range_mv, step_mv, per_comparator = trim_figures(thresholds, gains)
+        figures, per_comparator = trim_figures(thresholds, gains, sigma)
     except (TrimError, ValueError, OSError) as error:
         print("trim_flash: %s" % error, file=sys.stderr)
         return 1
 
     # figures
     print("searched comparators: %s" % ", ".join(str(k) for k in comparators))
-    for name, value in zip(GAIN_NAMES, gains):
-        print("%s = %.4f" % (name, value))
+    for level in LEVELS:
+        print("gain_plus_%d = %.4f" % (level, gains[level][0]))
+        print("gain_minus_%d = %.4f" % (level, gains[level][1]))
+    for name, level in zip(GAIN_NAMES, (1, 8, 15)):
+        print("%s = %.4f" % (name, min(gains[level])))
     for comparator in comparators:
-        trim_range, step = per_comparator[comparator]
-        print("range_%d_mv = %.3f" % (comparator, trim_range))
-        print("step_%d_mv = %.3f" % (comparator, step))
-    print("range_mv = %.3f" % range_mv)
-    print("step_mv = %.3f" % step_mv)
+        values = per_comparator[comparator]
+        for key in ("range", "step", "min_step", "mid_error", "reach", "coverage"):
+            print("%s_%d_mv = %.3f" % (key, comparator, values[key]))
+    for name in ("range_mv", "step_mv", "min_step_mv", "coverage_mv"):
+        print("%s = %.3f" % (name, figures[name]))
     return 0
 
 
