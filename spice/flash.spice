@@ -6,10 +6,14 @@
 * Trim unit of each comparator
 * ------------------------------------------------------------------------------
 * A higher code lowers the threshold. The unit length sets the step of each
-* comparator, for a range of 70 mV at ss_cold at the ADC input.
-.param flash_unit_l_1=0.165 flash_unit_l_2=0.165 flash_unit_l_3=0.165 flash_unit_l_4=0.165 flash_unit_l_5=0.165
-.param flash_unit_l_6=0.165 flash_unit_l_7=0.165 flash_unit_l_8=0.160 flash_unit_l_9=0.160 flash_unit_l_10=0.160
-.param flash_unit_l_11=0.160 flash_unit_l_12=0.160 flash_unit_l_13=0.160 flash_unit_l_14=0.160 flash_unit_l_15=0.160
+* comparator at the ADC input, through the folding gain of its own level: the
+* largest step at ff_hot about 7.5 mV and the range at ss_cold at least 63 mV,
+* since the two budgets of 7 and 70 mV can't both hold. Comparators 1 and 12 to
+* 15 take the shorter unit, comparator 1 for its low gain at ff_hot and the
+* outer ones for their larger steps at the flash input.
+.param flash_unit_l_1=0.155 flash_unit_l_2=0.160 flash_unit_l_3=0.160 flash_unit_l_4=0.160 flash_unit_l_5=0.160
+.param flash_unit_l_6=0.160 flash_unit_l_7=0.160 flash_unit_l_8=0.160 flash_unit_l_9=0.160 flash_unit_l_10=0.160
+.param flash_unit_l_11=0.160 flash_unit_l_12=0.155 flash_unit_l_13=0.155 flash_unit_l_14=0.155 flash_unit_l_15=0.155
 .param flash_unit_w=0.42
 
 * ------------------------------------------------------------------------------

@@ -33,7 +33,7 @@ xcs_negative_4  csn vss sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 MF=1 m=1
 xsign  csp csn mid phi_s sign_x sign_y dp dn sign_q vdda vss sign_comp
 
 * Longer units than the flash's, since no folding gain stands in front. The
-* length sets about 64 mV of range at ss_cold.
+* length sets 63 mV of range at ss_cold and a largest step of 7.6 mV at ff_hot.
 xtrim  sign_x sign_y st0 st1 st2 st3 st4 vddd vss trim_bank unit_w=0.42 unit_l=0.38
 
 * ------------------------------------------------------------------------------
