@@ -51,6 +51,54 @@ of the same deck; with reltol 1e-4 (or a 5 ps step) the thresholds agree to
 the sign trim bench. The circuit's own memory after a 100 mV sample is 1 to
 2 mV.
 
+**Sign trim reversed at the bit-4 carry.** Code 15 put the sign threshold at
++4.99 mV and code 16 at +5.26 mV at tt, where it should fall by about 6 mV,
+and the step reversed at ff_hot too. The true code lines came from the
+bench's 100 ohm sources and the complement lines from single inv_1 cells.
+The integration node kicks each line through its bank, and a line moves by
+its driver's resistance times its bank's capacitance, so the sixteen units of
+bit 4 on one weak complement line lost more of their weight than the fifteen
+units of bits 0 to 3, spread over four. Fix: the trim bank holds both banks
+and, for each bit, two equal kit inverters, one for each line, with an inv_1
+ahead of the true line's driver, so that benches and registers drive the
+same cells. Every sign step is now of one sign at every corner (Section 2.2).
+
+**Binary-sized code drivers tripled the comparator search.** Drivers of
+inv_1, inv_2, inv_4, inv_8 and inv_16 keep the line time constant equal for
+every bit, but the kit draws an inverter as one device a finger, so each
+comparator carried 134 driver devices against the 10 of the first cut. One
+flash search (comparator 1 at ff_hot, a scratch deck of the trim_flash
+search) took 127 s instead of 47 s, and a fold deck holding all fifteen
+levels ran past 20 minutes. Fix: inv_1 on bits 0 to 2, inv_2 on bit 3 and
+inv_4 on bit 4, 46 devices a comparator; the carry 15 to 16 of that search
+moved from 5.78 to 5.66 mV at the flash input against a mean step of 5.87 mV,
+while inv_1 on every bit dropped it to 3.22 mV. The fold deck holds five
+levels and runs on KLU, 4.2 minutes at ff_hot.
+
+**Sign trim steps read to 0.5 mV.** The sign search ended each code with a
+0.25 mV step on a 0.25 mV grid, so a step was read to about 0.5 mV: 8.30 mV
+at ff_hot with binary-sized drivers, and 7.81 mV in the same circuit with a
+0.0625 mV last step (``signoff sim signoff/kisfad.toml trim_sign --corner
+ff_hot``). Fix: eight trials a code, from 8 mV down to 0.0625 mV.
+
+**The flash search lost its edges past 1 us.** The times of the search
+deck's piecewise-linear sources were written to four significant digits, so
+from code 22 on the 100 ps edges of the code lines and of the search step
+collapsed to single time points, and ngspice warned of non-increasing times.
+Fix: times to 1 ps.
+
+**Sign trim operating point through the transient fallback.** The search
+level sat on a capacitor fed by a current source, a node with no DC path, so
+the operating point failed and ngspice fell back to a transient one; phi_s is
+high at t = 0, and the sign comparator then balanced its outputs near 0.77 V.
+Fix: 1 Tohm across the level capacitor (1 s against the 1 ps of a run) and a
+nodeset that starts the comparator decided.
+
+**A run folder's .spiceinit hid signoff's.** The flash trim command ran each
+deck in its own folder with a .spiceinit of its own, which took the place of
+the one that signoff gives, so the decks ran without its compatibility mode.
+Fix: no .spiceinit in the run folders.
+
 **Sign comparator too slow at 3x the flash widths.** It took 1.3 to 2 ns for
 1 LSB. Fix: its own strong tail and short input devices, 0.27 ns at ss_cold.
 
@@ -192,7 +240,122 @@ ff_hot with no margin. The block budgets of 70 mV and 7 mV do not both hold:
 I/gm of the current-limited pairs still rises about 1.6 times from ss_cold to
 ff_hot, close to the ratio of absolute temperatures (1.41) that sets its floor.
 
-2.2 Simulation time
+2.2 Trim with equal code drivers
+--------------------------------
+
+With both code lines of every bit driven by equal kit inverters, the trim was
+measured again on every comparator at the three corners, with the searches at
+reltol 1e-4 and the sign search read to 0.0625 mV. Each flash figure is
+divided by the folding gain at that comparator's own threshold, from a fold
+run of the same corner that holds five levels (1, 2, 4, 8 and 15 LSB) for two
+periods each and interpolates between them; the range and the smallest step
+take the larger gain of the two signs, the largest step the smaller. The
+flash units were shortened for the step at ff_hot (comparator 1 from 0.165 to
+0.155 um, 2 to 7 from 0.165 to 0.160 um, 12 to 15 from 0.160 to 0.155 um); the
+sign unit stayed at 0.42/0.38 um. The figures are listed in the following
+table, each from ``signoff sim signoff/kisfad.toml BENCH --corner CORNER``.
+Referred as in the first cut, every comparator through the smallest or the
+largest gain of three levels, the same flash runs read a largest step of
+7.81 mV at ff_hot and a range of 62.8 mV at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Range
+     - Largest step
+     - Smallest step
+   * - trim_sign
+     - tt
+     - 82.6 mV
+     - 5.82 mV
+     - 4.94 mV
+   * - trim_sign
+     - ss_cold
+     - 63.0 mV
+     - 4.32 mV
+     - 3.95 mV
+   * - trim_sign
+     - ff_hot
+     - 102.3 mV
+     - 7.64 mV
+     - 5.99 mV
+   * - trim_flash
+     - tt
+     - 85.8 mV (comparator 1)
+     - 6.26 mV
+     - 5.55 mV
+   * - trim_flash
+     - ss_cold
+     - 63.8 mV (comparator 1)
+     - 4.97 mV
+     - 4.18 mV
+   * - trim_flash
+     - ff_hot
+     - 103.8 mV (comparator 12)
+     - 7.46 mV (comparator 10)
+     - 6.69 mV
+
+Every step now runs the way of the trim at every corner, and the locked rows
+hold with 3.0 to 3.8 mV of range and 0.36 to 0.54 mV of step to spare. The
+block budgets of 70 mV and 7 mV still do not both hold, as before: at ff_hot
+the flash steps of all fifteen comparators lie between 7.30 and 7.46 mV, and
+the sign steps alternate between about 6.1 and 7.6 mV from one code to the
+next. The alternation is not the search's resolution, which is 0.0625 mV; its
+cause is not found yet, and it sets the sign comparator's largest step.
+
+2.3 Trim coverage
+-----------------
+
+The coverage of each comparator is R_dir - \|S\| - 4 sigma at the ADC input
+(architecture, Section 5.3), where S is the error of its mid-code threshold
+from the ideal and R_dir is the range from code 16 to the end code that
+corrects it. Until the offset bench has measured every comparator over 50
+samples, benches/offset_sigma.tsv holds 16.3 mV, the outer comparator's sigma
+from 20 samples of the first cut, for all sixteen. The worst coverage of each
+bench at each corner is listed in the following table, from the same runs as
+Section 2.2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Worst coverage
+     - Comparator, S, R_dir
+   * - trim_sign
+     - tt
+     - 19.7 mV
+     - sign, -2.6 mV, 87.5 mV
+   * - trim_sign
+     - ss_cold
+     - -0.27 mV
+     - sign, -2.1 mV, 67.1 mV
+   * - trim_sign
+     - ff_hot
+     - 39.8 mV
+     - sign, -2.7 mV, 107.7 mV
+   * - trim_flash
+     - tt
+     - 3.4 mV
+     - 15, -26.8 mV, 95.4 mV
+   * - trim_flash
+     - ss_cold
+     - -31.2 mV
+     - 15, -41.7 mV, 75.7 mV
+   * - trim_flash
+     - ff_hot
+     - 34.6 mV
+     - 15, -13.9 mV, 113.6 mV
+
+Every flash mid-code threshold sits low, and more so further out: the taps
+are set for a folding gain of 0.8, while the held levels see 0.817 to 0.843
+at tt and 0.861 to 0.875 at ss_cold, so the coverage falls from comparator 1
+to 15. The trim itself now gives 68 to 76 mV towards the correction at
+ss_cold; the rest of the budget belongs to the taps and to sigma.
+
+2.4 Simulation time
 -------------------
 
 The CPU times that set the bench budgets were measured as follows.
@@ -258,7 +421,34 @@ minutes for the spec check and 9.2 for the planted fault, with the same
 figures. With the flash trim bench searching all fifteen comparators the whole
 CI run took 23.0 minutes (12.9 for the spec check, 9.4 for the fault).
 
-2.3 Leakage
+At reltol 1e-4 the trim benches take longer, as listed in the following
+table for the runs of Section 2.2, made beside other work on the same
+machine. The flash trim command runs its fold deck and its fifteen searches
+as single-thread decks, each in its own folder; these runs used two at once,
+and CI's four leave the fold deck as the longest, about 4 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Wall time
+     - Run
+   * - trim_sign, 260 periods
+     - 7.3 min (ss_cold), 7.5 min (ff_hot)
+     - ``signoff sim signoff/kisfad.toml trim_sign --corner ss_cold``, and
+       ``--corner ff_hot``
+   * - trim_flash fold deck, 20 periods, KLU
+     - 4.1 min (ss_cold), 4.2 min (ff_hot)
+     - ``signoff sim signoff/kisfad.toml trim_flash --corner ss_cold``, and
+       ``--corner ff_hot``, two decks at once
+   * - one flash comparator search, 293 periods
+     - 30 to 40 s (ss_cold), 33 to 50 s (ff_hot)
+     - the same runs
+   * - trim_flash, fold and fifteen searches, two decks at once
+     - 6.2 min (ss_cold), 7.1 min (ff_hot)
+     - the same runs
+
+2.5 Leakage
 -----------
 
 The off-state leakage of single devices at ff_hot (Vgs = 0, Vds = 1.9 V), which
