@@ -3,6 +3,8 @@ common_mode: outer threshold against input common mode
 * common_mode.sp  outer flash threshold against a 10 mV common-mode shift
 * ==============================================================================
 .include $ROOT/spice/flash.spice
+.include $ROOT/benches/reference.spice
+.csparam tap_gain = {tap_gain}
 
 .param vcm     = {vdd/2}
 .param shift   = 10m
@@ -16,8 +18,8 @@ v_vddd    vddd    0  {vdd}
 v_phi     phi_src 0  pulse(0 {vdd} 1n 100p 100p 2.4n {period})
 r_phi     phi_src phi 50
 v_mid     mid     0  {vcm}
-v_tp15    tp15    0  {vcm + 15 * 12.5m}
-v_tn15    tn15    0  {vcm - 15 * 12.5m}
+v_tp15    tp15    0  {vcm + 15 * tap_unit}
+v_tn15    tn15    0  {vcm - 15 * tap_unit}
 
 * mid-code 16
 v_code_hi code_hi 0  {vdd}
@@ -48,8 +50,8 @@ r_search error 0 1t
 * Flash comparator 15, nominal and shifted common mode
 * ------------------------------------------------------------------------------
 x_search_n  q_n error_n window step threshold_search
-b_fp_n      fp_src_n 0 v = {vcm} + (15 * 25m + v(error_n)) / 2
-b_fn_n      fn_src_n 0 v = {vcm} - (15 * 25m + v(error_n)) / 2
+b_fp_n      fp_src_n 0 v = {vcm} + (15 * {2 * tap_unit} + v(error_n)) / 2
+b_fn_n      fn_src_n 0 v = {vcm} - (15 * {2 * tap_unit} + v(error_n)) / 2
 r_fp_n      fp_src_n fp_n 50
 r_fn_n      fn_src_n fn_n 50
 c_fp_n      fp_n 0 650f
@@ -59,8 +61,8 @@ x_slice_n   fp_n fn_n tp15 tn15 phi code_lo code_lo code_lo code_lo code_hi q_n 
 x_load_n    q_n 0 0 vddd vddd q_load_n sky130_fd_sc_hd__inv_1
 
 x_search_c  q_c error_c window step threshold_search
-b_fp_c      fp_src_c 0 v = {vcm + shift} + (15 * 25m + v(error_c)) / 2
-b_fn_c      fn_src_c 0 v = {vcm + shift} - (15 * 25m + v(error_c)) / 2
+b_fp_c      fp_src_c 0 v = {vcm + shift} + (15 * {2 * tap_unit} + v(error_c)) / 2
+b_fn_c      fn_src_c 0 v = {vcm + shift} - (15 * {2 * tap_unit} + v(error_c)) / 2
 r_fp_c      fp_src_c fp_c 50
 r_fn_c      fn_src_c fn_c 50
 c_fp_c      fp_c 0 650f
@@ -80,8 +82,8 @@ tran 50p 66n
 meas tran error_n find v(error_n) at=65.95n
 meas tran error_c find v(error_c) at=65.95n
 
-* referred to the ADC input through the nominal folding gain 0.8, in LSB
-let shift_mv  = 1000 * (error_c - error_n) / 0.8
+* referred to the ADC input through the folding gain the taps assume, in LSB
+let shift_mv  = 1000 * (error_c - error_n) / tap_gain
 let shift_lsb = abs(shift_mv) / 31.25
 print shift_mv shift_lsb
 .endc

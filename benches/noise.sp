@@ -6,6 +6,8 @@ noise bench: flash comparator decision noise
 * comparator 1 held in integration, integrated up to 1/(2*t_int), where t_int
 * is the integration time of the same comparator clocked in a transient.
 .include $ROOT/spice/flash.spice
+.include $ROOT/benches/reference.spice
+.csparam tap_gain = {tap_gain}
 
 .param vcm     = {vdd/2}
 .param k       = 1
@@ -17,13 +19,13 @@ noise bench: flash comparator decision noise
 v_vdda    vdda    0  {vdd}
 v_vddd    vddd    0  {vdd}
 v_cm      cm      0  {vcm}
-v_tp      tp      0  {vcm + k * 12.5m}
-v_tn      tn      0  {vcm - k * 12.5m}
+v_tp      tp      0  {vcm + k * tap_unit}
+v_tn      tn      0  {vcm - k * tap_unit}
 v_code_hi code_hi 0  {vdd}
 v_code_lo code_lo 0  0
 
 * differential input at the threshold, noiseless split
-v_in      in      0  dc {k * 25m} ac 1
+v_in      in      0  dc {k * 2 * tap_unit} ac 1
 e_fp      fp_src  cm in 0  0.5
 e_fn      fn_src  cm in 0 -0.5
 
@@ -80,8 +82,8 @@ delete all
 noise v(x_held.x, x_held.y) v_in dec 20 1k $f_max
 setplot noise2
 
-* referred to the ADC input through the nominal folding gain 0.8
-let noise_mv = 1000 * inoise_total / 0.8
+* referred to the ADC input through the folding gain the taps assume
+let noise_mv = 1000 * inoise_total / tap_gain
 print noise_mv
 .endc
 .end

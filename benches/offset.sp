@@ -3,11 +3,10 @@ offset bench: untrimmed comparator thresholds
 * offset.sp  untrimmed comparator thresholds under mismatch
 * ==============================================================================
 .include $ROOT/spice/flash.spice
+.include $ROOT/benches/reference.spice
 
 .param vcm     = {vdd/2}
 .param period  = 5n
-* folding gain that the ladder taps are set for
-.param tap_gain = 0.8
 .csparam tap_gain = {tap_gain}
 
 * ------------------------------------------------------------------------------
@@ -52,10 +51,10 @@ r_search error 0 1t
 .subckt flash_search window step phi code_hi code_lo vdda vddd vss
 + k=1 unit_l=0.165
 x_search  q error window step threshold_search
-v_tp      tp     vss {vcm + k * 12.5m}
-v_tn      tn     vss {vcm - k * 12.5m}
-b_fp      fp_src vss v = {vcm} + (k * 25m + v(error)) / 2
-b_fn      fn_src vss v = {vcm} - (k * 25m + v(error)) / 2
+v_tp      tp     vss {vcm + k * tap_unit}
+v_tn      tn     vss {vcm - k * tap_unit}
+b_fp      fp_src vss v = {vcm} + (k * {2 * tap_unit} + v(error)) / 2
+b_fn      fn_src vss v = {vcm} - (k * {2 * tap_unit} + v(error)) / 2
 r_fp      fp_src fp 50
 r_fn      fn_src fn 50
 c_fp      fp vss 650f
@@ -77,9 +76,8 @@ c_inp_0     inp_0 0 650f
 c_inn_0     inn_0 0 650f
 x_sign      inp_0 inn_0 mid phi x_0 y_0 dp_0 dn_0 q_0 vdda 0 sign_comp
 
-* own bank pair at mid-code, units as in the folding stage
-x_bank_x0   x_0 code_lo code_lo code_lo code_lo code_hi 0 trim_bank unit_w=0.42 unit_l=0.38
-x_bank_y0   y_0 code_hi code_hi code_hi code_hi code_lo 0 trim_bank unit_w=0.42 unit_l=0.38
+* own banks at mid-code, units as in the folding stage
+x_bank_0    x_0 y_0 code_lo code_lo code_lo code_lo code_hi vddd 0 trim_bank unit_w=0.42 unit_l=0.38
 
 * chopper gate load, estimate
 c_dp_0      dp_0 0 10f

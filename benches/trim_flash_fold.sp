@@ -5,6 +5,7 @@
 
 .include $ROOT/spice/fold_stage.spice
 .include $ROOT/spice/flash.spice
+.include $ROOT/benches/reference.spice
 
 .param vcm   = {vdd/2}
 .param lsb   = 31.25m
@@ -15,8 +16,8 @@
 * ------------------------------------------------------------------------------
 vvdda  vdda  0  {vdd}
 vvddd  vddd  0  {vdd}
-vrefp  refp_source  0  {vcm + 0.2}
-vrefn  refn_source  0  {vcm - 0.2}
+vrefp  refp_source  0  {vcm + ref_half}
+vrefn  refn_source  0  {vcm - ref_half}
 rrefp  refp_source  refp  10
 rrefn  refn_source  refn  10
 vwake  wake_source  0  {hi}

@@ -7,6 +7,7 @@
 .include $ROOT/spice/fold_stage.spice
 .include $ROOT/spice/flash.spice
 .include $ROOT/build/logic/kisfad_convert.spice
+.include $ROOT/benches/reference.spice
 
 .param period = 5n
 
@@ -15,8 +16,8 @@
 * ------------------------------------------------------------------------------
 vvdda  vdda  0 {vdd}
 vvddd  vddd  0 {vdd}
-vrefp  refp_source 0 {vdd/2 + 0.2}
-vrefn  refn_source 0 {vdd/2 - 0.2}
+vrefp  refp_source 0 {vdd/2 + ref_half}
+vrefn  refn_source 0 {vdd/2 - ref_half}
 rrefp  refp_source refp 10
 rrefn  refn_source refn 10
 

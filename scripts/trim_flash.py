@@ -10,9 +10,10 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from trim_measure import (CODES, LSB, SIGMA_FILE, TrimError,  # noqa: E402
+from trim_measure import (CODES, LSB, REFERENCE, SIGMA_FILE, TrimError,  # noqa: E402
                           coverage, largest_step, read_figures, read_sigma,
-                          read_thresholds, smallest_step, trim_range)
+                          read_tap_gain, read_thresholds, smallest_step,
+                          trim_range)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -24,7 +25,6 @@ FIRST_PERIODS  = 14        # wide search at code 0, reach 256 mV
 FIRST_STEP     = 0.128
 TRACK_PERIODS  = 9         # tracking search from the previous code, reach 16 mV
 TRACK_STEP     = 0.008
-TAP_STEP       = 0.025     # tap difference per comparator, V at the flash input
 LEVELS         = [1, 2, 4, 8, 15]      # levels of the fold run
 DEFAULT_SEARCH = [1, 8, 15]
 JOBS           = 4
@@ -68,6 +68,11 @@ def level_gains(gains, comparator):
 # ------------------------------------------------------------------------------
 # Range, steps and coverage
 # ------------------------------------------------------------------------------
+def tap_step():
+    """Tap difference per comparator, V at the flash input."""
+    return read_tap_gain(os.path.join(ROOT, REFERENCE)) * LSB
+
+
 def comparator_trim(thresholds):
     """Range, largest step and smallest step in volts at the flash input."""
     return trim_range(thresholds), largest_step(thresholds), smallest_step(thresholds)
@@ -78,7 +83,7 @@ def comparator_coverage(comparator, thresholds, pair, sigma_mv):
     input, in mV: (S, R_dir, coverage)."""
     worst = None
     for gain in pair:
-        at_input = [(comparator * TAP_STEP + value) / gain for value in thresholds]
+        at_input = [(comparator * tap_step() + value) / gain for value in thresholds]
         result = coverage(at_input, comparator * LSB, sigma_mv / 1000)
         if worst is None or result[2] < worst[2]:
             worst = result
@@ -153,14 +158,15 @@ def search_deck(comparator, header, netlist):
              ".include %s" % header,
              ".include %s" % netlist,
              ".include %s" % os.path.join(ROOT, "spice", "flash.spice"),
+             ".include %s" % os.path.join(ROOT, REFERENCE),
              "",
              ".param vcm = {vdd/2}",
              "v_vdda   vdda    0 {vdd}",
              "v_vddd   vddd    0 {vdd}",
              "v_phi    phi_src 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)",
              "r_phi    phi_src phi 50",
-             "v_tp     tp      0 {vcm + %d * 12.5m}" % comparator,
-             "v_tn     tn      0 {vcm - %d * 12.5m}" % comparator,
+             "v_tp     tp      0 {vcm + %d * tap_unit}" % comparator,
+             "v_tn     tn      0 {vcm - %d * tap_unit}" % comparator,
              ""]
 
     # code lines, changed early in reset
@@ -187,8 +193,8 @@ def search_deck(comparator, header, netlist):
               "b_search error 0 i = 1p * v(window) * v(step) / 2n * (v(q) > {vdd/2} ? 1 : -1)",
               "c_search error 0 1p",
               "r_search error 0 1t",
-              "b_fp     fp_src 0 v = {vcm} + (%d * 25m + v(error)) / 2" % comparator,
-              "b_fn     fn_src 0 v = {vcm} - (%d * 25m + v(error)) / 2" % comparator,
+              "b_fp     fp_src 0 v = {vcm} + (%d * {2 * tap_unit} + v(error)) / 2" % comparator,
+              "b_fn     fn_src 0 v = {vcm} - (%d * {2 * tap_unit} + v(error)) / 2" % comparator,
               "r_fp     fp_src fp 50",
               "r_fn     fn_src fn 50",
               "c_fp     fp 0 650f",

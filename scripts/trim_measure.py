@@ -9,6 +9,7 @@ MID_CODE    = 16
 LSB         = 0.03125     # V at the ADC input
 SIGMA_FILE  = "benches/offset_sigma.tsv"
 SIGMA_HEAD  = ["comparator", "sigma_mv", "run"]
+REFERENCE   = "benches/reference.spice"
 COMPARATORS = list(range(16))     # 0 is the sign comparator
 NUMBER      = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -95,13 +96,34 @@ def coverage(thresholds, ideal, sigma):
 
 
 # ------------------------------------------------------------------------------
+# Tap spacing
+# ------------------------------------------------------------------------------
+def read_tap_gain(path):
+    """The folding gain that the ladder taps are set for, from the benches'
+    reference file."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise TrimError("no reference file: %s" % error)
+    found = re.findall(r"^\.param\s+tap_gain\s*=\s*(\S+)\s*$", text, re.M)
+    if len(found) != 1 or not re.fullmatch(NUMBER, found[0]):
+        raise TrimError("%s: expected one numeric .param tap_gain" % path)
+    value = float(found[0])
+    if not 0.5 < value < 1.0:
+        raise TrimError("%s: tap_gain %g is not a folding gain" % (path, value))
+    return value
+
+
+# ------------------------------------------------------------------------------
 # Offset sigma of each comparator
 # ------------------------------------------------------------------------------
 def read_sigma(path):
     """Sigma in mV of comparators 0 to 15, each named with its run."""
     try:
         with open(path) as handle:
-            lines = [line.rstrip("\n") for line in handle if line.strip()]
+            lines = [line.rstrip("\n") for line in handle
+                     if line.strip() and not line.startswith("#")]
     except OSError as error:
         raise TrimError("no offset sigma file: %s" % error)
     if not lines or lines[0].split("\t") != SIGMA_HEAD:

@@ -16,19 +16,19 @@ xsample_caln  caln  csn  ctrk  ctrkb  vdda vss sample_tg
 * ------------------------------------------------------------------------------
 * Sampling capacitors
 * ------------------------------------------------------------------------------
-* Four units a side, 409 fF at tt and 354 fF at ff_hot with cap low. The
-* dummies and junctions of the sampling switches add to them in hold, so the
-* gain stays near the 0.8 that the ladder taps are set for, against about
-* 200 fF of flash and chopper load, and the track settles within the 0.69 ns
-* window at ff_hot. Larger units raise the gain at tt past the taps.
-xcs_positive_1  csp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xcs_positive_2  csp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xcs_positive_3  csp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xcs_positive_4  csp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xcs_negative_1  csn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xcs_negative_2  csn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xcs_negative_3  csn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xcs_negative_4  csn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+* Four units a side, about 535 fF at tt and 462 fF at ff_hot with cap low.
+* The dummies and junctions of the sampling switches add to them in hold, so
+* the inner gain stays above 0.75 at ss_cold against about 200 fF of flash and
+* chopper load, and the track settles to 4.7 mV within the 0.69 ns window at
+* ff_hot. 9 um units settle to 7.4 mV, too close to a quarter LSB.
+xcs_positive_1  csp vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+xcs_positive_2  csp vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+xcs_positive_3  csp vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+xcs_positive_4  csp vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+xcs_negative_1  csn vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+xcs_negative_2  csn vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+xcs_negative_3  csn vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+xcs_negative_4  csn vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 
 * ------------------------------------------------------------------------------
 * Sign comparator and its trim

@@ -13,6 +13,13 @@ from trim_flash import TrimError  # noqa: E402
 SIGMA = {k: 16.3 for k in range(16)}
 
 
+@pytest.fixture(autouse=True)
+def taps_for_gain_0_8(monkeypatch):
+    """Known answers below take the taps at 25 mV a comparator (gain 0.8),
+    whatever the project's reference file holds."""
+    monkeypatch.setattr(trim_flash, "tap_step", lambda: 0.025)
+
+
 def linear(step_v, offset_v=0.0):
     """Thresholds falling by step_v per code, offset_v at mid-code."""
     return [offset_v + (16 - code) * step_v for code in range(32)]

@@ -129,3 +129,37 @@ def test_bad_header_repeat_or_short_row_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(TrimError):
         trim_measure.read_sigma(path)
+
+
+# ------------------------------------------------------------------------------
+# Tap gain of the reference file
+# ------------------------------------------------------------------------------
+def test_tap_gain_is_read(tmp_path):
+    path = tmp_path / "reference.spice"
+    path.write_text("* banner\n.param tap_gain = 0.86\n.param ref_half = {tap_gain / 4}\n")
+    assert trim_measure.read_tap_gain(path) == pytest.approx(0.86)
+
+
+def test_tap_gain_missing_fails(tmp_path):
+    path = tmp_path / "reference.spice"
+    path.write_text(".param ref_half = 0.2\n")
+    with pytest.raises(trim_measure.TrimError):
+        trim_measure.read_tap_gain(path)
+
+
+def test_tap_gain_garbled_fails(tmp_path):
+    path = tmp_path / "reference.spice"
+    path.write_text(".param tap_gain = {0.8 * 1.1}\n")
+    with pytest.raises(trim_measure.TrimError):
+        trim_measure.read_tap_gain(path)
+
+
+def test_project_reference_holds_a_gain():
+    assert 0.7 < trim_measure.read_tap_gain(ROOT / trim_measure.REFERENCE) < 0.95
+
+
+def test_sigma_file_comments_are_skipped(tmp_path):
+    path = tmp_path / "sigma.tsv"
+    rows = "".join("%d\t10.0\trun\n" % k for k in range(16))
+    path.write_text("# generated\ncomparator\tsigma_mv\trun\n" + rows)
+    assert trim_measure.read_sigma(path)[15] == pytest.approx(10.0)
