@@ -65,10 +65,10 @@ of the two-tail comparator is partial (Section 2). Not fixed in this step.
 
 **A regular transmission gate cannot sample at ss_cold.** At 1.7 V and -20 C
 both regular devices are off near mid-rail (over 9 kohm), and low-Vt devices of
-16/32 um still gave 490 ohm. The sampling switch of this cut is therefore a
-bootstrapped nfet (W 14 um, 234 fF boost capacitor), which departs from the
-transmission gate that the specification's technique names; the departure
-stands in signoff/pending.
+16/32 um still gave 490 ohm. The first cut therefore sampled through a
+bootstrapped nfet (W 14 um, 234 fF boost capacitor), a departure from the
+transmission gate that the specification's technique names, until the
+low-Vt transmission gate with dummies below replaced it.
 
 **A low-Vt transmission gate inflates the folding gain.** A transmission gate
 of nfet_01v8_lvt 30/0.15 um and pfet_01v8_lvt 120/0.35 um met the track window
@@ -80,8 +80,7 @@ fold.gain_inner read 0.978 (tt), 0.859 (ss_cold) and 0.968 (ff_hot) in
 `signoff sim signoff/kisfad.toml fold` on that cell. With ladder taps set for a
 gain of 0.8, the outer threshold would move about 86 mV, beyond the trim range.
 Half-size dummy switches on the Cs side brought the factor to 1.07 in a single
-switch deck; they add about 150 fF to the track lines and were not carried into
-this cut.
+switch deck; the attempts below carry them into the folding stage.
 
 **Bootstrapped gate stuck at 0.67 V.** In the bootstrapped first cut the
 pull-up of the steering node was gated by the switch gate and fought its
@@ -100,6 +99,73 @@ and each chopper pair turns on only after the short has opened.
 
 **The larger flash lowered the ff_hot gain to 0.723.** Fix: Cs units from
 9.5 to 10.5 um and a stronger switch.
+
+**The bootstrapped switch did not settle within the track window.** The track
+bench (a full-scale step through the 50 ohm sources, read as the track lines
+start to move) on the bootstrapped cut gave 14 mV at ss_cold, 23 mV at tt and
+32 mV at ff_hot against a quarter LSB (7.8 mV). The track window is short:
+1.07 ns at ss_cold, 0.82 ns at tt and 0.67 ns at ff_hot between the half-vdd
+points of trk. The same residue was the memory in the fold bench's step cases
+(gain_inner 0.727 at ff_hot against 0.777 for a steady level, ``signoff sim
+signoff/kisfad.toml fold --corner ff_hot`` at reltol 1e-4). The ff_hot window
+is shorter than the plan's T_tr of 0.9 to 1.9 ns, so the switch must settle
+at ff_hot as well as at ss_cold.
+
+**Transmission gate attempt 1: drivers sized for the old gate.** nfet_01v8_lvt
+36/0.15 um and pfet_01v8_lvt 108/0.35 um with half-size dummies on the
+clock generator's 8/3 um track drivers: trk fell in 155 ps, trkb rose in
+320 ps and 271 ps after it, and the step settled only to 49 mV at ss_cold
+(a scratch copy of the track bench read at 90 % of the falling trk). The
+drivers had been sized for 60 fF and now drove 0.5 to 0.8 pF. Fix: drivers of 48/18 um, a
+stronger select gate and an always-on pass gate in the trk path with the delay
+of the trkb pre-inverter, so that trk and trkb cross mid-rail within 26 ps of
+each other at every corner.
+
+**Transmission gate attempt 2: pfet wells on the input.** Tying the pfet wells
+to the input cut the worst R_on at ss_cold from 270 to 196 ohm (DC sweep,
+20/60 um), since the pfet lost its body effect near mid-rail. In the fold
+bench the held sample then followed the input: a full-scale input step while
+the switch was off moved the held differential by 38 mV through the
+drain-to-well junctions, and gain_dc_minus read -0.35 at ff_hot (``signoff sim
+signoff/kisfad.toml fold --corner ff_hot``). Fix: the wells stay on vdda.
+
+**Transmission gate attempt 3: the switch's own capacitance slowed the track
+at ff_hot.** With 36/108 um, half-size dummies and the 10.5 um Cs units, the
+track bench read 12.2 mV at ss_cold and 18.8 mV at ff_hot, and gain_inner fell
+to 0.639 at ss_cold on the step case (``signoff sim signoff/kisfad.toml track``
+and ``fold``, each at ss_cold and ff_hot). The channel of the gate that is on,
+the dummies of the idle calibration gate and the junctions added an estimated
+0.6 pF to the 0.79 pF of Cs at ff_hot, so the time constant was about 135 ps against
+a 0.69 ns window, and a larger gate was worse there (54/162 um: 23.5 mV at
+ff_hot). Fix: Cs units from 10.5 to 8 um, since the dummies and junctions add
+to Cs in hold and keep the gain, and a gate of 60/72 um: 4.4 mV at ss_cold and
+4.1 mV at ff_hot, gain_inner 0.799, 0.824 and 0.808 at ss_cold, tt and ff_hot.
+
+**The sampled differential was read too early at ss_cold.** The fold bench
+first read the sample as trkb passed 90 % of vdd. At ss_cold the nfet dummy
+turns on only at the top of that edge (its channel sits near 0.85 V and its
+threshold near 0.6 V), so the reading held charge that the dummy takes back
+later: half-size dummies seemed to leave 1.070 at ss_cold against 1.016 at
+ff_hot, and unequal dummies (three quarters of the nfet, a third of the pfet)
+were fitted to that. Fix: the sample is read as phi_s starts to rise, when
+every dummy is on and the sign comparator has not yet touched Cs. Equal halves
+then leave 1.010 to 1.015 at every corner (60/84 um, 7 um units), against
+1.16 to 1.34 without dummies.
+
+**Transmission gate attempt 4: the gain outgrew the ladder taps.** 60/84 um
+with the unequal dummies on 8 um units raised gain_outer to 0.875 at tt, while
+the ladder taps are set for 0.8, so the upper thresholds came 1.3 LSB early:
+convert.code_error_lsb read 2 LSB at tt (``signoff sim signoff/kisfad.toml
+convert --corner tt``, 1.609 mW). Fix: half-size dummies and 7 um units,
+which give gain_outer 0.838 at tt and 1 LSB there. Larger units would give
+gain_inner more margin at ss_cold but raise the gain at tt with it; taps set
+for the new, flatter gain would remove that conflict.
+
+**Transmission gate: the cut.** nfet_01v8_lvt 60/0.15 um and pfet_01v8_lvt
+84/0.35 um with half-size dummies (30/0.15 and 42/0.35 um), four 7 um Cs units
+a side, and track drivers of 48/18 um. The pfet was raised from 72 to 84 um
+because the switch is weakest at ss_cold near 0.97 V. The figures of the cut
+are in Section 2.4.
 
 1.3 Clock generator and logic
 -----------------------------
@@ -256,7 +322,10 @@ fault, which reruns the convert bench. The convert, wake and sleep decks then
 moved to the KLU solver, and the next whole CI run took 20.1 minutes: 10.2
 minutes for the spec check and 9.2 for the planted fault, with the same
 figures. With the flash trim bench searching all fifteen comparators the whole
-CI run took 23.0 minutes (12.9 for the spec check, 9.4 for the fault).
+CI run took 23.0 minutes (12.9 for the spec check, 9.4 for the fault). The
+fold bench, since lengthened to sixteen periods at reltol 1e-4, takes 2.4
+minutes a corner and the track bench 0.2 minutes (``signoff sim``, beside one
+other simulation).
 
 2.3 Leakage
 -----------
@@ -284,3 +353,108 @@ The 5 uA sleep budget therefore allows only about 130 um of minimum-length
 pfet_01v8 across vdda; the comparators use pfet_01v8_hvt pull-ups and the clock
 generator 0.18 um pfets. The sleep bench reads 0.68 uA at ff_hot
 (``signoff sim signoff/kisfad.toml sleep --corner ff_hot``).
+
+2.4 Sampling switch
+-------------------
+
+The settling of the cut's sampling switches is listed per corner in the
+following table. The track window is the time between the half-vdd points of
+trk, the settling error is the largest of the four steps of the track bench
+(``signoff sim signoff/kisfad.toml track --corner`` at each corner), R_on is
+the worst over 0.6 to 1.1 V in a DC sweep of the cell, and the time constant is
+that of the whole Cs node in track at the worst input, from an AC run of the
+folding stage, so it counts the channel, dummies and junctions as well as Cs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Track window
+     - Settling error
+     - Worst R_on
+     - Time constant of the node
+   * - ss_cold
+     - 1.105 ns
+     - 1.08 mV
+     - 171 ohm at 0.97 V
+     - 224 ps at 0.97 V
+   * - tt
+     - 0.843 ns
+     - 2.85 mV
+     - 88 ohm at 1.09 V
+     - 141 ps at 1.1 V
+   * - ff_hot
+     - 0.691 ns
+     - 2.75 mV
+     - 44 ohm at 1.09 V
+     - 94 ps at 1.1 V
+
+With Cs alone (468 fF of MIM at ss_cold), (50 ohm + R_on) Cs is 103 ps against
+the 250 ps budget. The bootstrapped switch of the first cut gave 14, 23 and 32
+mV in the same bench.
+
+The folding gain of the cut is listed below (``signoff sim
+signoff/kisfad.toml fold --corner`` at each corner). The sample gain is the
+sampled differential over the input as the switches have opened, so its
+excess over 1 is the share of the channel charge that the dummies leave. The
+two crossed corners (ss at -20 C and 1.7 V with res and cap low, ff at 85 C
+and 1.9 V with res and cap high) come from the same bench under a scratch
+configuration that adds them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_inner
+     - gain_middle
+     - gain_outer
+     - Sample gain
+   * - tt
+     - 0.817
+     - 0.845
+     - 0.838
+     - 1.010
+   * - ss_cold
+     - 0.775
+     - 0.834
+     - 0.847
+     - 1.015
+   * - ff_hot
+     - 0.803
+     - 0.845
+     - 0.846
+     - 1.014
+   * - ss, cap low
+     - 0.752
+     - 0.809
+     - 0.825
+     - 1.017
+   * - ff, cap high
+     - 0.817
+     - 0.861
+     - 0.862
+     - 1.014
+
+Over the three corners of the specification the gain spreads by ±2.6 % at
+the inner threshold (0.775 to 0.817), ±0.7 % at the middle and ±0.5 % at the
+outer, against ±4.9 % at the inner threshold in step 1. The channel charge
+adds 1.0 to 1.5 % to every corner, so its share of the spread is 0.5 %. The
+inner gain is lowest at ss_cold, where the flash loads the folded output most
+near its innermost threshold, and the crossed corner with cap low leaves
+only 0.002 above 0.75 there.
+
+The sleep bench reads 0.41 uA at ff_hot (``signoff sim signoff/kisfad.toml
+sleep --corner ff_hot``): in sleep the gate is on with no voltage across it
+and the dummies have source on drain, so no low-Vt device carries current from
+vdda. The convert bench at tt (``signoff sim signoff/kisfad.toml convert
+--corner tt``) reads 1 LSB of code error and 1.607 mW, 0.38 mW more than the
+1.227 mW of step 1, for the larger gates on the track lines. At ss_cold the
+wake bench reads 5.1 cycles (4.8 in step 1), and the sign trim range at the
+ADC input falls from 63.8 to 61.4 mV against the 60 mV row, with a largest
+step of 4.49 mV (``signoff sim signoff/kisfad.toml wake`` and ``trim_sign``,
+each at ss_cold). The sign comparator sits on Cs, so its range reaches the
+input divided by the sample gain, which accounts for 0.9 mV of the 2.4 mV; the
+rest is not traced yet. The flash trim gains from the flatter folding gain:
+its range at ss_cold rises from 67.2 to 69.9 mV and its largest step at ff_hot
+falls from 8.00 to 7.75 mV (``signoff sim signoff/kisfad.toml trim_flash``, at
+ss_cold and at ff_hot).
