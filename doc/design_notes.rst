@@ -544,7 +544,7 @@ pfet_01v8 across vdda; the comparators use pfet_01v8_hvt pull-ups and the clock
 generator 0.18 um pfets. The sleep bench reads 0.68 uA at ff_hot
 (``signoff sim signoff/kisfad.toml sleep --corner ff_hot``).
 
-2.4 Sampling switch
+2.6 Sampling switch
 -------------------
 
 The settling of the cut's sampling switches is listed per corner in the
