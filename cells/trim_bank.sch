@@ -21,10 +21,10 @@ T {Each bit drives its true line and its complement line through two equal
 kit inverters, so that both banks see the same source at every code. The kick
 of the integration node moves a line by its driver's resistance times its
 bank's capacitance, which shrinks the bit's effective weight. Bits 2 to 4 hold
-4 units per inv_1 of drive, bits 0 and 1 fewer, so every carry keeps at least
-0.9 of a step. Stronger drivers buy little: the kit draws an inverter as one
-device a finger, and full binary sizing (inv_16 on bit 4) nearly tripled the run time
-of a comparator search.} -600 -820 0 0 0 0.25 0.25 {}
+4 units per inv_1 of drive and bits 0 and 1 fewer: against binary-sized
+drivers the carry into bit 4 loses about 2 % of a step. Those would buy
+little for their cost: the kit draws an inverter as one device a finger, and
+inv_16 on bit 4 nearly tripled the run time of a comparator search.} -600 -820 0 0 0 0.25 0.25 {}
 T {Each bank bit is one unit device with m = 2^i. Its copies share one mismatch
 draw, but the kit divides that draw by sqrt(l*w*mult), so the bit has the
 mismatch of 2^i separate units. Fingers (nf) are avoided: the kit bins on the
