@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist sim check test layout model datasheet clean
+.PHONY: all netlist sim check test layout layout-picture model datasheet clean
 
 all: netlist logic
 
@@ -52,6 +52,31 @@ test-encoder: $(LOGIC_RTL) tests/encoder_tb.sv
 	vvp -n build/logic/encoder_tb.vvp
 
 # ------------------------------------------------------------------------------
+# Layout of the folding stage
+# ------------------------------------------------------------------------------
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+FOLD_CELLS  := sample_tg chopper sign_comp trim_bank
+FOLD_LEAVES := $(patsubst %,build/netlist/%.spice,$(FOLD_CELLS))
+
+layout: build/layout/fold_stage.gds build/layout/fold_stage_lvs.spice
+
+build/layout/fold_stage.gds: scripts/fold_stage_layout.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 || \
+	    { tail -20 build/layout/magic.log >&2; exit 1; }
+	@grep "drc errors" build/layout/magic.log
+	@test -f $@
+
+# the LVS schematic: the stage and its leaf cells, no wire-load estimates
+build/layout/fold_stage_lvs.spice: spice/fold_stage.spice $(FOLD_LEAVES)
+	mkdir -p build/layout
+	cat $^ > $@
+
+# the picture in doc/, remade by hand after a change of the drawing
+layout-picture: build/layout/fold_stage.gds scripts/layout_picture.py
+	$(PYTHON_EXE) scripts/layout_picture.py $< doc/fold_stage_layout.png
+
+# ------------------------------------------------------------------------------
 # Simulation and checks
 # ------------------------------------------------------------------------------
 sim: $(VENV)/done netlist logic
@@ -60,7 +85,7 @@ sim: $(VENV)/done netlist logic
 test: $(VENV)/done
 	python3 -m pytest -q tests
 
-check: $(VENV)/done netlist logic test test-encoder
+check: $(VENV)/done netlist logic layout test test-encoder
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -71,7 +96,7 @@ check: $(VENV)/done netlist logic test test-encoder
 # ------------------------------------------------------------------------------
 # Later steps
 # ------------------------------------------------------------------------------
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

@@ -3,7 +3,6 @@
 * fold.sp  folding-stage gain around the inner thresholds
 * ==============================================================================
 
-.include $ROOT/spice/fold_stage.spice
 .include $ROOT/spice/flash.spice
 
 .param vcm   = {vdd/2}

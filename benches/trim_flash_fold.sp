@@ -3,7 +3,6 @@
 * trim_flash_fold.sp  folding gain at three flash thresholds
 * ==============================================================================
 
-.include $ROOT/spice/fold_stage.spice
 .include $ROOT/spice/flash.spice
 
 .param vcm   = {vdd/2}

@@ -3,7 +3,6 @@
 * trim_sign.sp  sign comparator trim range and step at the ADC input
 * ==============================================================================
 
-.include $ROOT/spice/fold_stage.spice
 
 .param vcm  = {vdd/2}
 .param hi   = {vdd}

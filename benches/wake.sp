@@ -4,7 +4,6 @@
 * ==============================================================================
 .include $ROOT/spice/kisfad.spice
 .include $ROOT/spice/kisfad_core.spice
-.include $ROOT/spice/fold_stage.spice
 .include $ROOT/spice/flash.spice
 .include $ROOT/build/logic/kisfad_convert.spice
 

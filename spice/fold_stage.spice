@@ -49,14 +49,4 @@ xcode_4  st4 vss vss vddd vddd st4_bar sky130_fd_sc_hd__inv_1
 * ------------------------------------------------------------------------------
 xchopper  csp csn fp fn dp dn rst rstb vdda vss chopper
 
-* ------------------------------------------------------------------------------
-* Wire loads, estimates
-* ------------------------------------------------------------------------------
-cwire_csp  csp  vss  10f
-cwire_csn  csn  vss  10f
-cwire_dp   dp   vss  3f
-cwire_dn   dn   vss  3f
-cwire_fp   fp   vss  5f
-cwire_fn   fn   vss  5f
-
 .ends fold_stage
