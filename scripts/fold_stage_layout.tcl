@@ -13,7 +13,7 @@
 set out_dir         build/layout
 set grid            0.005   ;# one Magic internal unit
 set device_space    2.2     ;# guard ring to guard ring
-set device_space_n  1.2     ;# the same between plain nfets
+set device_space_close 0.5  ;# the same for one well: nwells merge
 set bar_reach       0.6     ;# bottom gate bar beyond the guard ring
 set stub_width      0.26
 set track_pitch     1.2
@@ -45,6 +45,7 @@ set via_metals [dict create mcon {{metal1 0.06}} via1 {{metal1 0.04} {metal2 0.0
 set signal_mirror {csp csn inp inn calp caln fp fn dp dn sign_x sign_y \
                    tail_a tail_b set clear sign_q qb q_mid qb_mid}
 set supplies      {vdda vss vddd}
+set sensitive     {sign_x sign_y dp dn fp fn csp csn}
 set kit_outputs   {X Y Q}
 set ports         {inp inn calp caln trk trkb ctrk ctrkb rst rstb phi_s mid \
                    st0 st1 st2 st3 st4 fp fn sign_q vdda vddd vss}
@@ -109,12 +110,13 @@ proc lmax {values} { tcl::mathfunc::max {*}$values }
 # Generated cells
 # ------------------------------------------------------------------------------
 # Each cell is written out and read back for its gate contacts, diffusion
-# stripes and fixed box (the guard ring's centre line), in um.
+# stripes and fixed box (the guard ring's centre line), in um. Stripes get
+# no metal1 along their length, which would couple drain to source.
 proc device_cell {model w l nf} {
     set key "$model $w $l $nf"
     if {![dict exists $::device_cells $key]} {
         set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-                      w $w l $l nf $nf topc 1 botc 0 guard 1]
+                      w $w l $l nf $nf topc 1 botc 0 guard 1 viasrc 0 viadrn 0]
         read_geometry $cell
         dict set ::device_cells $key $cell
     }
@@ -207,8 +209,8 @@ proc mirrored_row {left center {map ""}} {
     row [concat $left $center [mirror $left $map]]
 }
 
-# devices packed about the axis, guard rings on one baseline; plain nfets
-# without bottom gate bars sit closer
+# devices packed about the axis, guard rings on one baseline; neighbours of
+# one kind and body, without bottom gate bars, sit closer (pfet wells merge)
 proc row {devices} {
     set cells {}
     set widths {}
@@ -221,7 +223,9 @@ proc row {devices} {
     }
     set gaps {}
     foreach a [lrange $devices 0 end-1] b [lrange $devices 1 end] {
-        lappend gaps [expr {[plain $a] && [plain $b] ? $::device_space_n : $::device_space}]
+        set close [expr {[plain $a] && [plain $b] && [string index [lindex $a 0] 0] eq
+                         [string index [lindex $b 0] 0] && [lindex $a end] eq [lindex $b end]}]
+        lappend gaps [expr {$close ? $::device_space_close : $::device_space}]
     }
     set total [expr {[tcl::mathop::+ {*}$widths {*}$gaps]}]
     set x [expr {-$total / 2.0}]
@@ -238,7 +242,7 @@ proc row {devices} {
 
 proc plain {device} {
     lassign $device model w l nf
-    expr {[string match nfet* $model] && ($nf == 1 || $l >= 0.26)}
+    expr {$nf == 1 || $l >= 0.26}
 }
 
 # gate contacts about the cell's origin: {x y net top|bottom}
@@ -260,11 +264,12 @@ proc draw_device {device cell ox oy} {
     set outer [expr {$ox + ($side < 0 ? $rx1 : $rx2)}]
     set inner [expr {$ox + ($side < 0 ? $rx2 : $rx1)}]
 
-    # diffusion stripes
+    # diffusion stripes, left on local interconnect but for their lower end
     foreach stripe [dict get $::geometry $cell stripes] net $stripes {
         lassign $stripe sx sy1
         set x [expr {$ox + $sx}]
         set y [expr {$oy + $sy1 + 0.11}]
+        add via mcon $x $y
         add via via1 $x $y
         add_stub below $net $x $y
     }
@@ -601,7 +606,8 @@ proc free_x {want first last} {
 }
 
 # trunks from each net's stubs and risers; spans that do not overlap share
-# a track, the longest first
+# a track. The sensitive nets take the tracks nearest the row and the
+# supplies the farthest, so that few stubs cross them.
 proc tracks {} {
     dict for {net riser} $::risers {
         lassign $riser x first last
@@ -612,19 +618,29 @@ proc tracks {} {
     }
     set spans {}
     dict for {key xs} $::points {
-        dict lappend spans [lindex $key 0] [list [expr {[lmin $xs] - 0.4}] [expr {[lmax $xs] + 0.4}] $key]
+        set net [lindex $key 1]
+        set rank [expr {$net in $::sensitive ? 0 : $net in $::supplies ? 2 : 1}]
+        dict lappend spans [lindex $key 0] [list $rank [expr {[lmin $xs] - 0.4}] [expr {[lmax $xs] + 0.4}] $key]
     }
     dict for {channel list} $spans {
         set ends {}
-        foreach span [lsort -real -index 0 $list] {
-            lassign $span x1 x2 key
+        foreach span [lsort -integer -index 0 [lsort -real -index 1 $list]] {
+            lassign $span rank x1 x2 key
             set track 0
             while {$track < [llength $ends] && [lindex $ends $track] + $::track_space > $x1} { incr track }
-            if {$track == [llength $ends]} { lappend ends $x2 } else { lset ends $track $x2 }
+            if {$track == [llength $ends]} { lappend ends $x2 } else { lset ends $track [expr {max($x2, [lindex $ends $track])}] }
             dict set ::tracks $key $track
             dict set ::trunk_span $key [list $x1 $x2]
         }
         dict set ::track_count $channel [llength $ends]
+    }
+
+    # a channel above its row counts its tracks from the bottom
+    dict for {key track} $::tracks {
+        lassign $key channel
+        if {$channel % 2 == 0} {
+            dict set ::tracks $key [expr {[dict get $::track_count $channel] - 1 - $track}]
+        }
     }
 }
 
