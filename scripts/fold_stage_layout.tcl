@@ -472,22 +472,26 @@ proc steering {} {
 # Sign comparator
 # ------------------------------------------------------------------------------
 # Input and aux fingers interdigitated on each integration node, ABBA about
-# its two drain stripes, above the trim capacitors of the same node.
-proc sign_comparator {} {
-    mirrored_row {
-        {pfet_01v8     1.26 0.15 1 phi_s          {vdda dp}             vdda}
-        {pfet_01v8     3    0.15 1 dn             {vdda dp}             vdda}
-        {nfet_01v8_lvt 3    0.15 1 dn             {sign_x dp}           vss}
-        {pfet_01v8     1.26 0.15 1 phi_s          {vdda sign_x}         vdda}
-    } {}
+# its two drain stripes.
+proc sign_inputs {} {
     mirrored_row {
         {nfet_01v8     6  0.5  1 phi_s            {vss tail_a}          vss}
         {nfet_01v8_lvt 24 0.15 4 {csp mid mid csp} {tail_a sign_x tail_b sign_x tail_a} vss}
     } {}
 }
 
+# cross-coupled latch and reset switches
+proc sign_regeneration {} {
+    mirrored_row {
+        {pfet_01v8     1.26 0.15 1 phi_s          {vdda dp}             vdda}
+        {pfet_01v8     3    0.15 1 dn             {vdda dp}             vdda}
+        {nfet_01v8_lvt 3    0.15 1 dn             {sign_x dp}           vss}
+        {pfet_01v8     1.26 0.15 1 phi_s          {vdda sign_x}         vdda}
+    } {}
+}
+
 # output buffers and the set-reset latch of the sign
-proc sign_latch {} {
+proc sign_outputs {} {
     mirrored_row {
         {pfet_01v8_hvt 0.42 0.15 1 dp             {vdda set}            vdda}
         {nfet_01v8     0.42 0.15 1 dp             {vss set}             vss}
@@ -745,8 +749,9 @@ load fold_stage
 cs_array
 chopper
 steering
-sign_latch
-sign_comparator
+sign_outputs
+sign_regeneration
+sign_inputs
 trim
 code_drivers
 
