@@ -148,6 +148,60 @@ the ideal quantiser was fed a value about 30 mV off. Fix: the held value is
 read 0.25 ns after the track edge, once the switch is open and before the
 chopper shares, and the aperture search spans -400 to +400 ps.
 
+1.5 Folding stage layout
+------------------------
+
+**Riser columns beside the blocks loaded the comparator nodes.** The first
+drawing gave every net that joins two channels its own metal4 column beyond
+the widest block, so each trunk ran out to about 45 um from the axis. The
+extracted netlist carried 107 fF on sign_x and 128 fF on dp
+(``signoff extract signoff/fold.toml fold_stage``). Fix: each riser stands
+near the middle of its own stubs, over the devices where no riser of the
+same channels runs, and nets whose spans do not overlap share a track; 38 fF
+and 36 fF.
+
+**Mirrored columns shorted tail_a to tail_b (LVS).** A net and its mirror
+partner took the same column index, one on each side. In the cross quad of
+the first comparator both tails reach both halves, so both rose on both
+sides in the same two columns: netgen found 43 nets in the layout against
+48, and the phi_s gates short of their devices. Fix: a partner's column is
+taken only where it is free on every side the net reaches.
+
+**Vias without their one-sided enclosure (via.5a, met2.5, via2.4a, met1.5,
+met1.6, via3.5).** Magic's contacts carry the all-round enclosure only, and
+the stubs ended at the via centre. Fix: each via lengthens its metals
+upwards and downwards by the one-sided amount, which also gives the lone
+metal1 pad on a guard ring its minimum area.
+
+**Stripe via against the bottom gate bar (met1.2).** The lengthened via1 pad
+at the foot of a diffusion stripe came 0.12 um from the bar that joins the
+bottom gate contacts of a short multi-finger device. Fix: the pad starts at
+the stripe's own metal end.
+
+**Short trunks and risers (met3.6, met4.4a).** A trunk with a single stub and
+a riser between two tracks one pitch apart were under the minimum area. Fix:
+trunks run 0.4 um past their outer vias and risers 0.5 um.
+
+**Wells of neighbouring pfets (nwell.2a) and shared guard rings.** With pfets
+1.2 um apart their wells stood 0.84 um apart; with the rings laid on each
+other Magic refused contacts that partly overlap between subcells. Fix:
+devices of one kind and body sit 0.5 um ring to ring, where their wells
+merge and the taps keep their spacing.
+
+**A port with no device (LVS).** The chopper does not use rst, so no stub
+reached it and the extraction found no label for the port. Fix: such a port
+gets a pad of its own above the block.
+
+**Metal1 along the diffusion stripes.** The generator puts metal1 over every
+stripe; beside the integration node's two drain stripes it added about
+3 fF to sign_x from the tail stripes. Fix: stripes stay on local
+interconnect, with a contact at their foot only.
+
+**The MIM units add their own fringe.** Magic extracts 10.4 fF between the
+plates of each 10.5 um unit and 1.1 fF from the top plate to the substrate,
+beside the device that already carries the kit's perimeter term, so each
+side of Cs reads about 46 fF larger than its units.
+
 2. Early measurements
 =====================
 

@@ -30,6 +30,8 @@ set cs_pitch_y      13.6    ;# room for two plate bars between rows
 set cs_columns      6       ;# active 2 x 4 core in a ring of dummies
 set cs_rows         4
 set cs_tab_width    1.0
+set cap_tab         2.0     ;# a MIM's top plate tab above its bottom plate
+set cap_space       1.6     ;# more beside a MIM: its plate overhangs the fixed box
 set cs_bar_width    0.8
 set cs_bar_offset   0.7     ;# bar centre to the middle of the gap
 set spine_width     1.0
@@ -114,7 +116,11 @@ proc lmax {values} { tcl::mathfunc::max {*}$values }
 # no metal1 along their length, which would couple drain to source.
 proc device_cell {model w l nf} {
     set key "$model $w $l $nf"
-    if {![dict exists $::device_cells $key]} {
+    if {![dict exists $::device_cells $key] && [string match cap_* $model]} {
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l]
+        read_geometry $cell
+        dict set ::device_cells $key $cell
+    } elseif {![dict exists $::device_cells $key]} {
         set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
                       w $w l $l nf $nf topc 1 botc 0 guard 1 viasrc 0 viadrn 0]
         read_geometry $cell
@@ -141,6 +147,12 @@ proc read_geometry {cell} {
             lappend gates [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
         } elseif {[regexp {^[np]diffc$} $layer]} {
             lappend stripes [list [expr {($x1 + $x2) / 2}] $y1 $y2]
+        } elseif {$layer in {mimcap metal3}} {
+            set box [expr {[dict exists $::geometry $cell $layer] ?
+                           [dict get $::geometry $cell $layer] : [list $x1 $y1 $x2 $y2]}]
+            lassign $box a b c d
+            dict set ::geometry $cell $layer [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] \
+                                                   [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
         }
     }
     close $handle
@@ -200,7 +212,8 @@ proc swap {nets map} {
 proc mirror {devices map} {
     lmap device [lreverse $devices] {
         lassign $device model w l nf gates stripes body
-        list $model $w $l $nf [swap [lreverse $gates] $map] [swap [lreverse $stripes] $map] $body
+        if {![string match cap_* $model]} { set stripes [lreverse $stripes] }
+        list $model $w $l $nf [swap [lreverse $gates] $map] [swap $stripes $map] [swap $body $map]
     }
 }
 
@@ -216,7 +229,7 @@ proc row {devices} {
     set widths {}
     foreach device $devices {
         lassign $device model w l nf
-        set cell [device_cell $model [expr {$w / $nf}] $l $nf]
+        set cell [device_cell $model [expr {double($w) / $nf}] $l $nf]
         lassign [dict get $::geometry $cell ring] x1 y1 x2 y2
         lappend cells $cell
         lappend widths [expr {$x2 - $x1}]
@@ -225,7 +238,8 @@ proc row {devices} {
     foreach a [lrange $devices 0 end-1] b [lrange $devices 1 end] {
         set close [expr {[plain $a] && [plain $b] && [string index [lindex $a 0] 0] eq
                          [string index [lindex $b 0] 0] && [lindex $a end] eq [lindex $b end]}]
-        lappend gaps [expr {$close ? $::device_space_close : $::device_space}]
+        set caps [llength [lsearch -all -glob [list [lindex $a 0] [lindex $b 0]] cap_*]]
+        lappend gaps [expr {$close ? $::device_space_close : $::device_space + $caps * $::cap_space}]
     }
     set total [expr {[tcl::mathop::+ {*}$widths {*}$gaps]}]
     set x [expr {-$total / 2.0}]
@@ -234,7 +248,8 @@ proc row {devices} {
         lassign [dict get $::geometry $cell ring] x1 y1 x2 y2
         set x [expr {$x - $x1}]
         draw_device $device $cell $x [expr {-$y1}]
-        set top [expr {max($top, $y2 - $y1)}]
+        set tab [expr {[string match cap_* [lindex $device 0]] ? $::cap_tab : 0}]
+        set top [expr {max($top, $y2 - $y1 + $tab)}]
         set x [expr {$x + $x2 + $gap}]
     }
     block row [expr {$top + 0.3}] -0.3
@@ -242,7 +257,7 @@ proc row {devices} {
 
 proc plain {device} {
     lassign $device model w l nf
-    expr {$nf == 1 || $l >= 0.26}
+    expr {($nf == 1 || $l >= 0.26) && ![string match cap_* $model]}
 }
 
 # gate contacts about the cell's origin: {x y net top|bottom}
@@ -259,6 +274,7 @@ proc pads {device cell} {
 proc draw_device {device cell ox oy} {
     lassign $device model w l nf gates stripes body
     add place $cell $ox $oy
+    if {[string match cap_* $model]} { return [draw_cap $stripes $cell $ox $oy] }
     lassign [dict get $::geometry $cell ring] rx1 ry1 rx2 ry2
     set side [expr {$ox < 0 ? -1 : 1}]
     set outer [expr {$ox + ($side < 0 ? $rx1 : $rx2)}]
@@ -324,6 +340,27 @@ proc draw_device {device cell ox oy} {
     add_stub below $body $inner $y
 }
 
+# A MIM capacitor in a row, {cap_mim_m3_1 W L 1 {} {top bottom} {}}: the top
+# plate leaves upwards on a metal4 tab beyond the bottom plate, the bottom
+# plate downwards from its metal3 beside the generator's metal4 strip.
+proc draw_cap {nets cell ox oy} {
+    lassign $nets top bottom
+    lassign [dict get $::geometry $cell mimcap] cx1 cy1 cx2 cy2
+    lassign [dict get $::geometry $cell metal3] mx1 my1 mx2 my2
+    lappend ::obstacles [list [llength $::blocks] [expr {$ox + $mx1}] [expr {$ox + $mx2}]]
+    set x [expr {$ox + ($cx1 + $cx2) / 2}]
+    set y [expr {$oy + $my2 + $::cap_tab - 0.4}]
+    add vwire metal4 $x [expr {$oy + $cy2 - 0.5}] [expr {$y + 0.21}] $::cs_tab_width
+    add rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    add via via3 $x $y
+    add via via2 $x $y
+    add_stub above $top $x $y
+    set x [expr {$ox + $mx2 - 0.25}]
+    set y [expr {$oy + $my1 + 0.3}]
+    add via via2 $x $y
+    add_stub below $bottom $x $y
+}
+
 # ------------------------------------------------------------------------------
 # Rows of kit cells
 # ------------------------------------------------------------------------------
@@ -360,6 +397,46 @@ proc kit_row {cells supply ground} {
         set x [expr {$x + $x2 - $x1}]
     }
     block row [expr {$y2 + 0.3}] -0.3
+}
+
+# ------------------------------------------------------------------------------
+# Sampling switches
+# ------------------------------------------------------------------------------
+# One row for the input pair, one for the calibration pair, each switch's
+# nets named after its input.
+proc sampler {} {
+    foreach {in on onb} {inp trk trkb calp ctrk ctrkb} {
+        set mirrored [swap $in $::signal_mirror]
+        set map [list $in $mirrored csp csn]
+        foreach net {gate top bottom steer reset_late gate_low} {
+            lappend map ${in}_$net ${mirrored}_$net
+        }
+        mirrored_row [sample_switch $in $on $onb csp] {} $map
+    }
+}
+
+# bootstrapped nfet: boost capacitor charged in hold, gate steered in track;
+# the capacitor sits nearest the axis, clear of the Cs spines
+proc sample_switch {in on onb out} {
+    set gate ${in}_gate
+    set top ${in}_top
+    set bottom ${in}_bottom
+    set steer ${in}_steer
+    set late ${in}_reset_late
+    set low ${in}_gate_low
+    list \
+        [list nfet_01v8     14   0.15 4 $gate  [list $in $out $in $out $in]   vss] \
+        [list pfet_01v8     2    0.15 1 $gate  [list vdda $top]               $top] \
+        [list pfet_01v8     4    0.15 2 $steer [list $gate $top $gate]        $top] \
+        [list nfet_01v8     2    0.15 1 $gate  [list $in $bottom]             vss] \
+        [list nfet_01v8     2    0.15 1 $late  [list $bottom vss]             vss] \
+        [list nfet_01v8     2    0.15 1 $on    [list $steer $bottom]          vss] \
+        [list nfet_01v8     1    0.15 1 $on    [list $late vss]               vss] \
+        [list nfet_01v8     2    0.15 1 vdda   [list $gate $low]              vss] \
+        [list nfet_01v8     2    0.15 1 $onb   [list $low vss]                vss] \
+        [list pfet_01v8     1    0.15 1 $on    [list $steer vdda]             vdda] \
+        [list pfet_01v8     0.42 1    1 $on    [list $late vdda]              vdda] \
+        [list cap_mim_m3_1  10   10   1 {}     [list $top $bottom]            {}]
 }
 
 # ------------------------------------------------------------------------------
@@ -594,13 +671,19 @@ proc span {net} {
     expr {[lmax $channels] - [lmin $channels]}
 }
 
-# nearest x to want, out of the array's way, clear of the risers it meets
+# nearest x to want, out of the array's way and off the MIM plates of the
+# rows it crosses, clear of the risers it meets
 proc free_x {want first last} {
     set through [expr {$first < $::cs_channel && $last > $::cs_channel}]
     for {set step 0} {1} {incr step} {
         set x [expr {$want + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * $::riser_pitch}]
         if {$through && abs($x) < $::cs_half + $::riser_pitch} { continue }
         set clear 1
+        foreach obstacle $::obstacles {
+            lassign $obstacle block x1 x2
+            if {$first <= 2 * $block && $last > 2 * $block && $x > $x1 - $::riser_pitch &&
+                $x < $x2 + $::riser_pitch} { set clear 0 }
+        }
         dict for {net riser} $::risers {
             lassign $riser rx rfirst rlast
             if {$rfirst <= $last && $rlast >= $first && abs($x - $rx) < $::riser_pitch} { set clear 0 }
@@ -738,6 +821,7 @@ foreach name {device_cells geometry points reach risers tracks track_count \
     set $name [dict create]
 }
 set blocks {}
+set obstacles {}
 set items {}
 set stubs {}
 
@@ -746,6 +830,7 @@ snap internal
 cellname create fold_stage
 load fold_stage
 
+sampler
 cs_array
 chopper
 steering
