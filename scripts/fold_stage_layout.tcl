@@ -43,9 +43,12 @@ set via_size   [dict create mcon 0.17 via1 0.26 via2 0.28 via3 0.32]
 set via_metals [dict create mcon {{metal1 0.06}} via1 {{metal1 0.04} {metal2 0.04}} \
                             via2 {{metal2 0.05} {metal3 0.05}} via3 {{metal3 0.05} {metal4 0.05}}]
 
-# names swapped by the mirror
+# names swapped by the mirror, and in the steering logic also straight and
+# crossed
 set signal_mirror {csp csn inp inn calp caln fp fn dp dn sign_x sign_y \
                    tail_a tail_b set clear sign_q qb q_mid qb_mid}
+set logic_mirror  [concat $signal_mirror {dp_bar dn_bar straight crossed straight_bar crossed_bar \
+                   straight_stack_a crossed_stack_a straight_stack_b crossed_stack_b}]
 set supplies      {vdda vss vddd}
 set sensitive     {sign_x sign_y dp dn fp fn csp csn}
 set kit_outputs   {X Y Q}
@@ -509,40 +512,36 @@ proc chopper {} {
     mirrored_row $switches $reset {csp csn fp fn}
 }
 
-# sign-steered gates: straight on the left, crossed on its mirror
+# Sign-steered gates, straight on the left and crossed on its mirror, with
+# the set-reset latch of the sign at the ends of the rows. The gates that
+# dp and dn drive stand in the comparator's own row.
 proc steering {} {
-    set map {dp dn dp_bar dn_bar straight crossed straight_bar crossed_bar \
-             straight_stack_a crossed_stack_a straight_stack_b crossed_stack_b}
     set steer_p {
+        {pfet_01v8_hvt 0.42 0.15 1 clear        {vdda q_mid}          vdda}
+        {pfet_01v8_hvt 0.42 0.15 1 qb           {q_mid sign_q}        vdda}
         {pfet_01v8 2    0.15 1 straight_bar     {vdda straight}       vdda}
         {pfet_01v8 1    0.15 1 reset_bar        {vdda straight_bar}   vdda}
-        {pfet_01v8 1    0.15 1 dn               {vdda straight_bar}   vdda}
         {pfet_01v8 1    0.15 1 dp_bar           {vdda straight_bar}   vdda}
-        {pfet_01v8 0.84 0.15 1 dp               {vdda dp_bar}         vdda}
     }
-    set decide_p {
-        {pfet_01v8 0.42 0.15 1 dp               {vdda decided}        vdda}
+    set reset_p {
         {pfet_01v8 1    0.15 1 rstb             {vdda reset}          vdda}
         {pfet_01v8 1    0.15 1 decided          {vdda reset}          vdda}
         {pfet_01v8 2    0.15 1 reset            {vdda reset_bar}      vdda}
-        {pfet_01v8 0.42 0.15 1 dn               {vdda decided}        vdda}
     }
-    row [concat $steer_p $decide_p [mirror $steer_p $map]]
+    row [concat $steer_p $reset_p [mirror $steer_p $::logic_mirror]]
     set steer_n {
+        {nfet_01v8     0.42 0.15 1 clear        {vss sign_q}          vss}
+        {nfet_01v8     0.42 0.15 1 qb           {vss sign_q}          vss}
         {nfet_01v8 1    0.15 1 straight_bar     {vss straight}        vss}
         {nfet_01v8 3    0.15 1 reset_bar        {vss straight_stack_b} vss}
-        {nfet_01v8 3    0.15 1 dn               {straight_stack_b straight_stack_a} vss}
         {nfet_01v8 3    0.15 1 dp_bar           {straight_stack_a straight_bar} vss}
-        {nfet_01v8 0.42 0.15 1 dp               {vss dp_bar}          vss}
     }
-    set decide_n {
-        {nfet_01v8 1    0.15 1 dp               {decided pending_stack} vss}
-        {nfet_01v8 1    0.15 1 dn               {pending_stack vss}   vss}
+    set reset_n {
         {nfet_01v8 1    0.15 1 rstb             {reset reset_stack}   vss}
         {nfet_01v8 1    0.15 1 decided          {reset_stack vss}     vss}
         {nfet_01v8 1    0.15 1 reset            {vss reset_bar}       vss}
     }
-    row [concat $steer_n $decide_n [mirror $steer_n $map]]
+    row [concat $steer_n $reset_n [mirror $steer_n $::logic_mirror]]
 }
 
 # ------------------------------------------------------------------------------
@@ -557,26 +556,31 @@ proc sign_inputs {} {
     } {}
 }
 
-# cross-coupled latch and reset switches
+# Cross-coupled latch and reset switches, with every other gate that the
+# outputs drive beside them: output buffers, dn_bar, the decided gate and
+# the straight pair's input. Each output's gates stand on the half opposite
+# its drains, as the latch's own do, so that dp and dn never share a
+# channel's span and take mirrored tracks.
 proc sign_regeneration {} {
-    mirrored_row {
+    set left {
+        {nfet_01v8     3    0.15 1 dn             {straight_stack_b straight_stack_a} vss}
+        {pfet_01v8     1    0.15 1 dn             {vdda straight_bar}   vdda}
+        {pfet_01v8     0.42 0.15 1 dn             {vdda decided}        vdda}
+        {nfet_01v8     0.42 0.15 1 dn             {vss dn_bar}          vss}
+        {pfet_01v8     0.84 0.15 1 dn             {vdda dn_bar}         vdda}
+        {nfet_01v8     0.42 0.15 1 dn             {vss clear}           vss}
+        {pfet_01v8_hvt 0.42 0.15 1 dn             {vdda clear}          vdda}
         {pfet_01v8     1.26 0.15 1 phi_s          {vdda dp}             vdda}
         {pfet_01v8     3    0.15 1 dn             {vdda dp}             vdda}
         {nfet_01v8_lvt 3    0.15 1 dn             {sign_x dp}           vss}
         {pfet_01v8     1.26 0.15 1 phi_s          {vdda sign_x}         vdda}
-    } {}
-}
-
-# output buffers and the set-reset latch of the sign
-proc sign_outputs {} {
-    mirrored_row {
-        {pfet_01v8_hvt 0.42 0.15 1 dp             {vdda set}            vdda}
-        {nfet_01v8     0.42 0.15 1 dp             {vss set}             vss}
-        {pfet_01v8_hvt 0.42 0.15 1 clear          {vdda q_mid}          vdda}
-        {pfet_01v8_hvt 0.42 0.15 1 qb             {q_mid sign_q}        vdda}
-        {nfet_01v8     0.42 0.15 1 clear          {vss sign_q}          vss}
-        {nfet_01v8     0.42 0.15 1 qb             {vss sign_q}          vss}
-    } {}
+    }
+    # the decided gate's series pair, one device each side of the axis
+    set pending {
+        {nfet_01v8     1    0.15 1 dn             {pending_stack vss}   vss}
+        {nfet_01v8     1    0.15 1 dp             {decided pending_stack} vss}
+    }
+    row [concat $left $pending [mirror $left $::logic_mirror]]
 }
 
 # ------------------------------------------------------------------------------
@@ -628,7 +632,7 @@ proc channels {} {
 }
 
 proc risers {} {
-    # spines, then signals from the shortest, each mirror partner mirrored
+    # spines, then signals from the shortest; a mirror pair rises at x and -x
     dict for {net x} $::spines {
         set channels [concat [dict get $::reach $net] $::cs_channel]
         dict set ::risers $net [list $x [lmin $channels] [lmax $channels]]
@@ -636,18 +640,34 @@ proc risers {} {
     set nets [lsort -command {apply {{a b} {
         expr {[span $a] - [span $b]}}}} [dict keys $::reach]]
     foreach net $nets {
-        set channels [dict get $::reach $net]
-        if {[llength $channels] < 2 || $net in $::supplies || [dict exists $::risers $net]} { continue }
-        set first [lmin $channels]
-        set last [lmax $channels]
-        set partner [lindex [swap $net $::signal_mirror] 0]
-        if {[dict exists $::risers $partner]} {
-            set want [expr {-[lindex [dict get $::risers $partner] 0]}]
-        } else {
-            set xs [concat {*}[lmap c $channels {dict get $::points [list $c $net]}]]
-            set want [expr {([lmin $xs] + [lmax $xs]) / 2.0}]
+        if {![rises $net] || [dict exists $::risers $net] || [dict exists $::risers $net/left]} {
+            continue
         }
-        dict set ::risers $net [list [free_x $want $first $last] $first $last]
+        set xs [concat {*}[lmap c [dict get $::reach $net] {dict get $::points [list $c $net]}]]
+        set partner [lindex [swap $net $::logic_mirror] 0]
+        set pair [expr {$partner ne $net && [rises $partner] && ![dict exists $::risers $partner]}]
+        set name $net
+        set want [expr {([lmin $xs] + [lmax $xs]) / 2.0}]
+        if {$partner eq $net && [lmin $xs] < 0 && [lmax $xs] > 0} {
+            # a net of both halves rises on both, at x and -x
+            set pair 1
+            set name $net/left
+            set partner $net/right
+            set want [expr {-[lmax [lmap x $xs {expr {abs($x)}}]] / 2.0}]
+        }
+        lassign [channel_range $net] first last
+        for {set step 0} {1} {incr step} {
+            set x [expr {$want + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * $::riser_pitch}]
+            if {![clear $x $first $last]} { continue }
+            if {!$pair} { break }
+            lassign [channel_range [lindex [split $partner /] 0]] pfirst plast
+            set apart [expr {abs(2 * $x) >= $::riser_pitch || $pfirst > $last || $plast < $first}]
+            if {$apart && [clear [expr {-$x}] $pfirst $plast]} {
+                dict set ::risers $partner [list [expr {-$x}] $pfirst $plast]
+                break
+            }
+        }
+        dict set ::risers $name [list $x $first $last]
     }
 
     # supplies on both sides of everything
@@ -666,35 +686,43 @@ proc risers {} {
     }
 }
 
-proc span {net} {
+proc rises {net} {
+    expr {[dict exists $::reach $net] && [llength [dict get $::reach $net]] > 1 &&
+          $net ni $::supplies && ![dict exists $::spines $net]}
+}
+
+proc channel_range {net} {
     set channels [dict get $::reach $net]
-    expr {[lmax $channels] - [lmin $channels]}
+    list [lmin $channels] [lmax $channels]
 }
 
-# nearest x to want, out of the array's way and off the MIM plates of the
-# rows it crosses, clear of the risers it meets
-proc free_x {want first last} {
-    set through [expr {$first < $::cs_channel && $last > $::cs_channel}]
-    for {set step 0} {1} {incr step} {
-        set x [expr {$want + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * $::riser_pitch}]
-        if {$through && abs($x) < $::cs_half + $::riser_pitch} { continue }
-        set clear 1
-        foreach obstacle $::obstacles {
-            lassign $obstacle block x1 x2
-            if {$first <= 2 * $block && $last > 2 * $block && $x > $x1 - $::riser_pitch &&
-                $x < $x2 + $::riser_pitch} { set clear 0 }
-        }
-        dict for {net riser} $::risers {
-            lassign $riser rx rfirst rlast
-            if {$rfirst <= $last && $rlast >= $first && abs($x - $rx) < $::riser_pitch} { set clear 0 }
-        }
-        if {$clear} { return $x }
+proc span {net} {
+    lassign [channel_range $net] first last
+    expr {$last - $first}
+}
+
+# a riser at x from channel first to last: out of the array's way, off the
+# MIM plates of the rows it crosses and clear of the risers it meets
+proc clear {x first last} {
+    if {$first < $::cs_channel && $last > $::cs_channel && abs($x) < $::cs_half + $::riser_pitch} {
+        return 0
     }
+    foreach obstacle $::obstacles {
+        lassign $obstacle block x1 x2
+        if {$first <= 2 * $block && $last > 2 * $block && $x > $x1 - $::riser_pitch &&
+            $x < $x2 + $::riser_pitch} { return 0 }
+    }
+    dict for {net riser} $::risers {
+        lassign $riser rx rfirst rlast
+        if {$rfirst <= $last && $rlast >= $first && abs($x - $rx) < $::riser_pitch} { return 0 }
+    }
+    return 1
 }
 
-# trunks from each net's stubs and risers; spans that do not overlap share
-# a track. The sensitive nets take the tracks nearest the row and the
-# supplies the farthest, so that few stubs cross them.
+# Trunks run from each net's stubs and risers. The sensitive nets take the
+# tracks nearest the row, alone, with one track left empty beyond them;
+# the supplies come last. Otherwise nets whose spans do not overlap share a
+# track, and a mirror pair takes one track where it can, for equal coupling.
 proc tracks {} {
     dict for {net riser} $::risers {
         lassign $riser x first last
@@ -705,21 +733,50 @@ proc tracks {} {
     }
     set spans {}
     dict for {key xs} $::points {
-        set net [lindex $key 1]
-        set rank [expr {$net in $::sensitive ? 0 : $net in $::supplies ? 2 : 1}]
-        dict lappend spans [lindex $key 0] [list $rank [expr {[lmin $xs] - 0.4}] [expr {[lmax $xs] + 0.4}] $key]
+        lassign $key channel net
+        set span [list [expr {[lmin $xs] - 0.4}] [expr {[lmax $xs] + 0.4}]]
+        dict set ::trunk_span $key $span
+        dict set spans $channel $net $span
     }
-    dict for {channel list} $spans {
-        set ends {}
-        foreach span [lsort -integer -index 0 [lsort -real -index 1 $list]] {
-            lassign $span rank x1 x2 key
-            set track 0
-            while {$track < [llength $ends] && [lindex $ends $track] + $::track_space > $x1} { incr track }
-            if {$track == [llength $ends]} { lappend ends $x2 } else { lset ends $track [expr {max($x2, [lindex $ends $track])}] }
-            dict set ::tracks $key $track
-            dict set ::trunk_span $key [list $x1 $x2]
+    dict for {channel nets} $spans {
+        set units {}
+        dict for {net span} $nets {
+            set partner [lindex [swap $net $::logic_mirror] 0]
+            if {[dict exists $nets $partner] && $partner ne $net &&
+                ![overlap $span [dict get $nets $partner]]} {
+                if {[string compare $net $partner] < 0} { lappend units [list $net $partner] }
+            } else {
+                lappend units [list $net]
+            }
         }
-        dict set ::track_count $channel [llength $ends]
+        set units [lsort -command [list apply {{nets a b} {
+            set ra [rank [lindex $a 0]]
+            set rb [rank [lindex $b 0]]
+            if {$ra != $rb} { return [expr {$ra - $rb}] }
+            expr {[lindex [dict get $nets [lindex $a 0]] 0] > [lindex [dict get $nets [lindex $b 0]] 0] ? 1 : -1}
+        }} $nets] $units]
+        set used {}
+        set start 0
+        foreach unit $units {
+            if {[rank [lindex $unit 0]] > 0 && $start == 0 && [llength $used]} {
+                set start [expr {[llength $used] + 1}]
+            }
+            for {set track $start} {1} {incr track} {
+                set free 1
+                foreach net $unit {
+                    foreach taken [expr {$track < [llength $used] ? [lindex $used $track] : {}}] {
+                        if {[overlap [dict get $nets $net] $taken]} { set free 0 }
+                    }
+                }
+                if {$free} { break }
+            }
+            while {[llength $used] <= $track} { lappend used {} }
+            foreach net $unit {
+                lset used $track [concat [lindex $used $track] [list [dict get $nets $net]]]
+                dict set ::tracks [list $channel $net] $track
+            }
+        }
+        dict set ::track_count $channel [llength $used]
     }
 
     # a channel above its row counts its tracks from the bottom
@@ -729,6 +786,12 @@ proc tracks {} {
             dict set ::tracks $key [expr {[dict get $::track_count $channel] - 1 - $track}]
         }
     }
+}
+
+proc rank {net} { expr {$net in $::sensitive ? 0 : $net in $::supplies ? 2 : 1} }
+
+proc overlap {a b} {
+    expr {[lindex $a 0] < [lindex $b 1] + $::track_space && [lindex $b 0] < [lindex $a 1] + $::track_space}
 }
 
 # ------------------------------------------------------------------------------
@@ -834,7 +897,6 @@ sampler
 cs_array
 chopper
 steering
-sign_outputs
 sign_regeneration
 sign_inputs
 trim
