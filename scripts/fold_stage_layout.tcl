@@ -14,6 +14,7 @@ set out_dir         build/layout
 set grid            0.005   ;# one Magic internal unit
 set device_space    2.2     ;# guard ring to guard ring
 set device_space_close 0.5  ;# the same for one well: nwells merge
+set axis_space      2.2     ;# across the axis where mirror pairs meet
 set bar_reach       0.6     ;# bottom gate bar beyond the guard ring
 set stub_width      0.26
 set track_pitch     1.2
@@ -227,7 +228,7 @@ proc mirrored_row {left center {map ""}} {
 
 # devices packed about the axis, guard rings on one baseline; neighbours of
 # one kind and body, without bottom gate bars, sit closer (pfet wells merge)
-proc row {devices} {
+proc row {devices {axis 0}} {
     set cells {}
     set widths {}
     foreach device $devices {
@@ -243,6 +244,10 @@ proc row {devices} {
                          [string index [lindex $b 0] 0] && [lindex $a end] eq [lindex $b end]}]
         set caps [llength [lsearch -all -glob [list [lindex $a 0] [lindex $b 0]] cap_*]]
         lappend gaps [expr {$close ? $::device_space_close : $::device_space + $caps * $::cap_space}]
+    }
+    if {[llength $devices] % 2 == 0} {
+        set middle [expr {[llength $devices] / 2 - 1}]
+        lset gaps $middle [expr {max([lindex $gaps $middle], $axis)}]
     }
     set total [expr {[tcl::mathop::+ {*}$widths {*}$gaps]}]
     set x [expr {-$total / 2.0}]
@@ -513,35 +518,21 @@ proc chopper {} {
 }
 
 # Sign-steered gates, straight on the left and crossed on its mirror, with
-# the set-reset latch of the sign at the ends of the rows. The gates that
-# dp and dn drive stand in the comparator's own row.
+# the set-reset latch of the sign at the ends of the row. The gates that dp
+# and dn drive, and the reset gates, stand in the comparator's own row.
 proc steering {} {
-    set steer_p {
+    mirrored_row {
         {pfet_01v8_hvt 0.42 0.15 1 clear        {vdda q_mid}          vdda}
         {pfet_01v8_hvt 0.42 0.15 1 qb           {q_mid sign_q}        vdda}
-        {pfet_01v8 2    0.15 1 straight_bar     {vdda straight}       vdda}
-        {pfet_01v8 1    0.15 1 reset_bar        {vdda straight_bar}   vdda}
-        {pfet_01v8 1    0.15 1 dp_bar           {vdda straight_bar}   vdda}
-    }
-    set reset_p {
-        {pfet_01v8 1    0.15 1 rstb             {vdda reset}          vdda}
-        {pfet_01v8 1    0.15 1 decided          {vdda reset}          vdda}
-        {pfet_01v8 2    0.15 1 reset            {vdda reset_bar}      vdda}
-    }
-    row [concat $steer_p $reset_p [mirror $steer_p $::logic_mirror]]
-    set steer_n {
         {nfet_01v8     0.42 0.15 1 clear        {vss sign_q}          vss}
         {nfet_01v8     0.42 0.15 1 qb           {vss sign_q}          vss}
-        {nfet_01v8 1    0.15 1 straight_bar     {vss straight}        vss}
-        {nfet_01v8 3    0.15 1 reset_bar        {vss straight_stack_b} vss}
-        {nfet_01v8 3    0.15 1 dp_bar           {straight_stack_a straight_bar} vss}
-    }
-    set reset_n {
-        {nfet_01v8 1    0.15 1 rstb             {reset reset_stack}   vss}
-        {nfet_01v8 1    0.15 1 decided          {reset_stack vss}     vss}
-        {nfet_01v8 1    0.15 1 reset            {vss reset_bar}       vss}
-    }
-    row [concat $steer_n $reset_n [mirror $steer_n $::logic_mirror]]
+        {pfet_01v8     2    0.15 1 straight_bar {vdda straight}       vdda}
+        {nfet_01v8     1    0.15 1 straight_bar {vss straight}        vss}
+        {pfet_01v8     1    0.15 1 reset_bar    {vdda straight_bar}   vdda}
+        {nfet_01v8     3    0.15 1 reset_bar    {vss straight_stack_b} vss}
+        {pfet_01v8     1    0.15 1 dp_bar       {vdda straight_bar}   vdda}
+        {nfet_01v8     3    0.15 1 dp_bar       {straight_stack_a straight_bar} vss}
+    } {} $::logic_mirror
 }
 
 # ------------------------------------------------------------------------------
@@ -558,14 +549,13 @@ proc sign_inputs {} {
 
 # Cross-coupled latch and reset switches, with every other gate that the
 # outputs drive beside them: output buffers, dn_bar, the decided gate and
-# the straight pair's input. Each output's gates stand on the half opposite
+# the straight pair's input, and the reset gates on the axis. Each output's gates stand on the half opposite
 # its drains, as the latch's own do, so that dp and dn never share a
 # channel's span and take mirrored tracks.
 proc sign_regeneration {} {
     set left {
         {nfet_01v8     3    0.15 1 dn             {straight_stack_b straight_stack_a} vss}
         {pfet_01v8     1    0.15 1 dn             {vdda straight_bar}   vdda}
-        {pfet_01v8     0.42 0.15 1 dn             {vdda decided}        vdda}
         {nfet_01v8     0.42 0.15 1 dn             {vss dn_bar}          vss}
         {pfet_01v8     0.84 0.15 1 dn             {vdda dn_bar}         vdda}
         {nfet_01v8     0.42 0.15 1 dn             {vss clear}           vss}
@@ -574,13 +564,21 @@ proc sign_regeneration {} {
         {pfet_01v8     3    0.15 1 dn             {vdda dp}             vdda}
         {nfet_01v8_lvt 3    0.15 1 dn             {sign_x dp}           vss}
         {pfet_01v8     1.26 0.15 1 phi_s          {vdda sign_x}         vdda}
+        {pfet_01v8     0.42 0.15 1 dn             {vdda decided}        vdda}
     }
-    # the decided gate's series pair, one device each side of the axis
-    set pending {
+    # on the axis: the decided gate's series pair, one device each side, and
+    # the reset gate and inverter between them
+    set decide {
         {nfet_01v8     1    0.15 1 dn             {pending_stack vss}   vss}
+        {nfet_01v8     1    0.15 1 rstb           {reset reset_stack}   vss}
+        {nfet_01v8     1    0.15 1 decided        {reset_stack vss}     vss}
+        {nfet_01v8     1    0.15 1 reset          {vss reset_bar}       vss}
+        {pfet_01v8     2    0.15 1 reset          {vdda reset_bar}      vdda}
+        {pfet_01v8     1    0.15 1 decided        {vdda reset}          vdda}
+        {pfet_01v8     1    0.15 1 rstb           {vdda reset}          vdda}
         {nfet_01v8     1    0.15 1 dp             {decided pending_stack} vss}
     }
-    row [concat $left $pending [mirror $left $::logic_mirror]]
+    row [concat $left $decide [mirror $left $::logic_mirror]]
 }
 
 # ------------------------------------------------------------------------------
@@ -640,21 +638,12 @@ proc risers {} {
     set nets [lsort -command {apply {{a b} {
         expr {[span $a] - [span $b]}}}} [dict keys $::reach]]
     foreach net $nets {
-        if {![rises $net] || [dict exists $::risers $net] || [dict exists $::risers $net/left]} {
-            continue
-        }
+        if {![rises $net] || [dict exists $::risers $net]} { continue }
         set xs [concat {*}[lmap c [dict get $::reach $net] {dict get $::points [list $c $net]}]]
         set partner [lindex [swap $net $::logic_mirror] 0]
         set pair [expr {$partner ne $net && [rises $partner] && ![dict exists $::risers $partner]}]
         set name $net
         set want [expr {([lmin $xs] + [lmax $xs]) / 2.0}]
-        if {$partner eq $net && [lmin $xs] < 0 && [lmax $xs] > 0} {
-            # a net of both halves rises on both, at x and -x
-            set pair 1
-            set name $net/left
-            set partner $net/right
-            set want [expr {-[lmax [lmap x $xs {expr {abs($x)}}]] / 2.0}]
-        }
         lassign [channel_range $net] first last
         for {set step 0} {1} {incr step} {
             set x [expr {$want + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * $::riser_pitch}]
