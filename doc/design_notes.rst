@@ -197,6 +197,55 @@ stripe; beside the integration node's two drain stripes it added about
 3 fF to sign_x from the tail stripes. Fix: stripes stay on local
 interconnect, with a contact at their foot only.
 
+**Mirrored MIM capacitor with its plates exchanged (LVS).** The mirror of a
+row reverses each device's stripe list; for the boost capacitor of the
+sampling switch that list is its two plates, so the right-hand switches had
+top and bottom exchanged. Fix: a capacitor's plates keep their order in the
+mirror, and the mirror swaps body nets too (the boost pfets sit in a well on
+the capacitor's top plate).
+
+**Risers across the boost capacitors (LVS).** Risers may cross devices, which
+have no metal4, but a MIM's top plate is metal4: the Cs- spine ran over the
+boost capacitor of a calibration switch and joined csn to its top plate
+(78 nets in the layout against 80). Fix: each MIM in a row is an obstacle
+for the risers that cross that row, and the boost capacitors stand next to
+the axis, away from the spines.
+
+**Integer finger width (LVS).** The 14 um sampling nfet in 4 fingers came out
+12 um wide: Tcl divided 14 by 4 as integers. Fix: the finger width is
+computed in floating point.
+
+**MIM plate beside its neighbour (capm.11).** A capacitor's metal3 plate
+reaches 1.46 um past its fixed box on one side, so the next capacitor's top
+plate stood 0.94 um from it, and the top plate's tab via stood too close to
+its own plate. Fix: 1.6 um more space beside a capacitor and the tab via
+2 um above the plate.
+
+**Comparator decided one sign for both inputs.** With dp's steering gates
+on one half and dn's on the other, the two output nets crossed in the same
+channels on neighbouring tracks, and dn ran next to phi_s over its length:
+2.41 fF from phi_s to dn against 0.71 fF to dp. The rising strobe lifted dn,
+and for both signs of a 1 LSB input dp fell (``signoff sim
+signoff/fold.toml sign_decision --corner tt`` read a wrong sign). Fix: each
+output's gates stand on the half opposite its drains, as the latch's own
+do, so that dp and dn never share a span and a mirror pair takes one track
+(and its risers x and -x); 1.12 and 1.14 fF, and the right sign.
+
+**The steering chain switched the chopper after the flash decision.** The
+chopper logic is drawn from 0.42 to 3 um devices. With 15 to 35 fF of
+wiring on each net from the comparator outputs to the switch gates
+(decided, reset, reset_bar, straight_bar, straight), the straight pair
+closed at 3.58 ns, after phi_f at 3.50 ns, and fold.gain_inner read -0.14 at
+tt. Fix: the gates that dp and dn drive and the reset gates moved into the
+comparator's own row, the decided pull-ups next to its series pair on the
+axis, and the steering gates into one row under the chopper; decided went
+from 42 to 16 fF and the gain to 0.65 at tt (``signoff sim
+signoff/kisfad.toml fold --corner tt``, flash with kickback
+neutralisation). Removing the extracted wiring of straight, straight_bar,
+crossed and crossed_bar from that netlist gives 0.74, and that of decided,
+reset and reset_bar 0.82, so the rest needs stronger steering gates, a
+change of the chopper cell. Not fixed in the layout.
+
 **The MIM units add their own fringe.** Magic extracts 10.4 fF between the
 plates of each 10.5 um unit and 1.1 fF from the top plate to the substrate,
 beside the device that already carries the kit's perimeter term, so each
