@@ -29,8 +29,11 @@ switched off so that the converter wakes to valid codes in a few cycles.
 The following table gives each row of the specification as the sign-off run of
 CI measured it (`signoff run signoff/kisfad.toml`, called by `bash .ci/run`),
 at the corner where it is worst of tt, ss_cold (ss, 1.7 V, -20 C) and ff_hot
-(ff, 1.9 V, 85 C). Every figure comes from the schematic netlists, with
-junction areas and estimated wire loads; nothing is extracted yet.
+(ff, 1.9 V, 85 C). The figures come from the schematic netlists, with
+junction areas and estimated wire loads, in the run before the folding stage
+was drawn. Every bench now simulates the folding stage as signoff extracts
+it from its layout (`make layout`), and the rows that this moves stand with
+their reasons in signoff/pending.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
@@ -64,15 +67,16 @@ with the EDA tools and the sky130A kit under `$PDK_ROOT`):
 | Command | What it does |
 |---|---|
 | `make sim` | builds the netlists and the conversion logic, then runs the convert bench at tt and prints its figures |
+| `make layout` | draws the folding stage with Magic (build/layout/fold_stage.gds) and writes its LVS schematic |
 | `bash .ci/run` | installs the packages, builds everything, runs the unit tests and the encoder test, then `signoff run` on each configuration in signoff/ |
 
 The project needs `signoff`, the sign-off command installed with the machine
 image, and judges nothing on its own: only the last line `SIGNOFF PASS` of
 `signoff run` is signed off. Until every row is built and met, the run ends
 with `SIGNOFF OPEN`, and each open row stands with its reason in
-signoff/pending, which CI prints. The other tools are ngspice, xschem, Yosys
-(with its built-in read_slang), Icarus Verilog and Python 3 with numpy and
-pytest.
+signoff/pending, which CI prints. The other tools are ngspice, xschem, Magic,
+Yosys (with its built-in read_slang), Icarus Verilog and Python 3 with numpy
+and pytest, and KLayout for the layout picture.
 
 ## 4. Files
 
@@ -84,7 +88,7 @@ The repository holds sources only; everything under build/ is made by make.
 | spice/ | the levels above them, hand-written SPICE |
 | rtl/ | conversion logic, SystemVerilog |
 | benches/ | ngspice decks of the sign-off benches and their post scripts |
-| scripts/ | cell netlister, synthesis, kit-cell netlist writer, measurements |
+| scripts/ | cell netlister, synthesis, kit-cell netlist writer, measurements, the folding stage's Magic layout script and its picture |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurements and writers, the encoder bench, planted faults |
-| doc/ | design notes and the design review table |
+| doc/ | design notes, the design review table and a picture of the folding stage layout |
