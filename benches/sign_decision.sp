@@ -5,7 +5,6 @@
 
 .param vcm   = {vdd/2}
 .param lsb   = 31.25m
-.param fs    = 0.5
 .param hi    = {vdd}
 .param edge  = 50p
 
@@ -33,14 +32,15 @@ vctrk   ctrk   0  0
 vctrkb  ctrkb  0  {hi}
 
 * ------------------------------------------------------------------------------
-* Input: full scale, then 1 LSB of the other sign, each way
+* Input: 1 LSB, alternating in sign
 * ------------------------------------------------------------------------------
 * Each level changes at 3 ns, after the decision, and holds through the next
-* track window.
-.param level0 = {fs}
+* track window. The first two periods settle the stage; the last two are
+* measured. Recovery from a full-scale sample is the fold bench's.
+.param level0 = {lsb}
 .param level1 = {-lsb}
-.param level2 = {-fs}
-.param level3 = {lsb}
+.param level2 = {lsb}
+.param level3 = {-lsb}
 vinp  inp_source  0  pwl(
 +  0.00n {vcm+level0/2}
 +  3.00n {vcm+level0/2}   3.10n {vcm+level1/2}
@@ -70,20 +70,20 @@ cflash_n  fn  0  160f
 * Decision time after the rise of phi_s
 * ------------------------------------------------------------------------------
 * The comparator outputs dp and dn sit high in reset; the decision is the
-* moment they part by half the supply. phi_s reaches half the supply at
-* 1.665 ns in each period.
+* moment they part by half the supply, and a positive input pulls dp low.
+* phi_s reaches half the supply at 1.665 ns in each period.
 vhalf  half  0  {vdd/2}
-.save v(xfold.dp) v(xfold.dn) v(sign_q) v(half)
+.save v(xfold.dp) v(xfold.dn) v(half)
 .tran 10p 20n
 
-.meas tran part_minus  when par('abs(v(xfold.dp) - v(xfold.dn))')=v(half) rise=1 td=6.665n
-.meas tran part_plus   when par('abs(v(xfold.dp) - v(xfold.dn))')=v(half) rise=1 td=16.665n
-.meas tran sign_minus  find v(sign_q) at=9.0n
-.meas tran sign_plus   find v(sign_q) at=19.0n
-.meas tran delay_minus param='(part_minus - 6.665n) * 1e9'
-.meas tran delay_plus  param='(part_plus - 16.665n) * 1e9'
+.meas tran part_plus   when par('abs(v(xfold.dp) - v(xfold.dn))')=v(half) rise=1 td=11.665n
+.meas tran part_minus  when par('abs(v(xfold.dp) - v(xfold.dn))')=v(half) rise=1 td=16.665n
+.meas tran sign_plus   find par('v(xfold.dn) - v(xfold.dp)') at=12.665n
+.meas tran sign_minus  find par('v(xfold.dn) - v(xfold.dp)') at=17.665n
+.meas tran delay_plus  param='(part_plus - 11.665n) * 1e9'
+.meas tran delay_minus param='(part_minus - 16.665n) * 1e9'
 * a wrong sign reads as 9 ns
-.meas tran wrong       param='(sign_minus > vdd/2) + (sign_plus < vdd/2)'
-.meas tran delay_ns    param='wrong > 0 ? 9 : max(delay_minus, delay_plus)'
+.meas tran wrong       param='(sign_plus < 0) + (sign_minus > 0)'
+.meas tran delay_ns    param='wrong > 0 ? 9 : max(delay_plus, delay_minus)'
 
 .end

@@ -53,6 +53,7 @@ set logic_mirror  [concat $signal_mirror {dp_bar dn_bar straight crossed straigh
 set supplies      {vdda vss vddd}
 set sensitive     {sign_x sign_y dp dn fp fn csp csn}
 set kit_outputs   {X Y Q}
+set probes        {dp dn}
 set ports         {inp inn calp caln trk trkb ctrk ctrkb rst rstb phi_s mid \
                    st0 st1 st2 st3 st4 fp fn sign_q vdda vddd vss}
 
@@ -100,7 +101,7 @@ proc place {cell x y} {
 proc label_port {net x y} {
     box values [u $x] [u $y] [u $x] [u $y]
     label $net c metal3
-    port make
+    if {$net in $::ports} { port make }
 }
 
 proc unique {items} {
@@ -846,11 +847,12 @@ proc channel_y {channel y} {
     expr {$y - $count * $::track_pitch}
 }
 
-# port labels on metal3 at the left end of a track; a port that no device
-# uses gets a pad of its own above the block
+# port labels on metal3 at the left end of a track, and plain labels on the
+# inner nets that benches probe; a port that no device uses gets a pad of
+# its own above the block
 proc labels {} {
     set x 0
-    foreach net $::ports {
+    foreach net [concat $::ports $::probes] {
         set keys [lmap key [dict keys $::track_y] {
             if {[lindex $key 1] eq $net} { set key } else continue }]
         if {$keys eq ""} {
