@@ -512,10 +512,18 @@ proc chopper {} {
         {nfet_01v8_lvt 8  0.15 2 straight         {csp fp csp}          vss}
     }
     set reset {
+        {nfet_01v8     1  0.15 1 reset            {vss reset_bar}       vss}
         {nfet_01v8_lvt 6  0.15 2 reset            {fp fn fp}            vss}
         {pfet_01v8_lvt 16 0.35 4 reset_bar        {fp fn fp fn fp}      vdda}
+        {pfet_01v8     2  0.15 1 reset            {vdda reset_bar}      vdda}
     }
-    mirrored_row $switches $reset {csp csn fp fn}
+    # the inverters that drive the switch gates, straight's on the left
+    set drive {
+        {pfet_01v8     2  0.15 1 straight_bar     {vdda straight}       vdda}
+        {nfet_01v8     1  0.15 1 straight_bar     {vss straight}        vss}
+    }
+    row [concat $drive $switches $reset [mirror $switches {csp csn fp fn}] \
+             [mirror $drive $::logic_mirror]]
 }
 
 # Sign-steered gates, straight on the left and crossed on its mirror, with
@@ -527,8 +535,6 @@ proc steering {} {
         {pfet_01v8_hvt 0.42 0.15 1 qb           {q_mid sign_q}        vdda}
         {nfet_01v8     0.42 0.15 1 clear        {vss sign_q}          vss}
         {nfet_01v8     0.42 0.15 1 qb           {vss sign_q}          vss}
-        {pfet_01v8     2    0.15 1 straight_bar {vdda straight}       vdda}
-        {nfet_01v8     1    0.15 1 straight_bar {vss straight}        vss}
         {pfet_01v8     1    0.15 1 reset_bar    {vdda straight_bar}   vdda}
         {nfet_01v8     3    0.15 1 reset_bar    {vss straight_stack_b} vss}
         {pfet_01v8     1    0.15 1 dp_bar       {vdda straight_bar}   vdda}
@@ -573,8 +579,6 @@ proc sign_regeneration {} {
         {nfet_01v8     1    0.15 1 dn             {pending_stack vss}   vss}
         {nfet_01v8     1    0.15 1 rstb           {reset reset_stack}   vss}
         {nfet_01v8     1    0.15 1 decided        {reset_stack vss}     vss}
-        {nfet_01v8     1    0.15 1 reset          {vss reset_bar}       vss}
-        {pfet_01v8     2    0.15 1 reset          {vdda reset_bar}      vdda}
         {pfet_01v8     1    0.15 1 decided        {vdda reset}          vdda}
         {pfet_01v8     1    0.15 1 rstb           {vdda reset}          vdda}
         {nfet_01v8     1    0.15 1 dp             {decided pending_stack} vss}
