@@ -232,19 +232,27 @@ do, so that dp and dn never share a span and a mirror pair takes one track
 (and its risers x and -x); 1.12 and 1.14 fF, and the right sign.
 
 **The steering chain switched the chopper after the flash decision.** The
-chopper logic is drawn from 0.42 to 3 um devices. With 15 to 35 fF of
-wiring on each net from the comparator outputs to the switch gates
-(decided, reset, reset_bar, straight_bar, straight), the straight pair
+chopper logic is drawn from 0.42 to 3 um devices, sized with no wiring. With
+15 to 35 fF of wiring on each net from the comparator outputs to the switch
+gates (decided, reset, reset_bar, straight_bar, straight), the straight pair
 closed at 3.58 ns, after phi_f at 3.50 ns, and fold.gain_inner read -0.14 at
-tt. Fix: the gates that dp and dn drive and the reset gates moved into the
-comparator's own row, the decided pull-ups next to its series pair on the
-axis, and the steering gates into one row under the chopper; decided went
-from 42 to 16 fF and the gain to 0.65 at tt (``signoff sim
-signoff/kisfad.toml fold --corner tt``, flash with kickback
-neutralisation). Removing the extracted wiring of straight, straight_bar,
-crossed and crossed_bar from that netlist gives 0.74, and that of decided,
-reset and reset_bar 0.82, so the rest needs stronger steering gates, a
-change of the chopper cell. Not fixed in the layout.
+tt. Fix: the gates that dp and dn drive and the reset gate moved into the
+comparator's own row, with the decided pull-ups next to its series pair on
+the axis; the switch-gate inverters and the reset inverter into the chopper
+row beside the switches they drive; the other steering gates into one row
+between. fold.gain_inner then read 0.779 at tt and 0.791 at ff_hot
+(``signoff sim signoff/kisfad.toml fold --corner tt``, and ``--corner
+ff_hot``, flash with kickback neutralisation).
+
+**Not fixed: the steering chain is too slow at ss_cold.** In the same run at
+ss_cold, dp falls 0.40 ns after phi_s, decided rises 0.48 ns later through
+its 0.42 um pull-up into 14 fF, and the straight pair closes at 4.14 ns,
+after phi_f at 3.73 ns; fold.gain_inner reads 0.005. With the extracted
+wiring of every chain net removed from that netlist the gain is 0.77, with
+only that of decided removed 0.10, so every stage is short of drive. The
+fix is stronger steering gates in the chopper cell (the 0.42 um pull-ups,
+the reset gate and the switch-gate inverters first), a change of the
+circuit, not of the drawing.
 
 **The MIM units add their own fringe.** Magic extracts 10.4 fF between the
 plates of each 10.5 um unit and 1.1 fF from the top plate to the substrate,
