@@ -151,6 +151,11 @@ chopper shares, and the aperture search spans -400 to +400 ps.
 1.5 Folding stage layout
 ------------------------
 
+The folding stage is drawn by the Magic script scripts/fold_stage_layout.tcl
+(picture: doc/fold_stage_layout.png, from ``make layout-picture``). The
+failures met while drawing it are kept below; the figures are from
+``signoff extract signoff/fold.toml fold_stage`` unless a run is named.
+
 **Riser columns beside the blocks loaded the comparator nodes.** The first
 drawing gave every net that joins two channels its own metal4 column beyond
 the widest block, so each trunk ran out to about 45 um from the axis. The
