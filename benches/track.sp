@@ -3,7 +3,6 @@
 * track.sp  settling of the sampling switches onto Cs
 * ==============================================================================
 
-.include $ROOT/spice/fold_stage.spice
 
 .param vcm   = {vdd/2}
 .param fs    = 0.5

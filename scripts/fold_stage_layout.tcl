@@ -25,9 +25,9 @@ set block_space     1.0
 set riser_pitch     1.2
 set riser_width     0.4
 set supply_margin   3.0     ;# outermost shape to the first supply riser
-set cs_side         10.5    ;# MIM unit, as in fold_stage.spice
-set cs_pitch_x      12.8
-set cs_pitch_y      13.6    ;# room for two plate bars between rows
+set cs_side         7       ;# MIM unit, as in the schematic
+set cs_pitch_x      [expr {$cs_side + 2.3}]
+set cs_pitch_y      [expr {$cs_side + 3.1}]   ;# room for two plate bars between rows
 set cs_columns      6       ;# active 2 x 4 core in a ring of dummies
 set cs_rows         4
 set cs_tab_width    1.0
@@ -37,7 +37,7 @@ set cs_bar_width    0.8
 set cs_bar_offset   0.7     ;# bar centre to the middle of the gap
 set spine_width     1.0
 set spine_margin    1.5     ;# array edge to its spine
-set trim_unit_w     0.42    ;# sign trim unit, as in fold_stage.spice
+set trim_unit_w     0.42    ;# sign trim unit, as in the schematic
 set trim_unit_l     0.38
 
 set via_size   [dict create mcon 0.17 via1 0.26 via2 0.28 via3 0.32]
@@ -411,41 +411,22 @@ proc kit_row {cells supply ground} {
 # ------------------------------------------------------------------------------
 # Sampling switches
 # ------------------------------------------------------------------------------
-# One row for the input pair, one for the calibration pair, each switch's
-# nets named after its input.
+# One row for the input pair, one for the calibration pair: each a low-Vt
+# transmission gate onto Cs with its half-size dummies in antiphase, the
+# sampled node on the outer stripes as in the schematic's junction areas.
 proc sampler {} {
     foreach {in on onb} {inp trk trkb calp ctrk ctrkb} {
-        set mirrored [swap $in $::signal_mirror]
-        set map [list $in $mirrored csp csn]
-        foreach net {gate top bottom steer reset_late gate_low} {
-            lappend map ${in}_$net ${mirrored}_$net
-        }
-        mirrored_row [sample_switch $in $on $onb csp] {} $map
+        mirrored_row [sample_switch $in $on $onb csp] {} \
+            [list $in [swap $in $::signal_mirror] csp csn]
     }
 }
 
-# bootstrapped nfet: boost capacitor charged in hold, gate steered in track;
-# the capacitor sits nearest the axis, clear of the Cs spines
 proc sample_switch {in on onb out} {
-    set gate ${in}_gate
-    set top ${in}_top
-    set bottom ${in}_bottom
-    set steer ${in}_steer
-    set late ${in}_reset_late
-    set low ${in}_gate_low
     list \
-        [list nfet_01v8     14   0.15 4 $gate  [list $in $out $in $out $in]   vss] \
-        [list pfet_01v8     2    0.15 1 $gate  [list vdda $top]               $top] \
-        [list pfet_01v8     4    0.15 2 $steer [list $gate $top $gate]        $top] \
-        [list nfet_01v8     2    0.15 1 $gate  [list $in $bottom]             vss] \
-        [list nfet_01v8     2    0.15 1 $late  [list $bottom vss]             vss] \
-        [list nfet_01v8     2    0.15 1 $on    [list $steer $bottom]          vss] \
-        [list nfet_01v8     1    0.15 1 $on    [list $late vss]               vss] \
-        [list nfet_01v8     2    0.15 1 vdda   [list $gate $low]              vss] \
-        [list nfet_01v8     2    0.15 1 $onb   [list $low vss]                vss] \
-        [list pfet_01v8     1    0.15 1 $on    [list $steer vdda]             vdda] \
-        [list pfet_01v8     0.42 1    1 $on    [list $late vdda]              vdda] \
-        [list cap_mim_m3_1  10   10   1 {}     [list $top $bottom]            {}]
+        [list pfet_01v8_lvt 42 0.35 6  $on  [lrepeat 7 $out]                  vdda] \
+        [list pfet_01v8_lvt 84 0.35 12 $onb [concat {*}[lrepeat 6 [list $out $in]] $out] vdda] \
+        [list nfet_01v8_lvt 60 0.15 8  $on  [concat {*}[lrepeat 4 [list $out $in]] $out] vss] \
+        [list nfet_01v8_lvt 30 0.15 4  $onb [lrepeat 5 $out]                  vss]
 }
 
 # ------------------------------------------------------------------------------
