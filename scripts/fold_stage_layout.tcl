@@ -25,7 +25,7 @@ set block_space     1.0
 set riser_pitch     1.2
 set riser_width     0.4
 set supply_margin   3.0     ;# outermost shape to the first supply riser
-set cs_side         7       ;# MIM unit, as in the schematic
+set cs_side         8       ;# MIM unit, as in the schematic
 set cs_pitch_x      [expr {$cs_side + 2.3}]
 set cs_pitch_y      [expr {$cs_side + 3.1}]   ;# room for two plate bars between rows
 set cs_columns      6       ;# active 2 x 4 core in a ring of dummies
@@ -570,27 +570,38 @@ proc sign_regeneration {} {
 # ------------------------------------------------------------------------------
 # Sign comparator trim and code drivers
 # ------------------------------------------------------------------------------
-# Binary-weighted MOS capacitors, bit i as 2^i fingers of one unit, in two
-# rows of about equal width.
+# Binary-weighted MOS capacitors, bit i as 2^i fingers of one unit on its
+# own code line, in two rows of about equal width; each integration node's
+# bank on its own half.
 proc trim {} {
-    set map {sign_x sign_y st0 st0_bar st1 st1_bar st2 st2_bar st3 st3_bar st4 st4_bar}
+    set map {sign_x sign_y}
+    for {set bit 0} {$bit < 5} {incr bit} { lappend map line_x_$bit line_y_$bit }
     foreach bits {{4 0} {3 2 1}} {
         set bank {}
         foreach bit $bits {
             set fingers [expr {1 << $bit}]
             lappend bank [list nfet_01v8 [expr {$::trim_unit_w * $fingers}] $::trim_unit_l \
-                              $fingers sign_x [lrepeat [expr {$fingers + 1}] st$bit] vss]
+                              $fingers sign_x [lrepeat [expr {$fingers + 1}] line_x_$bit] vss]
         }
         mirrored_row $bank {} $map
     }
 }
 
+# Each bit's code and its complement from equal kit-cell drivers, sized per
+# bit: the x lines' drivers on the left, the y lines' on the right, and the
+# front inverters that make the complements between them.
 proc code_drivers {} {
-    set drivers {}
+    set size {1 1 1 2 4}
+    set x {}
+    set front {}
+    set y {}
     for {set bit 0} {$bit < 5} {incr bit} {
-        lappend drivers [list sky130_fd_sc_hd__inv_1 [list A st$bit Y st${bit}_bar]]
+        set cell sky130_fd_sc_hd__inv_[lindex $size $bit]
+        set x [linsert $x 0 [list $cell [list A code_bar_$bit Y line_x_$bit]]]
+        lappend front [list sky130_fd_sc_hd__inv_1 [list A st$bit Y code_bar_$bit]]
+        lappend y [list $cell [list A st$bit Y line_y_$bit]]
     }
-    kit_row $drivers vddd vss
+    kit_row [concat $x $front $y] vddd vss
 }
 
 # ------------------------------------------------------------------------------
