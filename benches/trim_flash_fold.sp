@@ -3,7 +3,6 @@
 * trim_flash_fold.sp  folding gain at five flash thresholds
 * ==============================================================================
 
-.include $ROOT/spice/fold_stage.spice
 .include $ROOT/spice/flash.spice
 .include $ROOT/benches/reference.spice
 

@@ -262,6 +262,122 @@ the ideal quantiser was fed a value about 30 mV off. Fix: the held value is
 read 0.25 ns after the track edge, once the switch is open and before the
 chopper shares, and the aperture search spans -400 to +400 ps.
 
+1.5 Folding stage layout
+------------------------
+
+The folding stage is drawn by the Magic script scripts/fold_stage_layout.tcl
+(picture: doc/fold_stage_layout.png, from ``make layout-picture``). The
+failures met while drawing it are kept below; the figures are from
+``signoff extract signoff/fold.toml fold_stage`` unless a run is named.
+
+**Riser columns beside the blocks loaded the comparator nodes.** The first
+drawing gave every net that joins two channels its own metal4 column beyond
+the widest block, so each trunk ran out to about 45 um from the axis. The
+extracted netlist carried 107 fF on sign_x and 128 fF on dp
+(``signoff extract signoff/fold.toml fold_stage``). Fix: each riser stands
+near the middle of its own stubs, over the devices where no riser of the
+same channels runs, and nets whose spans do not overlap share a track; 38 fF
+and 36 fF.
+
+**Mirrored columns shorted tail_a to tail_b (LVS).** A net and its mirror
+partner took the same column index, one on each side. In the cross quad of
+the first comparator both tails reach both halves, so both rose on both
+sides in the same two columns: netgen found 43 nets in the layout against
+48, and the phi_s gates short of their devices. Fix: a partner's column is
+taken only where it is free on every side the net reaches.
+
+**Vias without their one-sided enclosure (via.5a, met2.5, via2.4a, met1.5,
+met1.6, via3.5).** Magic's contacts carry the all-round enclosure only, and
+the stubs ended at the via centre. Fix: each via lengthens its metals
+upwards and downwards by the one-sided amount, which also gives the lone
+metal1 pad on a guard ring its minimum area.
+
+**Stripe via against the bottom gate bar (met1.2).** The lengthened via1 pad
+at the foot of a diffusion stripe came 0.12 um from the bar that joins the
+bottom gate contacts of a short multi-finger device. Fix: the pad starts at
+the stripe's own metal end.
+
+**Short trunks and risers (met3.6, met4.4a).** A trunk with a single stub and
+a riser between two tracks one pitch apart were under the minimum area. Fix:
+trunks run 0.4 um past their outer vias and risers 0.5 um.
+
+**Wells of neighbouring pfets (nwell.2a) and shared guard rings.** With pfets
+1.2 um apart their wells stood 0.84 um apart; with the rings laid on each
+other Magic refused contacts that partly overlap between subcells. Fix:
+devices of one kind and body sit 0.5 um ring to ring, where their wells
+merge and the taps keep their spacing.
+
+**A port with no device (LVS).** The chopper does not use rst, so no stub
+reached it and the extraction found no label for the port. Fix: such a port
+gets a pad of its own above the block.
+
+**Metal1 along the diffusion stripes.** The generator puts metal1 over every
+stripe; beside the integration node's two drain stripes it added about
+3 fF to sign_x from the tail stripes. Fix: stripes stay on local
+interconnect, with a contact at their foot only.
+
+**Mirrored MIM capacitor with its plates exchanged (LVS).** The mirror of a
+row reverses each device's stripe list; for the boost capacitor of the
+sampling switch that list is its two plates, so the right-hand switches had
+top and bottom exchanged. Fix: a capacitor's plates keep their order in the
+mirror, and the mirror swaps body nets too (the boost pfets sit in a well on
+the capacitor's top plate).
+
+**Risers across the boost capacitors (LVS).** Risers may cross devices, which
+have no metal4, but a MIM's top plate is metal4: the Cs- spine ran over the
+boost capacitor of a calibration switch and joined csn to its top plate
+(78 nets in the layout against 80). Fix: each MIM in a row is an obstacle
+for the risers that cross that row, and the boost capacitors stand next to
+the axis, away from the spines.
+
+**Integer finger width (LVS).** The 14 um sampling nfet in 4 fingers came out
+12 um wide: Tcl divided 14 by 4 as integers. Fix: the finger width is
+computed in floating point.
+
+**MIM plate beside its neighbour (capm.11).** A capacitor's metal3 plate
+reaches 1.46 um past its fixed box on one side, so the next capacitor's top
+plate stood 0.94 um from it, and the top plate's tab via stood too close to
+its own plate. Fix: 1.6 um more space beside a capacitor and the tab via
+2 um above the plate.
+
+**Comparator decided one sign for both inputs.** With dp's steering gates
+on one half and dn's on the other, the two output nets crossed in the same
+channels on neighbouring tracks, and dn ran next to phi_s over its length:
+2.41 fF from phi_s to dn against 0.71 fF to dp. The rising strobe lifted dn,
+and for both signs of a 1 LSB input dp fell (``signoff sim
+signoff/fold.toml sign_decision --corner tt`` read a wrong sign). Fix: each
+output's gates stand on the half opposite its drains, as the latch's own
+do, so that dp and dn never share a span and a mirror pair takes one track
+(and its risers x and -x); 1.12 and 1.14 fF, and the right sign.
+
+**The steering chain switched the chopper after the flash decision.** The
+chopper logic is drawn from 0.42 to 3 um devices, sized with no wiring. With
+15 to 35 fF of wiring on each net from the comparator outputs to the switch
+gates (decided, reset, reset_bar, straight_bar, straight), the straight pair
+closed at 3.58 ns, after phi_f at 3.50 ns, and fold.gain_inner read -0.14 at
+tt. Fix: the gates that dp and dn drive and the reset gate moved into the
+comparator's own row, with the decided pull-ups next to its series pair on
+the axis; the switch-gate inverters and the reset inverter into the chopper
+row beside the switches they drive; the other steering gates into one row
+between. fold.gain_inner then read 0.779 at tt and 0.791 at ff_hot
+(``signoff sim signoff/kisfad.toml fold --corner tt``, and ``--corner
+ff_hot``, flash with kickback neutralisation).
+
+**Not fixed: the steering chain is too slow at ss_cold.** In the same run at
+ss_cold, dp falls 0.40 ns after phi_s, decided rises 0.48 ns later through
+its 0.42 um pull-up into 14 fF, and the straight pair closes at 4.14 ns,
+after phi_f at 3.73 ns; fold.gain_inner reads 0.005. With the extracted
+wiring of every chain net removed from that netlist the gain is 0.77, with
+only that of decided removed 0.10, so every stage is short of drive. The
+fix is stronger steering gates in the chopper cell (the 0.42 um pull-ups,
+the reset gate and the switch-gate inverters first), a change of the
+circuit, not of the drawing.
+
+**The MIM units add their own fringe.** Magic extracts 10.4 fF between the
+plates of each 10.5 um unit and 1.1 fF from the top plate to the substrate,
+beside the device that already carries the kit's perimeter term, so each
+side of Cs reads about 46 fF larger than its units.
+
 2. Early measurements
 =====================
 
