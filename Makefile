@@ -24,7 +24,11 @@ $(VENV)/done: requirements.txt
 # ------------------------------------------------------------------------------
 # Leaf cells
 # ------------------------------------------------------------------------------
-netlist: $(NETLIST)
+netlist: $(NETLIST) build/netlist/fold_stage.spice
+
+# the stage as simulated from its schematic, with the wire-load estimates
+build/netlist/fold_stage.spice: spice/fold_stage.spice $(patsubst %,build/netlist/%.spice,sample_tg chopper sign_comp trim_bank)
+	cat $^ > $@
 
 build/netlist/%.spice: cells/%.sch cells/%.sym scripts/netlist_cell.sh
 	scripts/netlist_cell.sh $* build/netlist
@@ -70,7 +74,7 @@ build/layout/fold_stage.gds: scripts/fold_stage_layout.tcl
 # the LVS schematic: the stage and its leaf cells, no wire-load estimates
 build/layout/fold_stage_lvs.spice: spice/fold_stage.spice $(FOLD_LEAVES)
 	mkdir -p build/layout
-	cat $^ > $@
+	cat $^ | sed '/^cwire_/d' > $@
 
 # the picture in doc/, remade by hand after a change of the drawing
 layout-picture: build/layout/fold_stage.gds scripts/layout_picture.py
