@@ -108,6 +108,38 @@ The tails act as limiting resistors, so tail B carries about one sixth of the
 current of tail A at ss_cold on comparator 15, and the common-mode rejection
 of the two-tail comparator is partial (Section 2). Not fixed in this step.
 
+**Block benches and the analog core disagreed on the flash thresholds.** The
+flash comparators' mid-code thresholds seen through the analog core
+(``make thresholds``: folding stage, whole flash and ladder, a tracking search
+on the input watching one comparator) sat 15 mV early at comparator 1, 1.4 mV
+early at comparator 8 and 16.5 mV late at comparator 15, at the ADC input,
+against the block search of trim_flash at tt. The error is linear in the
+comparator's index and vanishes in the middle of the flash, which points to
+differential kickback: while comparator k is still deciding, the k - 1
+comparators below the input and the 15 - k above it regenerate and pull the
+floating flash input through the gate-drain capacitance of their input
+devices, by about 10 mV at the flash input for an input of 1 LSB (fp - fn
+grows from 26 to 36 mV after phi_f rises, in the fold deck at tt). The block
+search drives its comparator through 50 ohm and never sees it. The common
+mode of the flash input was also off, about +50 mV at tt at the flash
+strobe, because the reset kick (up to +0.5 V on the shorted, floating fp and
+fn) is shared onto Cs. Fix: each input and aux device gets a MOS capacitor of
+half its width from its gate to the opposite integration node (flash_comp,
+Kickback neutralisation), so the fall of x and y kicks fp and fn alike. With
+W = 1.5 um the linear part is gone (0.4 mV from comparator 1 to 15 per
+comparator, against 2.2 mV before); L = 0.15 um costs 2.5 % of inner folding
+gain against 4.6 % with L = 0.45 um, and the added junction capacitance on x
+and y takes about 13 % off the trim range and step alike. Holding fp and fn
+at the ladder midpoint through the reset was tried as well: the common mode
+at the strobe fell to about 0, but the kick then moved the ladder midpoint by
+up to 85 mV, the sign comparator's threshold went from +6.5 to +12.5 mV, and
+with 1.8 pF on the midpoint the outer thresholds moved by up to 48 mV; it was
+not kept. Driving the block search at the measured static common mode does
+not reproduce the core either (comparator 15 reads 74 mV low at +87 mV),
+because the strobe itself moves the floating common mode by about 60 mV.
+The thresholds that the model reads are therefore taken through the analog
+core, and the block benches give the trim steps.
+
 1.2 Folding stage and ladder
 ----------------------------
 
@@ -231,6 +263,29 @@ low phase of clk.
 **The clock-gate AND upsizing found nothing.** clk_gated was reached through an
 alias wire before clean-up. Fix: upsizing after clean-up, and the synthesis
 script stops unless exactly one and2_2 is found.
+
+**The flash was strobed on the wake edge.** phi_f was awake AND the delayed
+inverse of the gated clock, so when awake rose while the gated clock was still
+held low, phi_f rose at once. The flash decided on shorted inputs against taps
+that had drifted in sleep, and the first gated clock fall put that decision on
+the output: with the input held at code 23 through four sleeps, the first code
+after each wake read 20 (``signoff sim signoff/kisfad.toml wake --corner tt``
+on the step-1 circuit, wrong_codes = 4). Fix: the conversion logic gives the
+clock generator two enables, track_enable set on the first gated rising edge
+and strobe_enable on the first gated falling edge, both cleared at once while
+awake is low, so the first period after a wake is a normal one. The same run
+on the fixed circuit reads wrong_codes = 0, and wake_cycles moves from 4.4 to
+5.4 at tt, since the first code now comes from a real sample.
+
+**First conversion after a wake one code low at ss_cold.** With the phases
+fixed, the held-input run still read 22 for 23 once after each of the four
+wakes at ss_cold (``signoff sim signoff/kisfad.toml wake --corner ss_cold``,
+wrong_codes = 4): the ladder woke on the synchronised enable, and its taps,
+drifted to refp in sleep, settle through the whole string (about 30 ns
+with res high) while the first samples are converted. Fix: the ladder
+switch follows en itself, ahead of the two-stage synchroniser, which gives
+the taps two to three more periods. The same run then reads wrong_codes = 0
+and wake_cycles = 5.8.
 
 1.4 Whole circuit
 -----------------

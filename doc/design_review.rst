@@ -175,3 +175,85 @@ wakes.
        offset row is the outer one. The model, not built yet, must draw each
        comparator's offset from its own sigma.
      - offset bench; the model and the trim budget of Step 3 (pending)
+
+4. Review of the first cut
+==========================
+
+The landed first cut was read as netlists and its CI run as waveforms and logs
+(every bench at tt, ss_cold and ff_hot), and the revised plan was given to one
+further independent reading. Its findings are listed in the following table.
+R16 and R17 concern the calibration logic and stay with it (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The trim cannot cover the offsets at ss_cold: taps set for a folding
+       gain of 0.80 met 0.853 at the outer thresholds, so comparator 15 sat
+       29 mV low with 72 mV of upward range against 4 sigma of 65 mV.
+     - high
+     - Taps set for a folding gain of 0.85 (reference vdd/2 +- 0.2125 V,
+       one file for every bench); each comparator's own sigma from 50
+       seeded samples as a design constant; coverage R_dir - \|S\| - 4 sigma
+       printed by both trim benches.
+     - project rows sign_trim_coverage and flash_trim_coverage at every
+       corner; offset bench on all sixteen comparators with a project row
+       per comparator holding its 20-sample sigma to 1.26 times the
+       constant; ``make sigma``
+   * - R12
+     - The sign trim reversed at the bit-4 carry (+4.99 mV at code 15,
+       +5.26 mV at code 16 at tt), because the complement lines came from
+       single inv_1 cells and the true lines from the bench.
+     - medium
+     - Both code lines of every bank driven by equal kit-cell drivers sized
+       per bit, inside the trim bank; benches drive the true code through
+       them.
+     - project rows sign_trim_min_step and flash_trim_min_step (positive) at
+       every corner
+   * - R13
+     - The sampling switch was a bootstrapped nfet, not the specification's
+       transmission gate; a plain low-Vt gate inflated the gain 1.23 times.
+     - high
+     - Low-Vt transmission gate with half-size dummies in antiphase; track
+       drivers sized for its load; Cs units of 8 um.
+     - track bench and its project row track_settling (a quarter LSB) and
+       fold bench, each at every corner; crossed corners in the design notes
+   * - R14
+     - The planted chopper fault reran the 10-minute convert bench.
+     - high
+     - The fault is aimed at fold_gain, which sees it as a gain near zero in
+       about 2.5 minutes a corner; the fault patch covers the drawn chopper
+       too.
+     - [[fault]] entry on fold_gain; CI wall time in the design notes
+   * - R15
+     - The flash step of 7.997 mV met its 8 mV row by less than the solver
+       error of the reltol 1e-3 searches.
+     - medium
+     - Every threshold search and the fold bench at reltol 1e-4.
+     - trim_flash, trim_sign, fold and core_thresholds decks
+   * - R18
+     - The block benches and the whole circuit disagreed on the flash
+       thresholds by up to 16 mV at the ADC input at tt, linear in the
+       comparator's index.
+     - high
+     - Cause: differential kickback of the other comparators on the
+       floating flash input. Fix: kickback neutralisation in every flash
+       comparator. The thresholds that the model reads are taken through the
+       analog core.
+     - ``make thresholds`` and the table of the design notes, Section 2
+       (recorded run); agreement row of the adc bench (pending)
+   * - R19
+     - phi_f followed awake, so the flash was strobed on the wake edge with
+       no sample, and the first code after each wake was wrong (20 for 23 at
+       tt in the held-input run).
+     - medium
+     - Track and strobe enables raised only on gated clock edges; the ladder
+       starts on en ahead of the synchroniser.
+     - wake bench held-input case and its project row wake_wrong_codes at
+       every corner
