@@ -7,13 +7,15 @@
 * ------------------------------------------------------------------------------
 * A higher code lowers the threshold. The unit length sets the step of each
 * comparator at the ADC input, through the folding gain of its own level: the
-* largest step at ff_hot about 7.5 mV and the range at ss_cold at least 63 mV,
-* since the two budgets of 7 and 70 mV can't both hold. Comparators 1 and 12 to
-* 15 take the shorter unit, comparator 1 for its low gain at ff_hot and the
-* outer ones for their larger steps at the flash input.
-.param flash_unit_l_1=0.155 flash_unit_l_2=0.160 flash_unit_l_3=0.160 flash_unit_l_4=0.160 flash_unit_l_5=0.160
-.param flash_unit_l_6=0.160 flash_unit_l_7=0.160 flash_unit_l_8=0.160 flash_unit_l_9=0.160 flash_unit_l_10=0.160
-.param flash_unit_l_11=0.160 flash_unit_l_12=0.155 flash_unit_l_13=0.155 flash_unit_l_14=0.155 flash_unit_l_15=0.155
+* range at ss_cold at least 61 mV and the largest step at ff_hot about 6.7 mV,
+* since the two budgets of 7 and 70 mV can't both hold. The kickback
+* neutralisers load the integration nodes, so the units are 0.02 um longer
+* than without them. Comparators 1 and 12 to 15 take the shorter unit,
+* comparator 1 for its low gain at ff_hot and the outer ones for their larger
+* steps at the flash input.
+.param flash_unit_l_1=0.175 flash_unit_l_2=0.180 flash_unit_l_3=0.180 flash_unit_l_4=0.180 flash_unit_l_5=0.180
+.param flash_unit_l_6=0.180 flash_unit_l_7=0.180 flash_unit_l_8=0.180 flash_unit_l_9=0.180 flash_unit_l_10=0.180
+.param flash_unit_l_11=0.180 flash_unit_l_12=0.175 flash_unit_l_13=0.175 flash_unit_l_14=0.175 flash_unit_l_15=0.175
 .param flash_unit_w=0.42
 
 * ------------------------------------------------------------------------------
