@@ -140,6 +140,16 @@ because the strobe itself moves the floating common mode by about 60 mV.
 The thresholds that the model reads are therefore taken through the analog
 core, and the block benches give the trim steps.
 
+**The neutralisers cost the flash trim range at ss_cold.** The MOS
+capacitors of the kickback neutralisation load x and y, so every trim step
+shrank by about 13 %, and the flash range at ss_cold fell to 56.8 mV against
+the 60 mV row (CI run of ``bash .ci/run``, trim_flash at ss_cold). Fix: flash
+trim units 0.02 um longer (0.175 and 0.180 um); the same bench then reads
+61.4 mV at ss_cold (``signoff sim signoff/kisfad.toml trim_flash --corner
+ss_cold``), and the largest step at ff_hot, 6.21 mV before, scales to about
+6.7 mV. The range keeps only 1.4 mV of margin; the 70 mV and 7 mV budgets of
+the trim still do not hold together.
+
 1.2 Folding stage and ladder
 ----------------------------
 
@@ -819,3 +829,121 @@ rest is not traced yet. The flash trim gains from the flatter folding gain:
 its range at ss_cold rises from 67.2 to 69.9 mV and its largest step at ff_hot
 falls from 8.00 to 7.75 mV (``signoff sim signoff/kisfad.toml trim_flash``, at
 ss_cold and at ff_hot).
+
+2.7 Thresholds through the analog core
+--------------------------------------
+
+The mid-code threshold of every comparator at tt, as the block benches find
+it and as it is seen through the analog core, is listed in the following
+table, as the error from the ideal threshold in mV at the ADC input. The
+block figures come from trim_flash (the worse sign of the folding gain at the
+comparator's level) and trim_sign; the core figures from ``make thresholds``
+(``signoff sim signoff/records/characterise.toml core_thresholds --corner
+tt``: folding stage, whole flash and ladder at mid-code, a tracking search on
+the input that watches one comparator, the logic left out). The first pair
+of columns is the first cut with the step-1 switch and taps at a gain of 0.8,
+the second pair the present circuit (transmission gate, 8 um Cs units, taps
+at 0.85, kickback neutralisation); its block column is the CI run of
+``bash .ci/run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - Block, first cut
+     - Core, first cut
+     - Block, now
+     - Core, now
+   * - sign
+     - 5.3
+     - 6.5
+     - -2.5
+     - -2.7
+   * - 1
+     - -1.3
+     - -16.3
+     - -1.3
+     - -8.1
+   * - 2
+     - -2.0
+     - -15.9
+     - -1.6
+     - -8.3
+   * - 3
+     - -2.9
+     - -15.4
+     - -1.7
+     - -8.3
+   * - 4
+     - -3.8
+     - -14.7
+     - -2.1
+     - -8.3
+   * - 5
+     - -4.9
+     - -13.7
+     - -2.0
+     - -8.3
+   * - 6
+     - -6.1
+     - -12.7
+     - -2.1
+     - -8.3
+   * - 7
+     - -7.4
+     - -11.6
+     - -2.2
+     - -8.3
+   * - 8
+     - -8.9
+     - -10.3
+     - -2.3
+     - -8.2
+   * - 9
+     - -9.2
+     - -8.8
+     - -2.0
+     - -8.0
+   * - 10
+     - -9.3
+     - -7.1
+     - -1.6
+     - -7.7
+   * - 11
+     - -9.3
+     - -5.0
+     - -1.3
+     - -6.8
+   * - 12
+     - -9.1
+     - -2.6
+     - -0.7
+     - -5.7
+   * - 13
+     - -8.8
+     - 0.5
+     - -0.1
+     - -4.0
+   * - 14
+     - -8.4
+     - 4.2
+     - 0.6
+     - -1.5
+   * - 15
+     - -7.7
+     - 8.8
+     - 1.1
+     - 2.0
+
+The slope of up to 16 mV across the flash is gone. The core still reads the
+comparators 5 to 7 mV lower than the block benches from comparator 1 to 11,
+less further out (3.9 mV at 13, +0.9 mV at 15); the sign comparator agrees
+within 0.2 mV. The common mode of the flash input at the strobe is +70 to
++78 mV through the core at tt, against vdd/2 in the block searches, and the
+outer comparators are the most sensitive to it (common_mode row); the
+residue is read as that common mode and is not mended. The model of the next
+step therefore takes each comparator's mid-code threshold through the
+analog core and only the trim steps from the block benches, and the coverage
+rows, which use the block figures, overstate the margin of comparators 1 to
+12 by 5 to 7 mV at tt.
+

@@ -246,7 +246,7 @@ R16 and R17 concern the calibration logic and stay with it (signoff/pending).
        floating flash input. Fix: kickback neutralisation in every flash
        comparator. The thresholds that the model reads are taken through the
        analog core.
-     - ``make thresholds`` and the table of the design notes, Section 2
+     - ``make thresholds`` and the table of the design notes, Section 2.7
        (recorded run); agreement row of the adc bench (pending)
    * - R19
      - phi_f followed awake, so the flash was strobed on the wake edge with
