@@ -64,12 +64,14 @@ FOLD_LEAVES := $(patsubst %,build/netlist/%.spice,$(FOLD_CELLS))
 
 layout: build/layout/fold_stage.gds build/layout/fold_stage_lvs.spice
 
+# Magic exits 0 after a script error, so its log is read instead
 build/layout/fold_stage.gds: scripts/fold_stage_layout.tcl
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 || \
-	    { tail -20 build/layout/magic.log >&2; exit 1; }
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 || true
+	@if grep -q "^Error" build/layout/magic.log || [ ! -f $@ ]; then \
+	    tail -20 build/layout/magic.log >&2; rm -f $@; exit 1; fi
 	@grep "drc errors" build/layout/magic.log
-	@test -f $@
 
 # the LVS schematic: the stage and its leaf cells, no wire-load estimates
 build/layout/fold_stage_lvs.spice: spice/fold_stage.spice $(FOLD_LEAVES)
