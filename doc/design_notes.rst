@@ -947,3 +947,20 @@ analog core and only the trim steps from the block benches, and the coverage
 rows, which use the block figures, overstate the margin of comparators 1 to
 12 by 5 to 7 mV at tt.
 
+2.8 CI time
+-----------
+
+The run of ``bash .ci/run`` in a fresh clone with an empty HOME, on 8 cores,
+took about 1 minute for signoff/fold.toml (drc, lvs, pex, its row and the
+layout fault) and 52 minutes for the specification check of
+signoff/kisfad.toml, against the 30 minutes that CI aims at. Other
+simulations shared the machine for most of that run, so the figure is an
+upper bound, but the benches have grown: the wake bench holds the held-input
+run (350 ns of the whole circuit), the fold bench runs 80 ns at reltol 1e-4,
+the trim_sign search ends each code on a finer step, the offset bench searches
+all sixteen comparators in each of its 20 samples, and the trim bank's code
+drivers add 46 devices to every comparator. The characterisation of the
+analog core through the folding stage (``make thresholds``, sixteen single
+comparator decks, four at once) took about 25 minutes at tt on the same
+loaded machine, so it stays a recorded run; an adc-style characterisation at
+ss_cold was not timed. Bringing CI back under 30 minutes is open work.
