@@ -146,8 +146,8 @@ shrank by about 13 %, and the flash range at ss_cold fell to 56.8 mV against
 the 60 mV row (CI run of ``bash .ci/run``, trim_flash at ss_cold). Fix: flash
 trim units 0.02 um longer (0.175 and 0.180 um); the same bench then reads
 61.4 mV at ss_cold (``signoff sim signoff/kisfad.toml trim_flash --corner
-ss_cold``), and the largest step at ff_hot, 6.21 mV before, scales to about
-6.7 mV. The range keeps only 1.4 mV of margin; the 70 mV and 7 mV budgets of
+ss_cold``), and the largest step at ff_hot goes from 6.21 to 6.89 mV
+(the same bench at ff_hot). The range keeps only 1.4 mV of margin; the 70 mV and 7 mV budgets of
 the trim still do not hold together.
 
 1.2 Folding stage and ladder

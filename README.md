@@ -44,7 +44,7 @@ its schematic, because the extracted stage misses fold_gain at ss_cold
 | sign_trim_range | at least 60 mV | 61.2 mV | ss_cold | met, schematic |
 | sign_trim_step | at most 8 mV | 7.11 mV | ff_hot | met, schematic |
 | flash_trim_range (all fifteen comparators) | at least 60 mV | 61.4 mV | ss_cold | met, schematic, `signoff sim signoff/kisfad.toml trim_flash --corner ss_cold` after the last change of the trim units |
-| flash_trim_step (all fifteen comparators) | at most 8 mV | 6.21 mV with units 0.02 um shorter; about 6.7 mV with the present units, not yet run | ff_hot | met, schematic |
+| flash_trim_step (all fifteen comparators) | at most 8 mV | 6.89 mV | ff_hot | met, schematic, `signoff sim signoff/kisfad.toml trim_flash --corner ff_hot` after the last change of the trim units |
 | wake: enable to the first correct code | at most 10 cycles | 5.1 cycles | every corner | met, schematic |
 | sleep_current: vdda plus refp, asleep | at most 5 uA | 0.41 uA | ff_hot | met, schematic |
 | noise (stretch), estimate from .noise | at most 4 mV | 0.84 mV | ff_hot | met, schematic |
