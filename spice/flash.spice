@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * A higher code lowers the threshold. The unit length sets the step of each
 * comparator at the ADC input, through the folding gain of its own level: the
-* range at ss_cold at least 61 mV and the largest step at ff_hot 6.9 mV,   
+* range at ss_cold at least 61 mV and the largest step at ff_hot 6.9 mV,
 * since the two budgets of 7 and 70 mV can't both hold. The kickback
 * neutralisers load the integration nodes, so the units are 0.02 um longer
 * than without them. Comparators 1 and 12 to 15 take the shorter unit,
