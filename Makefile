@@ -26,9 +26,6 @@ $(VENV)/done: requirements.txt
 # ------------------------------------------------------------------------------
 netlist: $(NETLIST) build/netlist/fold_stage.spice
 
-# the stage as simulated from its schematic, with the wire-load estimates
-build/netlist/fold_stage.spice: spice/fold_stage.spice $(patsubst %,build/netlist/%.spice,sample_tg chopper sign_comp trim_bank)
-	cat $^ > $@
 
 build/netlist/%.spice: cells/%.sch cells/%.sym scripts/netlist_cell.sh
 	scripts/netlist_cell.sh $* build/netlist
@@ -72,6 +69,10 @@ build/layout/fold_stage.gds: scripts/fold_stage_layout.tcl
 	@if grep -q "^Error" build/layout/magic.log || [ ! -f $@ ]; then \
 	    tail -20 build/layout/magic.log >&2; rm -f $@; exit 1; fi
 	@grep "drc errors" build/layout/magic.log
+
+# the stage as simulated from its schematic, with the wire-load estimates
+build/netlist/fold_stage.spice: spice/fold_stage.spice $(FOLD_LEAVES)
+	cat $^ > $@
 
 # the LVS schematic: the stage and its leaf cells, no wire-load estimates
 build/layout/fold_stage_lvs.spice: spice/fold_stage.spice $(FOLD_LEAVES)
