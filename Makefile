@@ -93,12 +93,12 @@ test: $(VENV)/done
 	python3 -m pytest -q tests
 
 check: $(VENV)/done netlist logic layout test test-encoder
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
 
 # ------------------------------------------------------------------------------
 # Recorded runs, outside CI
@@ -120,7 +120,7 @@ crossed: $(VENV)/done netlist logic
 	signoff sim signoff/records/characterise.toml $(CROSSED_BENCHES) -j 6 \
 	    --corner ss_hot,ff_hot_low,ff_cold_rc_high,ss_cold_rc_low
 
-CROSSED_BENCHES := track fold trim_sign trim_flash_outer sleep noise common_mode wake
+CROSSED_BENCHES := track fold trim_sign trim_flash_outer sleep noise common_mode wake wake_held
 
 # ------------------------------------------------------------------------------
 # Later steps

@@ -1,5 +1,5 @@
 # ==============================================================================
-# wake_post.py  wake-up cycles of the wake bench
+# wake_post.py  wake-up cycles and held-input codes of the wake benches
 # ==============================================================================
 import os
 import sys
@@ -43,8 +43,8 @@ def reference_codes(path):
     return references
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def wake_cases(folder):
+    """Worst wake-up of the three wake runs, in cycles."""
     references = reference_codes(folder / "wake-awake.dat")
     worst = None
     for case, reference in enumerate(references, start=1):
@@ -58,8 +58,7 @@ def main():
         cycles = measure.wake_cycles(enable[0], falls, codes, reference, PERIOD)
         print(f"note: case {case}, enable at {enable[0] * 1e9:.2f} ns: code {reference} after {cycles:.2f} cycles")
         worst = cycles if worst is None else max(worst, cycles)
-    print(f"wake_cycles = {worst:.2f}")
-    print(f"wrong_codes = {held_input_wrong_codes(folder / 'wake-held.dat')}")
+    return worst
 
 
 def held_input_wrong_codes(path):
@@ -81,9 +80,20 @@ def held_input_wrong_codes(path):
     return wrong
 
 
+def main(argv):
+    """'cases' for the wake bench, 'held' for the held-input bench."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if argv == ["cases"]:
+        print(f"wake_cycles = {wake_cases(folder):.2f}")
+    elif argv == ["held"]:
+        print(f"wrong_codes = {held_input_wrong_codes(folder / 'wake-held.dat')}")
+    else:
+        raise measure.MeasureError("usage: wake_post.py cases|held")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except measure.MeasureError as error:
         print(f"wake_post: {error}", file=sys.stderr)
         sys.exit(1)

@@ -297,6 +297,20 @@ switch follows en itself, ahead of the two-stage synchroniser, which gives
 the taps two to three more periods. The same run then reads wrong_codes = 0
 and wake_cycles = 5.8.
 
+**The held input lay on a threshold.** The first CI run with the fixed circuit
+read one wrong code at ss_cold: 23 for 22 once, after the first of the four
+wakes. A rerun of the held-input case with the flash nodes saved showed the
+StrongARM of comparator 7 at its balance point on every decision (its
+integration nodes apart by under 1 mV after 1 ns, and 2 ns to regenerate in
+the 2.5 ns strobe), so the decision after that wake fell the other way by
+chance. Cause: the bench's non-mid trim pattern gave comparator 7 code 20,
+four steps below its threshold, which put its threshold at the held level of
++6.5 LSB. Fix: comparators 6 and 7 take codes 19 and 12, which move both
+thresholds away from the held level, and the held-input run became a bench
+of its own (wake_held) beside the wake cases. ``signoff sim
+signoff/kisfad.toml wake_held --corner ss_cold`` then reads wrong_codes = 0
+with the held code 22.
+
 1.4 Whole circuit
 -----------------
 

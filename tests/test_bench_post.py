@@ -17,9 +17,9 @@ VDD    = 1.8
 PERIOD = 5e-9
 
 
-def run_post(script, folder):
+def run_post(script, folder, *arguments):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / script)],
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script), *arguments],
                           capture_output=True, text=True, env=environment)
 
 
@@ -159,41 +159,47 @@ def wake_records(folder, lags, strays=()):
 
 def test_wake_takes_worst_case(tmp_path):
     wake_records(tmp_path, [4.0, 6.0, 4.0])
-    result = run_post("wake_post.py", tmp_path)
+    result = run_post("wake_post.py", tmp_path, "cases")
     assert result.returncode == 0, result.stderr
     assert 6.0 <= figures(result.stdout)["wake_cycles"] < 7.0
 
 
 def test_wake_worst_case_in_other_order(tmp_path):
     wake_records(tmp_path, [6.0, 4.0, 5.0])
-    assert 6.0 <= figures(run_post("wake_post.py", tmp_path).stdout)["wake_cycles"] < 7.0
+    assert 6.0 <= figures(run_post("wake_post.py", tmp_path, "cases").stdout)["wake_cycles"] < 7.0
 
 
 def test_wake_never_waking_fails(tmp_path):
     wake_records(tmp_path, [4.0, 4.0, 40.0])
-    assert run_post("wake_post.py", tmp_path).returncode != 0
+    assert run_post("wake_post.py", tmp_path, "cases").returncode != 0
 
 
 def test_wake_missing_case_fails(tmp_path):
     wake_records(tmp_path, [4.0, 4.0, 4.0])
     (tmp_path / "wake-2.dat").unlink()
-    assert run_post("wake_post.py", tmp_path).returncode != 0
+    assert run_post("wake_post.py", tmp_path, "cases").returncode != 0
 
 
 def test_wake_counts_wrong_codes_after_wakes(tmp_path):
     # falls 17 and 48 follow the wakes at 85.5 and 238 ns; 12 lies in sleep
     wake_records(tmp_path, [4.0, 4.0, 4.0], strays=(12, 17, 48))
-    result = run_post("wake_post.py", tmp_path)
+    result = run_post("wake_post.py", tmp_path, "held")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["wrong_codes"] == 2
 
 
 def test_wake_held_input_without_strays(tmp_path):
     wake_records(tmp_path, [4.0, 4.0, 4.0])
-    assert figures(run_post("wake_post.py", tmp_path).stdout)["wrong_codes"] == 0
+    assert figures(run_post("wake_post.py", tmp_path, "held").stdout)["wrong_codes"] == 0
 
 
 def test_wake_missing_held_record_fails(tmp_path):
     wake_records(tmp_path, [4.0, 4.0, 4.0])
     (tmp_path / "wake-held.dat").unlink()
+    assert run_post("wake_post.py", tmp_path, "held").returncode != 0
+
+
+
+def test_wake_without_mode_fails(tmp_path):
+    wake_records(tmp_path, [4.0, 4.0, 4.0])
     assert run_post("wake_post.py", tmp_path).returncode != 0
