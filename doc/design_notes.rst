@@ -961,7 +961,50 @@ analog core and only the trim steps from the block benches, and the coverage
 rows, which use the block figures, overstate the margin of comparators 1 to
 12 by 5 to 7 mV at tt.
 
-2.8 CI time
+2.8 Whole converter at the extreme corners
+-------------------------------------------
+
+The convert bench (untrimmed ramp of 64 samples and 30 samples of a
+near-Nyquist sine, every comparator at mid-code, the folding stage from its
+schematic) was run at the two extreme corners outside CI, at commit 2db2969,
+as ``signoff sim signoff/kisfad.toml convert --corner ss_cold`` and ``--corner
+ff_hot``; CI holds this bench at tt alone. The results are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest code error
+     - Samples in error, of 94
+     - Where
+     - Power
+   * - ss_cold
+     - 1 LSB
+     - 10
+     - codes 0 to 2 read one high, codes 28 to 31 one low: the inner and
+       outermost thresholds sit low
+     - 1.416 mW
+   * - ff_hot
+     - 1 LSB
+     - 33
+     - every other ramp sample from code 2 to 30 reads one code further from
+       mid-scale: the thresholds sit a quarter LSB or more low
+     - 2.096 mW
+
+No sample is off by more than one code, so the function row of the next
+step starts from 1 LSB untrimmed at both corners; with the trim codes of the
+search those errors are the ones the calibration removes.
+
+The thresholds seen through the analog core at ss_cold, by the same search as
+Section 2.7 (``signoff sim signoff/records/characterise.toml core_thresholds
+--corner ss_cold``, at mid-code), are -2.2 mV for the sign comparator, -5.4 to
+-0.6 mV for comparators 1 to 3 and +10.1 to +14.1 mV for comparators 4 to 15,
+with the flash input common mode at the strobe falling from +63.6 mV
+(comparator 1) to +40.6 mV (comparator 15). The step of 11 mV between
+comparators 3 and 4 was not traced.
+
+2.9 CI time
 -----------
 
 The run of ``bash .ci/run`` in a fresh clone with an empty HOME, on 8 cores,
@@ -976,5 +1019,7 @@ all sixteen comparators in each of its 20 samples, and the trim bank's code
 drivers add 46 devices to every comparator. The characterisation of the
 analog core through the folding stage (``make thresholds``, sixteen single
 comparator decks, four at once) took about 25 minutes at tt on the same
-loaded machine, so it stays a recorded run; an adc-style characterisation at
-ss_cold was not timed. Bringing CI back under 30 minutes is open work.
+loaded machine, and 24.9 minutes at ss_cold (``signoff sim
+signoff/records/characterise.toml core_thresholds --corner ss_cold``, at
+commit 2db2969, beside other simulations with a load average of about 8), so
+it stays a recorded run. Bringing CI back under 30 minutes is open work.

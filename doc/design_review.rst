@@ -230,7 +230,10 @@ R16 and R17 concern the calibration logic and stay with it (signoff/pending).
      - The fault is aimed at fold_gain, which sees it as a gain near zero in
        about 2.5 minutes a corner; the fault patch covers the drawn chopper
        too.
-     - [[fault]] entry on fold_gain; CI wall time in the design notes
+     - [[fault]] entry on fold_gain; CI wall time and the timed
+       characterisation through the analog core (sixteen single-thread
+       comparator decks, four at once: about 25 minutes at tt and at ss_cold
+       on a shared machine) in the design notes
    * - R15
      - The flash step of 7.997 mV met its 8 mV row by less than the solver
        error of the reltol 1e-3 searches.
@@ -255,5 +258,6 @@ R16 and R17 concern the calibration logic and stay with it (signoff/pending).
      - medium
      - Track and strobe enables raised only on gated clock edges; the ladder
        starts on en ahead of the synchroniser.
-     - wake bench held-input case and its project row wake_wrong_codes at
-       every corner
+     - wake_held bench (input held at code 22 through four sleeps, the
+       bounding comparators trimmed away from it) and its project row
+       wake_wrong_codes at every corner
