@@ -72,7 +72,6 @@ def search_deck(comparator, header, netlist):
         "core_thresholds search on comparator %d" % comparator,
         ".include %s" % header,
         ".include %s" % netlist,
-        ".include %s" % os.path.join(ROOT, "spice", "fold_stage.spice"),
         ".include %s" % os.path.join(ROOT, "spice", "flash.spice"),
         ".include %s" % os.path.join(ROOT, "benches", "reference.spice"),
         "",
