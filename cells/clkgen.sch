@@ -73,7 +73,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l_M_awake_inv_n_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 340 0 1 {name=l_M_awake_inv_n_B sig_type=std_logic lab=vss}
 T {Delay cell} 700 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M_delay_a_p
-L=0.8
+L=0.9
 W=0.84
 nf=1
 mult=1
@@ -83,9 +83,9 @@ C {lab_pin.sym} 720 30 0 1 {name=l_M_delay_a_p_D sig_type=std_logic lab=delay_mi
 C {lab_pin.sym} 680 0 0 0 {name=l_M_delay_a_p_G sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 720 -30 0 1 {name=l_M_delay_a_p_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 720 0 0 1 {name=l_M_delay_a_p_B sig_type=std_logic lab=vdda}
-T {L sets T_d and T_tr, narrow to save power} 820 -10 0 0 0.2 0.2 {}
+T {L sets T_d and T_tr: 0.9 keeps the track window at ff with cap high} 820 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M_delay_a_n
-L=0.8
+L=0.9
 W=0.42
 nf=1
 mult=1
@@ -96,7 +96,7 @@ C {lab_pin.sym} 680 100 0 0 {name=l_M_delay_a_n_G sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 720 130 0 1 {name=l_M_delay_a_n_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 100 0 1 {name=l_M_delay_a_n_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 700 240 0 0 {name=M_delay_b_p
-L=0.8
+L=0.9
 W=0.84
 nf=1
 mult=1
@@ -108,7 +108,7 @@ C {lab_pin.sym} 720 210 0 1 {name=l_M_delay_b_p_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 720 240 0 1 {name=l_M_delay_b_p_B sig_type=std_logic lab=vdda}
 T {same device, second half of the delay} 820 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 340 0 0 {name=M_delay_b_n
-L=0.8
+L=0.9
 W=0.42
 nf=1
 mult=1

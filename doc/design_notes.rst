@@ -262,8 +262,24 @@ are in Section 2.4.
 
 **Short track and a glitch on phi_s.** With a 0.5 um delay cell and five gates
 from clk to phi_s, the track request ended before the non-overlap handshake had
-started the track. Fix: L = 0.8 um, one AOI21 stage combining clk, the delay and
-awake, and a three-input sign gate.
+started the track. Fix: L = 0.8 um (0.9 um since, below), one AOI21 stage
+combining clk, the delay and awake, and a three-input sign gate.
+
+**The track window was short at ff with cap high.** At the crossed corner
+ff_cold_rc_high (ff, 1.9 V, -20 C, resistors and capacitors high) the track
+bench read 8.25 mV against its 7.8 mV row (``signoff sim
+signoff/records/characterise.toml track --corner ff_cold_rc_high``): the
+window was 0.63 ns there, against 1.1 ns at ss_cold, while the larger Cs
+needs as much time as at ss. Widening the series pfets of the non-overlap
+gate (4 to 6 and 8 um) started track 40 to 55 ps earlier but also ended it
+up to 80 ps later, and the end of track is what the sign decision at ss_cold
+cannot give up. Fix: the delay cell's devices 0.9 um long, which moves the
+end of track and the flash strobe together, so that the time from the one to
+the other is unchanged. The window there is 0.74 ns and the error 3.1 mV;
+at the locked corners 0.89 mV (ss_cold) and 1.14 mV (ff_hot), and
+sign_decision at ss_cold 0.378 ns as before (``signoff sim
+signoff/kisfad.toml track --corner ss_cold,ff_hot``, ``signoff sim
+signoff/fold.toml sign_decision --corner ss_cold``).
 
 **Reset latch mapped to a plain latch on a derived gate.** Yosys turned the
 clock-gate latch with reset into a latch gated by both clk and rst_n. Fix: no
