@@ -1039,3 +1039,128 @@ loaded machine, and 24.9 minutes at ss_cold (``signoff sim
 signoff/records/characterise.toml core_thresholds --corner ss_cold``, at
 commit 2db2969, beside other simulations with a load average of about 8), so
 it stays a recorded run. Bringing CI back under 30 minutes is open work.
+
+2.10 Crossed corners
+--------------------
+
+The shortest bench of each block was run once, outside CI, at the four
+crossings of the specification's ranges that signoff/records/characterise.toml
+names: ss_hot (ss, 1.7 V, 85 C, resistors and capacitors high), ff_hot_low (ff,
+1.7 V, 85 C, low), ff_cold_rc_high (ff, 1.9 V, -20 C, high) and ss_cold_rc_low
+(ss, 1.7 V, -20 C, low). The runs were ``make crossed`` (``signoff sim
+signoff/records/characterise.toml BENCHES --corner
+ss_hot,ff_hot_low,ff_cold_rc_high,ss_cold_rc_low``) at commit d4216a9
+(trim_flash_outer at 38cccf3, which gave it the folding stage), with the
+folding stage from its schematic; the flash trim bench searched the
+inner, middle and outer comparators (1, 8 and 15). The results are listed in
+the following table; a limit in brackets is a budget of the plan, not a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hot
+     - ff_hot_low
+     - ff_cold_rc_high
+     - ss_cold_rc_low
+   * - track.settle_mv
+     - at most 7.8
+     - 5.76
+     - 3.03
+     - **8.25**, 3.11 after the fix
+     - 0.99
+   * - fold.gain_inner
+     - at least 0.7 (0.75)
+     - 0.825
+     - 0.812
+     - 0.818
+     - 0.747
+   * - trim_sign.range_mv
+     - at least 60
+     - 76.1
+     - 87.5
+     - 90.7
+     - 61.2
+   * - trim_sign.step_mv
+     - at most 8
+     - 5.57
+     - 6.16
+     - 6.69
+     - 4.30
+   * - trim_sign.min_step_mv
+     - above 0
+     - 4.73
+     - 5.26
+     - 5.55
+     - 3.93
+   * - trim_sign.coverage_mv
+     - at least 5
+     - 47.8
+     - 59.7
+     - 62.8
+     - 32.6
+   * - trim_flash_outer.range_mv
+     - at least 60
+     - 67.8
+     - 84.4
+     - 89.1
+     - 63.5
+   * - trim_flash_outer.step_mv
+     - at most 8
+     - 5.48
+     - 6.12
+     - 6.49
+     - 5.51
+   * - trim_flash_outer.min_step_mv
+     - above 0
+     - 4.05
+     - 5.43
+     - 5.79
+     - 3.48
+   * - trim_flash_outer.coverage_mv
+     - at least 5
+     - 24.5
+     - 34.1
+     - 38.3
+     - 6.58
+   * - sleep.idd_ua
+     - at most 5
+     - 0.009
+     - 0.288
+     - 0.003
+     - 0.001
+   * - noise.noise_mv
+     - at most 4
+     - 0.71
+     - 0.83
+     - 0.64
+     - 0.51
+   * - common_mode.shift_lsb
+     - at most 0.5
+     - 0.33
+     - 0.29
+     - 0.24
+     - 0.42
+   * - wake.wake_cycles
+     - at most 10
+     - 5.8
+     - 5.1
+     - 4.8
+     - 5.1
+   * - wake_held.wrong_codes
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+One row failed: track_settling at ff_cold_rc_high, where the fast delay cell
+leaves the shortest track window against the largest Cs. It was mended in
+the clock generator (Section 1.3), and the track bench at ff_cold_rc_high and
+ss_hot then read 3.11 and 2.56 mV (``signoff sim
+signoff/records/characterise.toml track --corner ff_cold_rc_high,ss_hot``,
+commit 7e1f4e3). The crossing stays covered by the locked corners' rows only
+through that record: the locked corners are not changed. The inner folding
+gain at ss_cold_rc_low, 0.747, meets its row but not the 0.75 budget of the
+plan.
