@@ -57,7 +57,7 @@ r_fn_n      fn_src_n fn_n 50
 c_fp_n      fp_n 0 650f
 c_fn_n      fn_n 0 650f
 x_slice_n   fp_n fn_n tp15 tn15 phi code_lo code_lo code_lo code_lo code_hi q_n vdda vddd 0
-+           flash_slice unit_w={flash_unit_w} unit_l={flash_unit_l_15}
++           flash_slice unit_w={flash_unit_w} unit_l={flash_unit_l_15} pair_w={flash_pair_w} pair_l={flash_pair_l_15}
 x_load_n    q_n 0 0 vddd vddd q_load_n sky130_fd_sc_hd__inv_1
 
 x_search_c  q_c error_c window step threshold_search
@@ -68,7 +68,7 @@ r_fn_c      fn_src_c fn_c 50
 c_fp_c      fp_c 0 650f
 c_fn_c      fn_c 0 650f
 x_slice_c   fp_c fn_c tp15 tn15 phi code_lo code_lo code_lo code_lo code_hi q_c vdda vddd 0
-+           flash_slice unit_w={flash_unit_w} unit_l={flash_unit_l_15}
++           flash_slice unit_w={flash_unit_w} unit_l={flash_unit_l_15} pair_w={flash_pair_w} pair_l={flash_pair_l_15}
 x_load_c    q_c 0 0 vddd vddd q_load_c sky130_fd_sc_hd__inv_1
 
 * ------------------------------------------------------------------------------

@@ -39,7 +39,7 @@ r_fn_c    fn_src  fn_c 50
 c_fp_c    fp_c    0  650f
 c_fn_c    fn_c    0  650f
 x_clocked fp_c fn_c tp tn phi code_lo code_lo code_lo code_lo code_hi q_c vdda vddd 0
-+         flash_slice unit_w={flash_unit_w} unit_l={flash_unit_l_1}
++         flash_slice unit_w={flash_unit_w} unit_l={flash_unit_l_1} pair_w={flash_pair_w} pair_l={flash_pair_l_1}
 x_load_c  q_c 0 0 vddd vddd q_load_c sky130_fd_sc_hd__inv_1
 
 * waveforms as shares of the supply, for the measures
@@ -57,7 +57,7 @@ v_phi_h   phi_h   0  {vdd}
 r_fp_h    fp_src  fp_h 50
 r_fn_h    fn_src  fn_h 50
 x_held    fp_h fn_h tp tn phi_h code_lo code_lo code_lo code_lo code_hi q_h vdda vddd 0
-+         flash_slice unit_w={flash_unit_w} unit_l={flash_unit_l_1}
++         flash_slice unit_w={flash_unit_w} unit_l={flash_unit_l_1} pair_w={flash_pair_w} pair_l={flash_pair_l_1}
 v_out_x   x_held.xcomp.out_x 0 {vdd}
 v_out_y   x_held.xcomp.out_y 0 {vdd}
 r_hold_x  vdda x_held.x 9.1k noisy=0

@@ -49,7 +49,7 @@ r_search error 0 1t
 * The taps sit at the nominal threshold of comparator k, so the search node
 * ends on its untrimmed error at the flash input.
 .subckt flash_search window step phi code_hi code_lo vdda vddd vss
-+ k=1 unit_l=0.165
++ k=1 unit_l=0.165 pair_l=0.45
 x_search  q error window step threshold_search
 v_tp      tp     vss {vcm + k * tap_unit}
 v_tn      tn     vss {vcm - k * tap_unit}
@@ -60,7 +60,7 @@ r_fn      fn_src fn 50
 c_fp      fp vss 650f
 c_fn      fn vss 650f
 x_slice   fp fn tp tn phi code_lo code_lo code_lo code_lo code_hi q vdda vddd vss
-+         flash_slice unit_w={flash_unit_w} unit_l={unit_l}
++         flash_slice unit_w={flash_unit_w} unit_l={unit_l} pair_w={flash_pair_w} pair_l={pair_l}
 x_load    q vss vss vddd vddd q_load sky130_fd_sc_hd__inv_1
 .ends flash_search
 
@@ -87,21 +87,21 @@ x_load_0    q_0 0 0 vddd vddd q_load_0 sky130_fd_sc_hd__inv_1
 * ------------------------------------------------------------------------------
 * Flash comparators
 * ------------------------------------------------------------------------------
-x_flash_1   window step phi code_hi code_lo vdda vddd 0 flash_search k=1  unit_l={flash_unit_l_1}
-x_flash_2   window step phi code_hi code_lo vdda vddd 0 flash_search k=2  unit_l={flash_unit_l_2}
-x_flash_3   window step phi code_hi code_lo vdda vddd 0 flash_search k=3  unit_l={flash_unit_l_3}
-x_flash_4   window step phi code_hi code_lo vdda vddd 0 flash_search k=4  unit_l={flash_unit_l_4}
-x_flash_5   window step phi code_hi code_lo vdda vddd 0 flash_search k=5  unit_l={flash_unit_l_5}
-x_flash_6   window step phi code_hi code_lo vdda vddd 0 flash_search k=6  unit_l={flash_unit_l_6}
-x_flash_7   window step phi code_hi code_lo vdda vddd 0 flash_search k=7  unit_l={flash_unit_l_7}
-x_flash_8   window step phi code_hi code_lo vdda vddd 0 flash_search k=8  unit_l={flash_unit_l_8}
-x_flash_9   window step phi code_hi code_lo vdda vddd 0 flash_search k=9  unit_l={flash_unit_l_9}
-x_flash_10  window step phi code_hi code_lo vdda vddd 0 flash_search k=10 unit_l={flash_unit_l_10}
-x_flash_11  window step phi code_hi code_lo vdda vddd 0 flash_search k=11 unit_l={flash_unit_l_11}
-x_flash_12  window step phi code_hi code_lo vdda vddd 0 flash_search k=12 unit_l={flash_unit_l_12}
-x_flash_13  window step phi code_hi code_lo vdda vddd 0 flash_search k=13 unit_l={flash_unit_l_13}
-x_flash_14  window step phi code_hi code_lo vdda vddd 0 flash_search k=14 unit_l={flash_unit_l_14}
-x_flash_15  window step phi code_hi code_lo vdda vddd 0 flash_search k=15 unit_l={flash_unit_l_15}
+x_flash_1   window step phi code_hi code_lo vdda vddd 0 flash_search k=1  unit_l={flash_unit_l_1} pair_l={flash_pair_l_1}
+x_flash_2   window step phi code_hi code_lo vdda vddd 0 flash_search k=2  unit_l={flash_unit_l_2} pair_l={flash_pair_l_2}
+x_flash_3   window step phi code_hi code_lo vdda vddd 0 flash_search k=3  unit_l={flash_unit_l_3} pair_l={flash_pair_l_3}
+x_flash_4   window step phi code_hi code_lo vdda vddd 0 flash_search k=4  unit_l={flash_unit_l_4} pair_l={flash_pair_l_4}
+x_flash_5   window step phi code_hi code_lo vdda vddd 0 flash_search k=5  unit_l={flash_unit_l_5} pair_l={flash_pair_l_5}
+x_flash_6   window step phi code_hi code_lo vdda vddd 0 flash_search k=6  unit_l={flash_unit_l_6} pair_l={flash_pair_l_6}
+x_flash_7   window step phi code_hi code_lo vdda vddd 0 flash_search k=7  unit_l={flash_unit_l_7} pair_l={flash_pair_l_7}
+x_flash_8   window step phi code_hi code_lo vdda vddd 0 flash_search k=8  unit_l={flash_unit_l_8} pair_l={flash_pair_l_8}
+x_flash_9   window step phi code_hi code_lo vdda vddd 0 flash_search k=9  unit_l={flash_unit_l_9} pair_l={flash_pair_l_9}
+x_flash_10  window step phi code_hi code_lo vdda vddd 0 flash_search k=10 unit_l={flash_unit_l_10} pair_l={flash_pair_l_10}
+x_flash_11  window step phi code_hi code_lo vdda vddd 0 flash_search k=11 unit_l={flash_unit_l_11} pair_l={flash_pair_l_11}
+x_flash_12  window step phi code_hi code_lo vdda vddd 0 flash_search k=12 unit_l={flash_unit_l_12} pair_l={flash_pair_l_12}
+x_flash_13  window step phi code_hi code_lo vdda vddd 0 flash_search k=13 unit_l={flash_unit_l_13} pair_l={flash_pair_l_13}
+x_flash_14  window step phi code_hi code_lo vdda vddd 0 flash_search k=14 unit_l={flash_unit_l_14} pair_l={flash_pair_l_14}
+x_flash_15  window step phi code_hi code_lo vdda vddd 0 flash_search k=15 unit_l={flash_unit_l_15} pair_l={flash_pair_l_15}
 
 * ------------------------------------------------------------------------------
 * Run and figures

@@ -45,8 +45,8 @@ C {lab_pin.sym} 440 0 0 0 {name=l_M_tail_b_B sig_type=std_logic lab=vss}
 T {long tail limits the current} 560 45 0 0 0.2 0.2 {}
 T {Input and aux pairs} -100 200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=M_in_p
-L=0.45
-W=3
+L=pair_l
+W=pair_w
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -55,10 +55,10 @@ C {lab_pin.sym} 20 290 0 0 {name=l_M_in_p_D sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 320 0 1 {name=l_M_in_p_G sig_type=std_logic lab=fp}
 C {lab_pin.sym} 20 350 0 0 {name=l_M_in_p_S sig_type=std_logic lab=tail_a}
 C {lab_pin.sym} 20 320 0 0 {name=l_M_in_p_B sig_type=std_logic lab=vss}
-T {lvt for headroom, area for offset} 140 365 0 0 0.2 0.2 {}
+T {lvt for headroom; length per comparator, for offset} 140 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 320 0 0 {name=M_aux_p
-L=0.45
-W=3
+L=pair_l
+W=pair_w
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -69,8 +69,8 @@ C {lab_pin.sym} 440 350 0 0 {name=l_M_aux_p_S sig_type=std_logic lab=tail_a}
 C {lab_pin.sym} 440 320 0 0 {name=l_M_aux_p_B sig_type=std_logic lab=vss}
 T {equal to the input device} 560 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 320 0 0 {name=M_in_n
-L=0.45
-W=3
+L=pair_l
+W=pair_w
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -79,10 +79,10 @@ C {lab_pin.sym} 860 290 0 0 {name=l_M_in_n_D sig_type=std_logic lab=y}
 C {lab_pin.sym} 820 320 0 1 {name=l_M_in_n_G sig_type=std_logic lab=fn}
 C {lab_pin.sym} 860 350 0 0 {name=l_M_in_n_S sig_type=std_logic lab=tail_b}
 C {lab_pin.sym} 860 320 0 0 {name=l_M_in_n_B sig_type=std_logic lab=vss}
-T {lvt for headroom, area for offset} 980 365 0 0 0.2 0.2 {}
+T {lvt for headroom; length per comparator, for offset} 980 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 320 0 0 {name=M_aux_n
-L=0.45
-W=3
+L=pair_l
+W=pair_w
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -95,7 +95,7 @@ T {equal to the input device} 1400 365 0 0 0.2 0.2 {}
 T {Regenerative latch} -100 520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=M_latch_nx
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -104,10 +104,10 @@ C {lab_pin.sym} 20 610 0 0 {name=l_M_latch_nx_D sig_type=std_logic lab=out_x}
 C {lab_pin.sym} -20 640 0 1 {name=l_M_latch_nx_G sig_type=std_logic lab=out_y}
 C {lab_pin.sym} 20 670 0 0 {name=l_M_latch_nx_S sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 640 0 0 {name=l_M_latch_nx_B sig_type=std_logic lab=vss}
-T {lvt, engages after a short integration} 140 685 0 0 0.2 0.2 {}
+T {lvt, engages early; 2 um for its offset share} 140 685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 640 0 0 {name=M_latch_ny
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -116,7 +116,7 @@ C {lab_pin.sym} 440 610 0 0 {name=l_M_latch_ny_D sig_type=std_logic lab=out_y}
 C {lab_pin.sym} 400 640 0 1 {name=l_M_latch_ny_G sig_type=std_logic lab=out_x}
 C {lab_pin.sym} 440 670 0 0 {name=l_M_latch_ny_S sig_type=std_logic lab=y}
 C {lab_pin.sym} 440 640 0 0 {name=l_M_latch_ny_B sig_type=std_logic lab=vss}
-T {lvt, engages after a short integration} 560 685 0 0 0.2 0.2 {}
+T {lvt, engages early; 2 um for its offset share} 560 685 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 640 0 0 {name=M_latch_px
 L=0.15
 W=1

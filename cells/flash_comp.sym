@@ -5,8 +5,8 @@ v {xschem version=3.4.5 file_version=1.2
 }
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @symname pair_w=@pair_w pair_l=@pair_l"
+template="name=x1 pair_w=3 pair_l=0.45"
 }
 V {}
 S {}

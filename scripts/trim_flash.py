@@ -202,6 +202,7 @@ def search_deck(comparator, header, netlist):
               "",
               "x_slice  fp fn tp tn phi code0 code1 code2 code3 code4 q vdda vddd 0 flash_slice",
               "+        unit_w={flash_unit_w} unit_l={flash_unit_l_%d}" % comparator,
+              "+        pair_w={flash_pair_w} pair_l={flash_pair_l_%d}" % comparator,
               "x_load   q 0 0 vddd vddd q_load sky130_fd_sc_hd__inv_1",
               "",
               "* solver error moved single thresholds by up to 4 mV at 1e-3",

@@ -7,23 +7,36 @@
 * ------------------------------------------------------------------------------
 * A higher code lowers the threshold. The unit length sets the step of each
 * comparator at the ADC input, through the folding gain of its own level: the
-* range at ss_cold at least 61 mV and the largest step at ff_hot 6.9 mV,
-* since the two budgets of 7 and 70 mV can't both hold. The kickback
-* neutralisers load the integration nodes, so the units are 0.02 um longer
-* than without them. Comparators 1 and 12 to 15 take the shorter unit,
-* comparator 1 for its low gain at ff_hot and the outer ones for their larger
-* steps at the flash input.
-.param flash_unit_l_1=0.175 flash_unit_l_2=0.180 flash_unit_l_3=0.180 flash_unit_l_4=0.180 flash_unit_l_5=0.180
-.param flash_unit_l_6=0.180 flash_unit_l_7=0.180 flash_unit_l_8=0.180 flash_unit_l_9=0.180 flash_unit_l_10=0.180
-.param flash_unit_l_11=0.180 flash_unit_l_12=0.175 flash_unit_l_13=0.175 flash_unit_l_14=0.175 flash_unit_l_15=0.175
+* range at ss_cold about 63 mV and the largest step at ff_hot about 7.2 mV,
+* since the two budgets of 7 and 70 mV can't both hold. A longer input pair
+* raises I/gm and every step with it, so comparators 8 to 15 take shorter
+* units.
+.param flash_unit_l_1=0.190 flash_unit_l_2=0.195 flash_unit_l_3=0.195 flash_unit_l_4=0.200 flash_unit_l_5=0.200
+.param flash_unit_l_6=0.195 flash_unit_l_7=0.195 flash_unit_l_8=0.180 flash_unit_l_9=0.180 flash_unit_l_10=0.180
+.param flash_unit_l_11=0.180 flash_unit_l_12=0.170 flash_unit_l_13=0.170 flash_unit_l_14=0.165 flash_unit_l_15=0.165
 .param flash_unit_w=0.42
+
+* ------------------------------------------------------------------------------
+* Input pair length of each comparator
+* ------------------------------------------------------------------------------
+* The four equal input and aux devices set the offset. Each tail sees half
+* the input, so the threshold takes the sum of both pairs' offsets, about
+* twice one device's sigma. Length buys area without widening the gate-drain
+* overlap that the kickback neutralisers cancel, but each pair loads fp and
+* fn as the flash strobes, an inner comparator most, since both its pairs
+* conduct at the inner level. Comparators 8 to 15, whose high pair's offset
+* counts up to 1.4 times, take the longer pairs.
+.param flash_pair_l_1=0.45 flash_pair_l_2=0.45 flash_pair_l_3=0.45 flash_pair_l_4=0.45 flash_pair_l_5=0.45
+.param flash_pair_l_6=0.45 flash_pair_l_7=0.45 flash_pair_l_8=0.55 flash_pair_l_9=0.55 flash_pair_l_10=0.55
+.param flash_pair_l_11=0.55 flash_pair_l_12=0.65 flash_pair_l_13=0.65 flash_pair_l_14=0.65 flash_pair_l_15=0.65
+.param flash_pair_w=3
 
 * ------------------------------------------------------------------------------
 * One comparator with its trim banks
 * ------------------------------------------------------------------------------
 .subckt flash_slice fp fn taph tapl phi t0 t1 t2 t3 t4 q vdda vddd vss
-+ unit_w=0.42 unit_l=0.15
-xcomp   fp fn taph tapl phi x y q vdda vss flash_comp
++ unit_w=0.42 unit_l=0.15 pair_w=3 pair_l=0.45
+xcomp   fp fn taph tapl phi x y q vdda vss flash_comp pair_w={pair_w} pair_l={pair_l}
 
 * both banks, code drivers inside
 xbank   x y t0 t1 t2 t3 t4 vddd vss trim_bank unit_w={unit_w} unit_l={unit_l}
@@ -48,33 +61,33 @@ c_bus_n fn vss 21f
 
 * comparators, taps k*12.5 mV about mid
 xslice1  fp fn tp1  tn1  phi t1_0 t1_1 t1_2 t1_3 t1_4 q1  vdda vddd vss flash_slice
-+ unit_w={flash_unit_w} unit_l={flash_unit_l_1}
++ unit_w={flash_unit_w} unit_l={flash_unit_l_1} pair_w={flash_pair_w} pair_l={flash_pair_l_1}
 xslice2  fp fn tp2  tn2  phi t2_0 t2_1 t2_2 t2_3 t2_4 q2  vdda vddd vss flash_slice
-+ unit_w={flash_unit_w} unit_l={flash_unit_l_2}
++ unit_w={flash_unit_w} unit_l={flash_unit_l_2} pair_w={flash_pair_w} pair_l={flash_pair_l_2}
 xslice3  fp fn tp3  tn3  phi t3_0 t3_1 t3_2 t3_3 t3_4 q3  vdda vddd vss flash_slice
-+ unit_w={flash_unit_w} unit_l={flash_unit_l_3}
++ unit_w={flash_unit_w} unit_l={flash_unit_l_3} pair_w={flash_pair_w} pair_l={flash_pair_l_3}
 xslice4  fp fn tp4  tn4  phi t4_0 t4_1 t4_2 t4_3 t4_4 q4  vdda vddd vss flash_slice
-+ unit_w={flash_unit_w} unit_l={flash_unit_l_4}
++ unit_w={flash_unit_w} unit_l={flash_unit_l_4} pair_w={flash_pair_w} pair_l={flash_pair_l_4}
 xslice5  fp fn tp5  tn5  phi t5_0 t5_1 t5_2 t5_3 t5_4 q5  vdda vddd vss flash_slice
-+ unit_w={flash_unit_w} unit_l={flash_unit_l_5}
++ unit_w={flash_unit_w} unit_l={flash_unit_l_5} pair_w={flash_pair_w} pair_l={flash_pair_l_5}
 xslice6  fp fn tp6  tn6  phi t6_0 t6_1 t6_2 t6_3 t6_4 q6  vdda vddd vss flash_slice
-+ unit_w={flash_unit_w} unit_l={flash_unit_l_6}
++ unit_w={flash_unit_w} unit_l={flash_unit_l_6} pair_w={flash_pair_w} pair_l={flash_pair_l_6}
 xslice7  fp fn tp7  tn7  phi t7_0 t7_1 t7_2 t7_3 t7_4 q7  vdda vddd vss flash_slice
-+ unit_w={flash_unit_w} unit_l={flash_unit_l_7}
++ unit_w={flash_unit_w} unit_l={flash_unit_l_7} pair_w={flash_pair_w} pair_l={flash_pair_l_7}
 xslice8  fp fn tp8  tn8  phi t8_0 t8_1 t8_2 t8_3 t8_4 q8  vdda vddd vss flash_slice
-+ unit_w={flash_unit_w} unit_l={flash_unit_l_8}
++ unit_w={flash_unit_w} unit_l={flash_unit_l_8} pair_w={flash_pair_w} pair_l={flash_pair_l_8}
 xslice9  fp fn tp9  tn9  phi t9_0 t9_1 t9_2 t9_3 t9_4 q9  vdda vddd vss flash_slice
-+ unit_w={flash_unit_w} unit_l={flash_unit_l_9}
++ unit_w={flash_unit_w} unit_l={flash_unit_l_9} pair_w={flash_pair_w} pair_l={flash_pair_l_9}
 xslice10 fp fn tp10 tn10 phi t10_0 t10_1 t10_2 t10_3 t10_4 q10 vdda vddd vss flash_slice
-+ unit_w={flash_unit_w} unit_l={flash_unit_l_10}
++ unit_w={flash_unit_w} unit_l={flash_unit_l_10} pair_w={flash_pair_w} pair_l={flash_pair_l_10}
 xslice11 fp fn tp11 tn11 phi t11_0 t11_1 t11_2 t11_3 t11_4 q11 vdda vddd vss flash_slice
-+ unit_w={flash_unit_w} unit_l={flash_unit_l_11}
++ unit_w={flash_unit_w} unit_l={flash_unit_l_11} pair_w={flash_pair_w} pair_l={flash_pair_l_11}
 xslice12 fp fn tp12 tn12 phi t12_0 t12_1 t12_2 t12_3 t12_4 q12 vdda vddd vss flash_slice
-+ unit_w={flash_unit_w} unit_l={flash_unit_l_12}
++ unit_w={flash_unit_w} unit_l={flash_unit_l_12} pair_w={flash_pair_w} pair_l={flash_pair_l_12}
 xslice13 fp fn tp13 tn13 phi t13_0 t13_1 t13_2 t13_3 t13_4 q13 vdda vddd vss flash_slice
-+ unit_w={flash_unit_w} unit_l={flash_unit_l_13}
++ unit_w={flash_unit_w} unit_l={flash_unit_l_13} pair_w={flash_pair_w} pair_l={flash_pair_l_13}
 xslice14 fp fn tp14 tn14 phi t14_0 t14_1 t14_2 t14_3 t14_4 q14 vdda vddd vss flash_slice
-+ unit_w={flash_unit_w} unit_l={flash_unit_l_14}
++ unit_w={flash_unit_w} unit_l={flash_unit_l_14} pair_w={flash_pair_w} pair_l={flash_pair_l_14}
 xslice15 fp fn tp15 tn15 phi t15_0 t15_1 t15_2 t15_3 t15_4 q15 vdda vddd vss flash_slice
-+ unit_w={flash_unit_w} unit_l={flash_unit_l_15}
++ unit_w={flash_unit_w} unit_l={flash_unit_l_15} pair_w={flash_pair_w} pair_l={flash_pair_l_15}
 .ends flash

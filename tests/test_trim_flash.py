@@ -280,3 +280,10 @@ def test_failing_simulation_fails(signoff_folder):
 
 def test_more_than_four_decks_at_once_fails(signoff_folder):
     assert trim_flash.main(["--gain", "0.8", "--comparators", "1", "--jobs", "5"]) != 0
+
+
+def test_search_deck_takes_the_comparators_own_sizes():
+    deck = trim_flash.search_deck(12, "header.spice", "cells.spice")
+    assert "unit_l={flash_unit_l_12}" in deck
+    assert "pair_l={flash_pair_l_12}" in deck
+    assert "flash_pair_l_2}" not in deck
