@@ -1164,3 +1164,162 @@ commit 7e1f4e3). The crossing stays covered by the locked corners' rows only
 through that record: the locked corners are not changed. The inner folding
 gain at ss_cold_rc_low, 0.747, meets its row but not the 0.75 budget of the
 plan.
+
+2.11 Flash comparator offset
+----------------------------
+
+The flash comparators' offset was brought down and their trim set again for
+the coverage rows. The scratch decks named below held one flash comparator
+with its banks and the offset bench's threshold search, with a small voltage
+source in series with the gate of the device under study; they are not kept.
+
+**The flash offset is set by the four input and aux devices.** The 50-sample
+constants of the flash comparators read 10.3 to 14.4 mV at the ADC input
+(``make sigma``, before this change). The kit draws only a threshold shift
+per device, of 5.456 mV um / sqrt(W L) for nfet_01v8_lvt, so a 3/0.45 um input
+device carries 4.70 mV. A gate offset of 5 mV moved the threshold at the
+flash input by 5.06 mV (in_p) and 4.94 mV (in_n) on comparator 1, and by
+6.88 and 3.13 mV on comparator 15 at tt (scratch sensitivity deck): each tail
+sees half the input, so the threshold takes the sum of both pairs' offsets,
+and sigma at the flash input is twice one device's, 9.4 mV, or 10.0 mV on
+comparator 15, whose low pair carries less current. Each latch nfet (1/0.15
+um, 14.1 mV) moves the threshold by 0.17 of its offset, 3.3 mV for the two;
+the latch pfets moved it by less than the search's resolution. Together
+these predict 11.7 mV at the ADC input on comparator 1 and 12.5 mV on 15,
+against 10.57 and 12.65 mV measured. The spread of the measured constants
+(10.3 to 14.4 mV) is mostly the uncertainty of a 50-sample estimate (about
+10 %), and the draws are seeded, so a comparator's constant keeps its luck
+from one run to the next while its devices stay the same.
+
+**Longer input pairs on every comparator took the folding gain below 0.75.**
+With the input and aux devices at 3/0.7 um (comparators 1 to 11) and 3/0.8
+um (12 to 15), fold.gain_inner read 0.725 at ss_cold against 0.765 for the
+present 3/0.45 um (``signoff sim signoff/kisfad.toml fold --corner
+ss_cold``, each circuit). The input devices' channels form as the flash
+strobes, where the gain is read, so their gate area loads fp and fn. An inner
+comparator costs most, since both its pairs conduct at the inner level:
+comparators 1 to 11 at 0.5 um cost 0.011 of gain_minus_1 in the trim_flash
+fold deck at ss_cold, while comparators 12 to 15 at 0.65 um cost 0.003 of
+fold.gain_inner. Not kept; the lengths are now set per comparator (below).
+
+**Standard-Vt input pairs do not decide at ss_cold.** nfet_01v8 matches
+1.6 times better than nfet_01v8_lvt for the same area (3.356 against 5.456
+mV um), but with 3/0.45 um pairs the threshold searches of comparators 1 to
+8 ended 48 to 56 mV off at ss_cold and those of 12 and 15 lost their
+decisions (scratch threshold deck at ss_cold). Not kept.
+
+**Aux devices larger than the input devices.** An aux pair of the same W/L
+and two or four times the area would halve its share of the offset without
+loading fp and fn, but comparator 15's threshold moved by 13.3 and 26.9 mV
+at tt (4.24/0.64 and 6/0.9 um against 3/0.45 um, scratch threshold deck):
+the devices no longer carry equal currents at equal gate voltages. Not kept;
+the aux pair stays equal to the input pair.
+
+**A wider tail B buys little.** Doubling tail B of comparator 15 (0.84 um)
+brought its two pairs' shares of the offset from 1.37/0.63 to 1.24/0.76 of a
+gate offset at tt, which lowers sigma by 3 % (scratch sensitivity deck). Not
+kept.
+
+**Precharging the tails does not unload the folding stage.** A small-signal run of one comparator in
+reset at ss_cold gave 4.07 fF at fp with 3/0.45 um pairs, 4.82 fF with 3/0.65
+um, 3.93 fF with the tail node held at vdd and 3.32 fF with the neutraliser
+cut to 0.42 um (scratch AC deck); the reset state is not where the pairs load
+the stage, so precharging the tails was not pursued.
+
+**The cut: input pair length per comparator and 2 um latch nfets.** The
+input and aux devices are 3/0.45 um on comparators 1 to 7, 3/0.55 um on 8 to
+11 and 3/0.65 um on 12 to 15 (spice/flash.spice, a parameter of flash_comp),
+and the latch nfets 2/0.15 um on every comparator. The longer pairs raise
+I/gm and every trim step with it, so the trim units were set again per
+comparator: 0.190 um (1), 0.195 um (2, 3, 6, 7), 0.200 um (4, 5), 0.180 um (8
+to 11), 0.170 um (12, 13) and 0.165 um (14, 15). The trim figures of the cut
+are listed in the following table, each from ``signoff sim
+signoff/kisfad.toml trim_flash --corner CORNER -D flash_jobs=2``; the
+coverage at these runs still took the sigma constants of the previous cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Largest step
+     - Smallest step
+     - gain_minus_1 of the fold deck
+   * - tt
+     - 82.4 mV
+     - 6.29 mV
+     - 5.31 mV
+     - (coverage 36.1 mV with the new constants)
+   * - ss_cold
+     - 61.9 mV (comparator 8)
+     - 6.10 mV
+     - 3.14 mV
+     - 0.780
+   * - ff_hot
+     - 101.3 mV
+     - 7.34 mV (comparator 4)
+     - 6.56 mV
+     - 0.803
+
+Units 0.02 um longer than before on comparators 1 to 7 gave 67 to 69 mV of
+range at ss_cold and 7.33 to 7.52 mV steps at ff_hot (the same bench on the
+previous trial, pairs of 0.6 and 0.8 um on 8 to 15): between 0.18 and 0.20
+um the range grows as L^1.45 and the step as L^1.23, so a longer unit now
+improves the ratio of the two, unlike the 0.155 to 0.175 um step of the
+previous cut. The 0.005 um grid of the unit moves a range by about 3.6 % and
+a step by 3 %, which is coarser than the margins: comparator 8 stays 1.1 mV
+short of a 63 mV range and comparator 4 0.04 mV over a 7.3 mV step.
+
+**Offset of the cut.** ``make sigma`` (``signoff sim signoff/kisfad.toml
+offset --corner tt --samples 50``) gives the constants of the following
+table at the ADC input, against the previous cut's; every offset row of
+signoff/kisfad.toml is held to 1.26 times its new constant. The first 20
+samples of that run, which are the seeds of the CI row, meet every row;
+comparator 9 is the closest, 13.35 mV against 13.4 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - Before
+     - Now
+   * - 1 to 7 (3/0.45 um pairs)
+     - 10.29 to 14.36 mV
+     - 9.60 to 12.90 mV
+   * - 8 to 11 (3/0.55 um)
+     - 10.31 to 11.92 mV
+     - 8.94 to 11.21 mV
+   * - 12 to 15 (3/0.65 um)
+     - 11.87 to 13.83 mV
+     - 9.94 to 11.63 mV
+
+The seeded draws moved with the netlist, so a comparator's constant changed
+even where its devices did not (comparator 7, 3/0.45 um: 10.85 to 12.50 mV).
+Comparators 4 (12.90 mV) and 7 (12.50 mV) still read above 12 mV at the ADC
+input; at the flash input, the architecture's budget point, they are 11.0 and
+10.6 mV. The sensitivity figures predict 11.5 mV at the ADC input for a
+3/0.45 um comparator, so the 12 mV budget at the ADC input would need about
+1.3 times the gate area on comparators 1 to 7, which the folding gain cannot
+give (above).
+
+**Coverage of the cut.** With the new constants, the thresholds of the
+ss_cold and ff_hot runs above give a worst coverage of 13.2 mV at ss_cold
+(comparator 4: S = 2.2 mV, R_dir = 67.0 mV, sigma 12.90 mV) and 58.0 mV at
+ff_hot, computed by scripts/trim_flash.py's own figures from those runs'
+thresholds; against 3.8 mV at ss_cold before.
+
+**Other rows with the cut.** fold.gain_inner reads 0.757 at ss_cold (0.765
+before; ``signoff sim signoff/kisfad.toml fold --corner ss_cold``), noise
+0.68, 0.51 and 0.84 mV at tt, ss_cold and ff_hot (``signoff sim
+signoff/kisfad.toml noise --corner`` each), and common_mode_shift 0.365 LSB
+at ss_cold (0.42 before; ``signoff sim signoff/kisfad.toml common_mode
+--corner ss_cold``), since the longer outer pairs balance their two tails
+better. One comparator slice draws 46.4 uW (comparator 1) and 46.8 uW
+(comparator 8) from vdda at 200 MS/s and tt, against 55 uW (scratch deck of
+one slice, input alternating 2 mV about its threshold).
+
+**Not done.** The kickback neutralisers were not re-checked through the
+analog core (``make thresholds`` on one comparator): the input devices keep
+their 3 um width, so the gate-drain overlap that the neutralisers cancel is
+unchanged, but the longer channels of comparators 8 to 15 were not seen
+through the core.
