@@ -493,15 +493,15 @@ proc chopper {} {
         {nfet_01v8_lvt 8  0.15 2 straight         {csp fp csp}          vss}
     }
     set reset {
-        {nfet_01v8     1  0.15 1 reset            {vss reset_bar}       vss}
+        {nfet_01v8     3  0.15 1 reset            {vss reset_bar}       vss}
         {nfet_01v8_lvt 6  0.15 2 reset            {fp fn fp}            vss}
         {pfet_01v8_lvt 16 0.35 4 reset_bar        {fp fn fp fn fp}      vdda}
-        {pfet_01v8     2  0.15 1 reset            {vdda reset_bar}      vdda}
+        {pfet_01v8     8  0.15 2 reset            {vdda reset_bar vdda} vdda}
     }
     # the inverters that drive the switch gates, straight's on the left
     set drive {
-        {pfet_01v8     2  0.15 1 straight_bar     {vdda straight}       vdda}
-        {nfet_01v8     1  0.15 1 straight_bar     {vss straight}        vss}
+        {pfet_01v8     6  0.15 2 straight_bar     {vdda straight vdda}  vdda}
+        {nfet_01v8     2  0.15 1 straight_bar     {vss straight}        vss}
     }
     row [concat $drive $switches $reset [mirror $switches {csp csn fp fn}] \
              [mirror $drive $::logic_mirror]]
@@ -516,10 +516,10 @@ proc steering {} {
         {pfet_01v8_hvt 0.42 0.15 1 qb           {q_mid sign_q}        vdda}
         {nfet_01v8     0.42 0.15 1 clear        {vss sign_q}          vss}
         {nfet_01v8     0.42 0.15 1 qb           {vss sign_q}          vss}
-        {pfet_01v8     1    0.15 1 reset_bar    {vdda straight_bar}   vdda}
-        {nfet_01v8     3    0.15 1 reset_bar    {vss straight_stack_b} vss}
-        {pfet_01v8     1    0.15 1 dp_bar       {vdda straight_bar}   vdda}
-        {nfet_01v8     3    0.15 1 dp_bar       {straight_stack_a straight_bar} vss}
+        {pfet_01v8     2    0.15 1 reset_bar    {vdda straight_bar}   vdda}
+        {nfet_01v8     6    0.15 2 reset_bar    {vss straight_stack_b vss} vss}
+        {pfet_01v8     2    0.15 1 dp_bar       {vdda straight_bar}   vdda}
+        {nfet_01v8     6    0.15 2 dp_bar       {straight_stack_a straight_bar straight_stack_a} vss}
     } {} $::logic_mirror
 }
 
@@ -542,9 +542,9 @@ proc sign_inputs {} {
 # channel's span and take mirrored tracks.
 proc sign_regeneration {} {
     set left {
-        {nfet_01v8     3    0.15 1 dn             {straight_stack_b straight_stack_a} vss}
+        {nfet_01v8     4    0.15 2 dn             {straight_stack_b straight_stack_a straight_stack_b} vss}
         {pfet_01v8     1    0.15 1 dn             {vdda straight_bar}   vdda}
-        {nfet_01v8     0.42 0.15 1 dn             {vss dn_bar}          vss}
+        {nfet_01v8     0.84 0.15 1 dn             {vss dn_bar}          vss}
         {pfet_01v8     0.84 0.15 1 dn             {vdda dn_bar}         vdda}
         {nfet_01v8     0.42 0.15 1 dn             {vss clear}           vss}
         {pfet_01v8_hvt 0.42 0.15 1 dn             {vdda clear}          vdda}
@@ -552,14 +552,14 @@ proc sign_regeneration {} {
         {pfet_01v8     3    0.15 1 dn             {vdda dp}             vdda}
         {nfet_01v8_lvt 3    0.15 1 dn             {sign_x dp}           vss}
         {pfet_01v8     1.26 0.15 1 phi_s          {vdda sign_x}         vdda}
-        {pfet_01v8     0.42 0.15 1 dn             {vdda decided}        vdda}
+        {pfet_01v8     2    0.15 1 dn             {vdda decided}        vdda}
     }
     # on the axis: the decided gate's series pair, one device each side, and
     # the reset gate and inverter between them
     set decide {
         {nfet_01v8     1    0.15 1 dn             {pending_stack vss}   vss}
-        {nfet_01v8     1    0.15 1 rstb           {reset reset_stack}   vss}
-        {nfet_01v8     1    0.15 1 decided        {reset_stack vss}     vss}
+        {nfet_01v8     4    0.15 2 rstb           {reset_stack reset reset_stack} vss}
+        {nfet_01v8     4    0.15 2 decided        {vss reset_stack vss} vss}
         {pfet_01v8     1    0.15 1 decided        {vdda reset}          vdda}
         {pfet_01v8     1    0.15 1 rstb           {vdda reset}          vdda}
         {nfet_01v8     1    0.15 1 dp             {decided pending_stack} vss}
