@@ -70,14 +70,14 @@ build/layout/fold_stage.gds: scripts/fold_stage_layout.tcl
 	    tail -20 build/layout/magic.log >&2; rm -f $@; exit 1; fi
 	@grep "drc errors" build/layout/magic.log
 
-# the stage as simulated from its schematic, with the wire-load estimates
+# the stage from its schematic, for the recorded runs outside signoff
 build/netlist/fold_stage.spice: spice/fold_stage.spice $(FOLD_LEAVES)
 	cat $^ > $@
 
-# the LVS schematic: the stage and its leaf cells, no wire-load estimates
+# the LVS schematic: the stage and its leaf cells
 build/layout/fold_stage_lvs.spice: spice/fold_stage.spice $(FOLD_LEAVES)
 	mkdir -p build/layout
-	cat $^ | sed '/^cwire_/d' > $@
+	cat $^ > $@
 
 # the picture in doc/, remade by hand after a change of the drawing
 layout-picture: build/layout/fold_stage.gds scripts/layout_picture.py

@@ -44,15 +44,4 @@ xtrim  sign_x sign_y st0 st1 st2 st3 st4 vddd vss trim_bank unit_w=0.42 unit_l=0
 * ------------------------------------------------------------------------------
 xchopper  csp csn fp fn dp dn rst rstb vdda vss chopper
 
-* ------------------------------------------------------------------------------
-* Wire loads, estimates
-* ------------------------------------------------------------------------------
-* Simulation only: the LVS netlist of the drawn stage drops these lines.
-cwire_csp  csp  vss  10f
-cwire_csn  csn  vss  10f
-cwire_dp   dp   vss  3f
-cwire_dn   dn   vss  3f
-cwire_fp   fp   vss  5f
-cwire_fn   fn   vss  5f
-
 .ends fold_stage
