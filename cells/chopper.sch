@@ -161,7 +161,7 @@ C {lab_pin.sym} 540 780 0 0 {name=l_M_pending_b_B sig_type=std_logic lab=vdda}
 T {as pending_a} 580 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 780 0 0 {name=M_pending_c
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -170,10 +170,10 @@ C {lab_pin.sym} 1060 750 0 0 {name=l_M_pending_c_D sig_type=std_logic lab=decide
 C {lab_pin.sym} 1020 780 0 1 {name=l_M_pending_c_G sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1060 810 0 0 {name=l_M_pending_c_S sig_type=std_logic lab=pending_stack}
 C {lab_pin.sym} 1060 780 0 0 {name=l_M_pending_c_B sig_type=std_logic lab=vss}
-T {2 um: decided falls early in reset, so the pairs open before track} 1100 820 0 0 0.2 0.2 {}
+T {1 um: light load on dp and dn} 1100 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 780 0 0 {name=M_pending_d
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -186,7 +186,7 @@ T {as pending_c} 1620 820 0 0 0.2 0.2 {}
 T {} -160 950 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=M_reset_nand_a
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 model=pfet_01v8
@@ -195,10 +195,10 @@ C {lab_pin.sym} 20 1070 0 0 {name=l_M_reset_nand_a_D sig_type=std_logic lab=rese
 C {lab_pin.sym} -20 1040 0 1 {name=l_M_reset_nand_a_G sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 20 1010 0 0 {name=l_M_reset_nand_a_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 1040 0 0 {name=l_M_reset_nand_a_B sig_type=std_logic lab=vdda}
-T {1 um: reset has the whole track to rise} 60 1080 0 0 0.2 0.2 {}
+T {4 um: rstb opens the pairs at the start of track} 60 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1040 0 0 {name=M_reset_nand_b
 L=0.15
-W=3
+W=1
 nf=1
 mult=1
 model=pfet_01v8
@@ -207,7 +207,7 @@ C {lab_pin.sym} 540 1070 0 0 {name=l_M_reset_nand_b_D sig_type=std_logic lab=res
 C {lab_pin.sym} 500 1040 0 1 {name=l_M_reset_nand_b_G sig_type=std_logic lab=decided}
 C {lab_pin.sym} 540 1010 0 0 {name=l_M_reset_nand_b_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 540 1040 0 0 {name=l_M_reset_nand_b_B sig_type=std_logic lab=vdda}
-T {3 um: reset_bar falls early in reset and opens the pairs} 580 1080 0 0 0.2 0.2 {}
+T {1 um: light load on decided} 580 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1040 0 0 {name=M_reset_nand_c
 L=0.15
 W=4
@@ -259,7 +259,7 @@ T {drives 47 fF of pfet gate and 19 fF of wiring} 2660 1080 0 0 0.2 0.2 {}
 T {Raw output inverters} -160 1210 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M_dp_bar_n
 L=0.15
-W=0.84
+W=1.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -268,10 +268,10 @@ C {lab_pin.sym} 20 1270 0 0 {name=l_M_dp_bar_n_D sig_type=std_logic lab=dp_bar}
 C {lab_pin.sym} -20 1300 0 1 {name=l_M_dp_bar_n_G sig_type=std_logic lab=dp}
 C {lab_pin.sym} 20 1330 0 0 {name=l_M_dp_bar_n_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1300 0 0 {name=l_M_dp_bar_n_B sig_type=std_logic lab=vss}
-T {small, to keep the load on dp light} 60 1340 0 0 0.2 0.2 {}
+T {dp_bar falls 0.1 ns after dp rises: opens the pair} 60 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1300 0 0 {name=M_dp_bar_p
 L=0.15
-W=0.84
+W=1.5
 nf=1
 mult=1
 model=pfet_01v8
@@ -280,10 +280,10 @@ C {lab_pin.sym} 540 1330 0 0 {name=l_M_dp_bar_p_D sig_type=std_logic lab=dp_bar}
 C {lab_pin.sym} 500 1300 0 1 {name=l_M_dp_bar_p_G sig_type=std_logic lab=dp}
 C {lab_pin.sym} 540 1270 0 0 {name=l_M_dp_bar_p_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 540 1300 0 0 {name=l_M_dp_bar_p_B sig_type=std_logic lab=vdda}
-T {dp_bar rises before reset_bar, off the critical path} 580 1340 0 0 0.2 0.2 {}
+T {dp_bar rises before reset_bar, against the 6 um pull-up} 580 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1300 0 0 {name=M_dn_bar_n
 L=0.15
-W=0.84
+W=1.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -295,7 +295,7 @@ C {lab_pin.sym} 1060 1300 0 0 {name=l_M_dn_bar_n_B sig_type=std_logic lab=vss}
 T {as dp_bar_n} 1100 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 1300 0 0 {name=M_dn_bar_p
 L=0.15
-W=0.84
+W=1.5
 nf=1
 mult=1
 model=pfet_01v8
@@ -308,7 +308,7 @@ T {as dp_bar_p} 1620 1340 0 0 0.2 0.2 {}
 T {Straight gate: dp low and dn high, reset open} -160 1470 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=M_straight_nand_a
 L=0.15
-W=4
+W=6
 nf=1
 mult=1
 model=pfet_01v8
@@ -317,7 +317,7 @@ C {lab_pin.sym} 20 1590 0 0 {name=l_M_straight_nand_a_D sig_type=std_logic lab=s
 C {lab_pin.sym} -20 1560 0 1 {name=l_M_straight_nand_a_G sig_type=std_logic lab=dp_bar}
 C {lab_pin.sym} 20 1530 0 0 {name=l_M_straight_nand_a_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 1560 0 0 {name=l_M_straight_nand_a_B sig_type=std_logic lab=vdda}
-T {pull-up, opens the pair before track: 150 fF at the gate} 60 1600 0 0 0.2 0.2 {}
+T {pull-up that opens the pair after a decision: 150 fF} 60 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1560 0 0 {name=M_straight_nand_b
 L=0.15
 W=1
@@ -332,7 +332,7 @@ C {lab_pin.sym} 540 1560 0 0 {name=l_M_straight_nand_b_B sig_type=std_logic lab=
 T {held during a decision; light load on dn} 580 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1560 0 0 {name=M_straight_nand_c
 L=0.15
-W=6
+W=4
 nf=1
 mult=1
 model=pfet_01v8
@@ -341,7 +341,7 @@ C {lab_pin.sym} 1060 1590 0 0 {name=l_M_straight_nand_c_D sig_type=std_logic lab
 C {lab_pin.sym} 1020 1560 0 1 {name=l_M_straight_nand_c_G sig_type=std_logic lab=reset_bar}
 C {lab_pin.sym} 1060 1530 0 0 {name=l_M_straight_nand_c_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1060 1560 0 0 {name=l_M_straight_nand_c_B sig_type=std_logic lab=vdda}
-T {break before make; in reset the first pull-up to open the pair} 1100 1600 0 0 0.2 0.2 {}
+T {break before make; opens the pair from rstb} 1100 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 1560 0 0 {name=M_straight_nand_d
 L=0.15
 W=6
@@ -406,7 +406,7 @@ T {drives 2 x 10 fF of nfet gate and 17 fF of wiring} 580 1860 0 0 0.2 0.2 {}
 T {Crossed gate: dn low and dp high, reset open} -160 1990 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2080 0 0 {name=M_crossed_nand_a
 L=0.15
-W=4
+W=6
 nf=1
 mult=1
 model=pfet_01v8
@@ -430,7 +430,7 @@ C {lab_pin.sym} 540 2080 0 0 {name=l_M_crossed_nand_b_B sig_type=std_logic lab=v
 T {as straight_nand_b} 580 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 2080 0 0 {name=M_crossed_nand_c
 L=0.15
-W=6
+W=4
 nf=1
 mult=1
 model=pfet_01v8

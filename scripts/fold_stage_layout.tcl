@@ -516,9 +516,9 @@ proc steering {} {
         {pfet_01v8_hvt 0.42 0.15 1 qb           {q_mid sign_q}        vdda}
         {nfet_01v8     0.42 0.15 1 clear        {vss sign_q}          vss}
         {nfet_01v8     0.42 0.15 1 qb           {vss sign_q}          vss}
-        {pfet_01v8     6    0.15 2 reset_bar    {vdda straight_bar vdda} vdda}
+        {pfet_01v8     4    0.15 2 reset_bar    {vdda straight_bar vdda} vdda}
         {nfet_01v8     6    0.15 2 reset_bar    {vss straight_stack_b vss} vss}
-        {pfet_01v8     4    0.15 2 dp_bar       {vdda straight_bar vdda} vdda}
+        {pfet_01v8     6    0.15 2 dp_bar       {vdda straight_bar vdda} vdda}
         {nfet_01v8     6    0.15 2 dp_bar       {straight_stack_a straight_bar straight_stack_a} vss}
     } {} $::logic_mirror
 }
@@ -544,8 +544,8 @@ proc sign_regeneration {} {
     set left {
         {nfet_01v8     4    0.15 2 dn             {straight_stack_b straight_stack_a straight_stack_b} vss}
         {pfet_01v8     1    0.15 1 dn             {vdda straight_bar}   vdda}
-        {nfet_01v8     0.84 0.15 1 dn             {vss dn_bar}          vss}
-        {pfet_01v8     0.84 0.15 1 dn             {vdda dn_bar}         vdda}
+        {nfet_01v8     1.5  0.15 1 dn             {vss dn_bar}          vss}
+        {pfet_01v8     1.5  0.15 1 dn             {vdda dn_bar}         vdda}
         {nfet_01v8     0.42 0.15 1 dn             {vss clear}           vss}
         {pfet_01v8_hvt 0.42 0.15 1 dn             {vdda clear}          vdda}
         {pfet_01v8     1.26 0.15 1 phi_s          {vdda dp}             vdda}
@@ -557,12 +557,12 @@ proc sign_regeneration {} {
     # on the axis: the decided gate's series pair, one device each side, and
     # the reset gate and inverter between them
     set decide {
-        {nfet_01v8     2    0.15 1 dn             {pending_stack vss}   vss}
+        {nfet_01v8     1    0.15 1 dn             {pending_stack vss}   vss}
         {nfet_01v8     4    0.15 2 rstb           {reset_stack reset reset_stack} vss}
         {nfet_01v8     4    0.15 2 decided        {vss reset_stack vss} vss}
-        {pfet_01v8     3    0.15 1 decided        {vdda reset}          vdda}
-        {pfet_01v8     1    0.15 1 rstb           {vdda reset}          vdda}
-        {nfet_01v8     2    0.15 1 dp             {decided pending_stack} vss}
+        {pfet_01v8     1    0.15 1 decided        {vdda reset}          vdda}
+        {pfet_01v8     4    0.15 2 rstb           {vdda reset vdda}     vdda}
+        {nfet_01v8     1    0.15 1 dp             {decided pending_stack} vss}
     }
     row [concat $left $decide [mirror $left $::logic_mirror]]
 }
