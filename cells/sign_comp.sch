@@ -194,7 +194,7 @@ T {precharge of x, y} 1400 1005 0 0 0.2 0.2 {}
 T {Output buffers} -100 1160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1280 0 0 {name=M_buffer_px
 L=0.15
-W=0.42
+W=2
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -203,7 +203,7 @@ C {lab_pin.sym} 20 1310 0 0 {name=l_M_buffer_px_D sig_type=std_logic lab=set}
 C {lab_pin.sym} -20 1280 0 1 {name=l_M_buffer_px_G sig_type=std_logic lab=dp}
 C {lab_pin.sym} 20 1250 0 0 {name=l_M_buffer_px_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 1280 0 0 {name=l_M_buffer_px_B sig_type=std_logic lab=vdda}
-T {hvt, sleep leakage} 140 1325 0 0 0.2 0.2 {}
+T {hvt, sleep leakage; 2 um: set rises into 11 fF of wiring} 140 1325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1280 0 0 {name=M_buffer_nx
 L=0.15
 W=0.42
@@ -218,7 +218,7 @@ C {lab_pin.sym} 440 1280 0 0 {name=l_M_buffer_nx_B sig_type=std_logic lab=vss}
 T {same load on both outputs} 560 1325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 840 1280 0 0 {name=M_buffer_py
 L=0.15
-W=0.42
+W=2
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -227,7 +227,7 @@ C {lab_pin.sym} 860 1310 0 0 {name=l_M_buffer_py_D sig_type=std_logic lab=clear}
 C {lab_pin.sym} 820 1280 0 1 {name=l_M_buffer_py_G sig_type=std_logic lab=dn}
 C {lab_pin.sym} 860 1250 0 0 {name=l_M_buffer_py_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 860 1280 0 0 {name=l_M_buffer_py_B sig_type=std_logic lab=vdda}
-T {hvt, sleep leakage} 980 1325 0 0 0.2 0.2 {}
+T {as buffer_px} 980 1325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1280 0 0 {name=M_buffer_ny
 L=0.15
 W=0.42
@@ -243,7 +243,7 @@ T {same load on both outputs} 1400 1325 0 0 0.2 0.2 {}
 T {SR latch} -100 1480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1600 0 0 {name=M_q_pa
 L=0.15
-W=0.42
+W=3
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -252,10 +252,10 @@ C {lab_pin.sym} 20 1630 0 0 {name=l_M_q_pa_D sig_type=std_logic lab=q_mid}
 C {lab_pin.sym} -20 1600 0 1 {name=l_M_q_pa_G sig_type=std_logic lab=clear}
 C {lab_pin.sym} 20 1570 0 0 {name=l_M_q_pa_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 1600 0 0 {name=l_M_q_pa_B sig_type=std_logic lab=vdda}
-T {hvt, sleep leakage} 140 1645 0 0 0.2 0.2 {}
+T {hvt, sleep leakage; series pair, 3 um: q rises within 0.3 ns into 13 fF of wiring} 140 1645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 1600 0 0 {name=M_q_pb
 L=0.15
-W=0.42
+W=3
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -264,10 +264,10 @@ C {lab_pin.sym} 440 1630 0 0 {name=l_M_q_pb_D sig_type=std_logic lab=q}
 C {lab_pin.sym} 400 1600 0 1 {name=l_M_q_pb_G sig_type=std_logic lab=qb}
 C {lab_pin.sym} 440 1570 0 0 {name=l_M_q_pb_S sig_type=std_logic lab=q_mid}
 C {lab_pin.sym} 440 1600 0 0 {name=l_M_q_pb_B sig_type=std_logic lab=vdda}
-T {hvt, sleep leakage} 560 1645 0 0 0.2 0.2 {}
+T {as q_pa} 560 1645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1600 0 0 {name=M_q_na
 L=0.15
-W=0.42
+W=1.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -276,10 +276,10 @@ C {lab_pin.sym} 860 1570 0 0 {name=l_M_q_na_D sig_type=std_logic lab=q}
 C {lab_pin.sym} 820 1600 0 1 {name=l_M_q_na_G sig_type=std_logic lab=clear}
 C {lab_pin.sym} 860 1630 0 0 {name=l_M_q_na_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 1600 0 0 {name=l_M_q_na_B sig_type=std_logic lab=vss}
-T {minimum size} 980 1645 0 0 0.2 0.2 {}
+T {1.5 um: q and qb fall into 13 fF of wiring} 980 1645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1600 0 0 {name=M_q_nb
 L=0.15
-W=0.42
+W=1.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -288,10 +288,10 @@ C {lab_pin.sym} 1280 1570 0 0 {name=l_M_q_nb_D sig_type=std_logic lab=q}
 C {lab_pin.sym} 1240 1600 0 1 {name=l_M_q_nb_G sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1280 1630 0 0 {name=l_M_q_nb_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 1600 0 0 {name=l_M_q_nb_B sig_type=std_logic lab=vss}
-T {minimum size} 1400 1645 0 0 0.2 0.2 {}
+T {as q_na} 1400 1645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1760 0 0 {name=M_qb_pa
 L=0.15
-W=0.42
+W=3
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -300,10 +300,10 @@ C {lab_pin.sym} 20 1790 0 0 {name=l_M_qb_pa_D sig_type=std_logic lab=qb_mid}
 C {lab_pin.sym} -20 1760 0 1 {name=l_M_qb_pa_G sig_type=std_logic lab=set}
 C {lab_pin.sym} 20 1730 0 0 {name=l_M_qb_pa_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 1760 0 0 {name=l_M_qb_pa_B sig_type=std_logic lab=vdda}
-T {hvt, sleep leakage} 140 1805 0 0 0.2 0.2 {}
+T {as q_pa} 140 1805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 1760 0 0 {name=M_qb_pb
 L=0.15
-W=0.42
+W=3
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -312,10 +312,10 @@ C {lab_pin.sym} 440 1790 0 0 {name=l_M_qb_pb_D sig_type=std_logic lab=qb}
 C {lab_pin.sym} 400 1760 0 1 {name=l_M_qb_pb_G sig_type=std_logic lab=q}
 C {lab_pin.sym} 440 1730 0 0 {name=l_M_qb_pb_S sig_type=std_logic lab=qb_mid}
 C {lab_pin.sym} 440 1760 0 0 {name=l_M_qb_pb_B sig_type=std_logic lab=vdda}
-T {hvt, sleep leakage} 560 1805 0 0 0.2 0.2 {}
+T {as q_pa} 560 1805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1760 0 0 {name=M_qb_na
 L=0.15
-W=0.42
+W=1.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -324,10 +324,10 @@ C {lab_pin.sym} 860 1730 0 0 {name=l_M_qb_na_D sig_type=std_logic lab=qb}
 C {lab_pin.sym} 820 1760 0 1 {name=l_M_qb_na_G sig_type=std_logic lab=set}
 C {lab_pin.sym} 860 1790 0 0 {name=l_M_qb_na_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 1760 0 0 {name=l_M_qb_na_B sig_type=std_logic lab=vss}
-T {minimum size} 980 1805 0 0 0.2 0.2 {}
+T {as q_na} 980 1805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1760 0 0 {name=M_qb_nb
 L=0.15
-W=0.42
+W=1.5
 nf=1
 mult=1
 model=nfet_01v8
@@ -336,4 +336,4 @@ C {lab_pin.sym} 1280 1730 0 0 {name=l_M_qb_nb_D sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1240 1760 0 1 {name=l_M_qb_nb_G sig_type=std_logic lab=q}
 C {lab_pin.sym} 1280 1790 0 0 {name=l_M_qb_nb_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 1760 0 0 {name=l_M_qb_nb_B sig_type=std_logic lab=vss}
-T {minimum size} 1400 1805 0 0 0.2 0.2 {}
+T {as q_na} 1400 1805 0 0 0.2 0.2 {}

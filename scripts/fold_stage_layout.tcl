@@ -512,10 +512,10 @@ proc chopper {} {
 # and dn drive, and the reset gates, stand in the comparator's own row.
 proc steering {} {
     mirrored_row {
-        {pfet_01v8_hvt 0.42 0.15 1 clear        {vdda q_mid}          vdda}
-        {pfet_01v8_hvt 0.42 0.15 1 qb           {q_mid sign_q}        vdda}
-        {nfet_01v8     0.42 0.15 1 clear        {vss sign_q}          vss}
-        {nfet_01v8     0.42 0.15 1 qb           {vss sign_q}          vss}
+        {pfet_01v8_hvt 3    0.15 1 clear        {vdda q_mid}          vdda}
+        {pfet_01v8_hvt 3    0.15 1 qb           {q_mid sign_q}        vdda}
+        {nfet_01v8     1.5  0.15 1 clear        {vss sign_q}          vss}
+        {nfet_01v8     1.5  0.15 1 qb           {vss sign_q}          vss}
         {pfet_01v8     4    0.15 2 reset_bar    {vdda straight_bar vdda} vdda}
         {nfet_01v8     6    0.15 2 reset_bar    {vss straight_stack_b vss} vss}
         {pfet_01v8     6    0.15 2 dp_bar       {vdda straight_bar vdda} vdda}
@@ -547,7 +547,7 @@ proc sign_regeneration {} {
         {nfet_01v8     1.5  0.15 1 dn             {vss dn_bar}          vss}
         {pfet_01v8     1.5  0.15 1 dn             {vdda dn_bar}         vdda}
         {nfet_01v8     0.42 0.15 1 dn             {vss clear}           vss}
-        {pfet_01v8_hvt 0.42 0.15 1 dn             {vdda clear}          vdda}
+        {pfet_01v8_hvt 2    0.15 1 dn             {vdda clear}          vdda}
         {pfet_01v8     1.26 0.15 1 phi_s          {vdda dp}             vdda}
         {pfet_01v8     3    0.15 1 dn             {vdda dp}             vdda}
         {nfet_01v8_lvt 3    0.15 1 dn             {sign_x dp}           vss}
