@@ -40,143 +40,145 @@ cphi_f  phi_f  0  150f
 * ------------------------------------------------------------------------------
 * Tracking search
 * ------------------------------------------------------------------------------
-* The differential input level sits on cdac. Each period, 3.0 to 3.5 ns after
+* The differential input level sits on cdac. Each period, 4.0 to 4.5 ns after
 * clk, it moves by the scheduled step against the decision: down after a
-* high sign_q, up after a low one. The steps halve from 8 mV to 0.0625 mV for
+* high sign_q, up after a low one. The window follows the latest sign
+* register read of the converter (phi_f at ss_cold, about 4.1 ns); at 3.0 ns
+* the search read the previous period's sign on the extracted stage. The steps halve from 8 mV to 0.0625 mV for
 * every code, starting from the level that the code before ended on.
 vstep  step  0  pwl(
-+ 0 0.0m  3.70n 0.0m  3.75n 128m  8.70n 128m
-+ 8.75n 64m  13.70n 64m  13.75n 32m  18.70n 32m
-+ 18.75n 16m  23.70n 16m  23.75n 8m  28.70n 8m
-+ 28.75n 4m  33.70n 4m  33.75n 2m  38.70n 2m
-+ 38.75n 1m  43.70n 1m  43.75n 0.5m  48.70n 0.5m
-+ 48.75n 0.25m  53.70n 0.25m  53.75n 0.125m  58.70n 0.125m
-+ 58.75n 0.0625m  63.70n 0.0625m  63.75n 8m  68.70n 8m
-+ 68.75n 4m  73.70n 4m  73.75n 2m  78.70n 2m
-+ 78.75n 1m  83.70n 1m  83.75n 0.5m  88.70n 0.5m
-+ 88.75n 0.25m  93.70n 0.25m  93.75n 0.125m  98.70n 0.125m
-+ 98.75n 0.0625m  103.70n 0.0625m  103.75n 8m  108.70n 8m
-+ 108.75n 4m  113.70n 4m  113.75n 2m  118.70n 2m
-+ 118.75n 1m  123.70n 1m  123.75n 0.5m  128.70n 0.5m
-+ 128.75n 0.25m  133.70n 0.25m  133.75n 0.125m  138.70n 0.125m
-+ 138.75n 0.0625m  143.70n 0.0625m  143.75n 8m  148.70n 8m
-+ 148.75n 4m  153.70n 4m  153.75n 2m  158.70n 2m
-+ 158.75n 1m  163.70n 1m  163.75n 0.5m  168.70n 0.5m
-+ 168.75n 0.25m  173.70n 0.25m  173.75n 0.125m  178.70n 0.125m
-+ 178.75n 0.0625m  183.70n 0.0625m  183.75n 8m  188.70n 8m
-+ 188.75n 4m  193.70n 4m  193.75n 2m  198.70n 2m
-+ 198.75n 1m  203.70n 1m  203.75n 0.5m  208.70n 0.5m
-+ 208.75n 0.25m  213.70n 0.25m  213.75n 0.125m  218.70n 0.125m
-+ 218.75n 0.0625m  223.70n 0.0625m  223.75n 8m  228.70n 8m
-+ 228.75n 4m  233.70n 4m  233.75n 2m  238.70n 2m
-+ 238.75n 1m  243.70n 1m  243.75n 0.5m  248.70n 0.5m
-+ 248.75n 0.25m  253.70n 0.25m  253.75n 0.125m  258.70n 0.125m
-+ 258.75n 0.0625m  263.70n 0.0625m  263.75n 8m  268.70n 8m
-+ 268.75n 4m  273.70n 4m  273.75n 2m  278.70n 2m
-+ 278.75n 1m  283.70n 1m  283.75n 0.5m  288.70n 0.5m
-+ 288.75n 0.25m  293.70n 0.25m  293.75n 0.125m  298.70n 0.125m
-+ 298.75n 0.0625m  303.70n 0.0625m  303.75n 8m  308.70n 8m
-+ 308.75n 4m  313.70n 4m  313.75n 2m  318.70n 2m
-+ 318.75n 1m  323.70n 1m  323.75n 0.5m  328.70n 0.5m
-+ 328.75n 0.25m  333.70n 0.25m  333.75n 0.125m  338.70n 0.125m
-+ 338.75n 0.0625m  343.70n 0.0625m  343.75n 8m  348.70n 8m
-+ 348.75n 4m  353.70n 4m  353.75n 2m  358.70n 2m
-+ 358.75n 1m  363.70n 1m  363.75n 0.5m  368.70n 0.5m
-+ 368.75n 0.25m  373.70n 0.25m  373.75n 0.125m  378.70n 0.125m
-+ 378.75n 0.0625m  383.70n 0.0625m  383.75n 8m  388.70n 8m
-+ 388.75n 4m  393.70n 4m  393.75n 2m  398.70n 2m
-+ 398.75n 1m  403.70n 1m  403.75n 0.5m  408.70n 0.5m
-+ 408.75n 0.25m  413.70n 0.25m  413.75n 0.125m  418.70n 0.125m
-+ 418.75n 0.0625m  423.70n 0.0625m  423.75n 8m  428.70n 8m
-+ 428.75n 4m  433.70n 4m  433.75n 2m  438.70n 2m
-+ 438.75n 1m  443.70n 1m  443.75n 0.5m  448.70n 0.5m
-+ 448.75n 0.25m  453.70n 0.25m  453.75n 0.125m  458.70n 0.125m
-+ 458.75n 0.0625m  463.70n 0.0625m  463.75n 8m  468.70n 8m
-+ 468.75n 4m  473.70n 4m  473.75n 2m  478.70n 2m
-+ 478.75n 1m  483.70n 1m  483.75n 0.5m  488.70n 0.5m
-+ 488.75n 0.25m  493.70n 0.25m  493.75n 0.125m  498.70n 0.125m
-+ 498.75n 0.0625m  503.70n 0.0625m  503.75n 8m  508.70n 8m
-+ 508.75n 4m  513.70n 4m  513.75n 2m  518.70n 2m
-+ 518.75n 1m  523.70n 1m  523.75n 0.5m  528.70n 0.5m
-+ 528.75n 0.25m  533.70n 0.25m  533.75n 0.125m  538.70n 0.125m
-+ 538.75n 0.0625m  543.70n 0.0625m  543.75n 8m  548.70n 8m
-+ 548.75n 4m  553.70n 4m  553.75n 2m  558.70n 2m
-+ 558.75n 1m  563.70n 1m  563.75n 0.5m  568.70n 0.5m
-+ 568.75n 0.25m  573.70n 0.25m  573.75n 0.125m  578.70n 0.125m
-+ 578.75n 0.0625m  583.70n 0.0625m  583.75n 8m  588.70n 8m
-+ 588.75n 4m  593.70n 4m  593.75n 2m  598.70n 2m
-+ 598.75n 1m  603.70n 1m  603.75n 0.5m  608.70n 0.5m
-+ 608.75n 0.25m  613.70n 0.25m  613.75n 0.125m  618.70n 0.125m
-+ 618.75n 0.0625m  623.70n 0.0625m  623.75n 8m  628.70n 8m
-+ 628.75n 4m  633.70n 4m  633.75n 2m  638.70n 2m
-+ 638.75n 1m  643.70n 1m  643.75n 0.5m  648.70n 0.5m
-+ 648.75n 0.25m  653.70n 0.25m  653.75n 0.125m  658.70n 0.125m
-+ 658.75n 0.0625m  663.70n 0.0625m  663.75n 8m  668.70n 8m
-+ 668.75n 4m  673.70n 4m  673.75n 2m  678.70n 2m
-+ 678.75n 1m  683.70n 1m  683.75n 0.5m  688.70n 0.5m
-+ 688.75n 0.25m  693.70n 0.25m  693.75n 0.125m  698.70n 0.125m
-+ 698.75n 0.0625m  703.70n 0.0625m  703.75n 8m  708.70n 8m
-+ 708.75n 4m  713.70n 4m  713.75n 2m  718.70n 2m
-+ 718.75n 1m  723.70n 1m  723.75n 0.5m  728.70n 0.5m
-+ 728.75n 0.25m  733.70n 0.25m  733.75n 0.125m  738.70n 0.125m
-+ 738.75n 0.0625m  743.70n 0.0625m  743.75n 8m  748.70n 8m
-+ 748.75n 4m  753.70n 4m  753.75n 2m  758.70n 2m
-+ 758.75n 1m  763.70n 1m  763.75n 0.5m  768.70n 0.5m
-+ 768.75n 0.25m  773.70n 0.25m  773.75n 0.125m  778.70n 0.125m
-+ 778.75n 0.0625m  783.70n 0.0625m  783.75n 8m  788.70n 8m
-+ 788.75n 4m  793.70n 4m  793.75n 2m  798.70n 2m
-+ 798.75n 1m  803.70n 1m  803.75n 0.5m  808.70n 0.5m
-+ 808.75n 0.25m  813.70n 0.25m  813.75n 0.125m  818.70n 0.125m
-+ 818.75n 0.0625m  823.70n 0.0625m  823.75n 8m  828.70n 8m
-+ 828.75n 4m  833.70n 4m  833.75n 2m  838.70n 2m
-+ 838.75n 1m  843.70n 1m  843.75n 0.5m  848.70n 0.5m
-+ 848.75n 0.25m  853.70n 0.25m  853.75n 0.125m  858.70n 0.125m
-+ 858.75n 0.0625m  863.70n 0.0625m  863.75n 8m  868.70n 8m
-+ 868.75n 4m  873.70n 4m  873.75n 2m  878.70n 2m
-+ 878.75n 1m  883.70n 1m  883.75n 0.5m  888.70n 0.5m
-+ 888.75n 0.25m  893.70n 0.25m  893.75n 0.125m  898.70n 0.125m
-+ 898.75n 0.0625m  903.70n 0.0625m  903.75n 8m  908.70n 8m
-+ 908.75n 4m  913.70n 4m  913.75n 2m  918.70n 2m
-+ 918.75n 1m  923.70n 1m  923.75n 0.5m  928.70n 0.5m
-+ 928.75n 0.25m  933.70n 0.25m  933.75n 0.125m  938.70n 0.125m
-+ 938.75n 0.0625m  943.70n 0.0625m  943.75n 8m  948.70n 8m
-+ 948.75n 4m  953.70n 4m  953.75n 2m  958.70n 2m
-+ 958.75n 1m  963.70n 1m  963.75n 0.5m  968.70n 0.5m
-+ 968.75n 0.25m  973.70n 0.25m  973.75n 0.125m  978.70n 0.125m
-+ 978.75n 0.0625m  983.70n 0.0625m  983.75n 8m  988.70n 8m
-+ 988.75n 4m  993.70n 4m  993.75n 2m  998.70n 2m
-+ 998.75n 1m  1003.70n 1m  1003.75n 0.5m  1008.70n 0.5m
-+ 1008.75n 0.25m  1013.70n 0.25m  1013.75n 0.125m  1018.70n 0.125m
-+ 1018.75n 0.0625m  1023.70n 0.0625m  1023.75n 8m  1028.70n 8m
-+ 1028.75n 4m  1033.70n 4m  1033.75n 2m  1038.70n 2m
-+ 1038.75n 1m  1043.70n 1m  1043.75n 0.5m  1048.70n 0.5m
-+ 1048.75n 0.25m  1053.70n 0.25m  1053.75n 0.125m  1058.70n 0.125m
-+ 1058.75n 0.0625m  1063.70n 0.0625m  1063.75n 8m  1068.70n 8m
-+ 1068.75n 4m  1073.70n 4m  1073.75n 2m  1078.70n 2m
-+ 1078.75n 1m  1083.70n 1m  1083.75n 0.5m  1088.70n 0.5m
-+ 1088.75n 0.25m  1093.70n 0.25m  1093.75n 0.125m  1098.70n 0.125m
-+ 1098.75n 0.0625m  1103.70n 0.0625m  1103.75n 8m  1108.70n 8m
-+ 1108.75n 4m  1113.70n 4m  1113.75n 2m  1118.70n 2m
-+ 1118.75n 1m  1123.70n 1m  1123.75n 0.5m  1128.70n 0.5m
-+ 1128.75n 0.25m  1133.70n 0.25m  1133.75n 0.125m  1138.70n 0.125m
-+ 1138.75n 0.0625m  1143.70n 0.0625m  1143.75n 8m  1148.70n 8m
-+ 1148.75n 4m  1153.70n 4m  1153.75n 2m  1158.70n 2m
-+ 1158.75n 1m  1163.70n 1m  1163.75n 0.5m  1168.70n 0.5m
-+ 1168.75n 0.25m  1173.70n 0.25m  1173.75n 0.125m  1178.70n 0.125m
-+ 1178.75n 0.0625m  1183.70n 0.0625m  1183.75n 8m  1188.70n 8m
-+ 1188.75n 4m  1193.70n 4m  1193.75n 2m  1198.70n 2m
-+ 1198.75n 1m  1203.70n 1m  1203.75n 0.5m  1208.70n 0.5m
-+ 1208.75n 0.25m  1213.70n 0.25m  1213.75n 0.125m  1218.70n 0.125m
-+ 1218.75n 0.0625m  1223.70n 0.0625m  1223.75n 8m  1228.70n 8m
-+ 1228.75n 4m  1233.70n 4m  1233.75n 2m  1238.70n 2m
-+ 1238.75n 1m  1243.70n 1m  1243.75n 0.5m  1248.70n 0.5m
-+ 1248.75n 0.25m  1253.70n 0.25m  1253.75n 0.125m  1258.70n 0.125m
-+ 1258.75n 0.0625m  1263.70n 0.0625m  1263.75n 8m  1268.70n 8m
-+ 1268.75n 4m  1273.70n 4m  1273.75n 2m  1278.70n 2m
-+ 1278.75n 1m  1283.70n 1m  1283.75n 0.5m  1288.70n 0.5m
-+ 1288.75n 0.25m  1293.70n 0.25m  1293.75n 0.125m  1298.70n 0.125m
-+ 1298.75n 0.0625m)
-vwindow  window  0  pulse(0 1 3.0n 10p 10p 0.49n 5n)
++ 0 0.0m  4.70n 0.0m  4.75n 128m  9.70n 128m
++ 9.75n 64m  14.70n 64m  14.75n 32m  19.70n 32m
++ 19.75n 16m  24.70n 16m  24.75n 8m  29.70n 8m
++ 29.75n 4m  34.70n 4m  34.75n 2m  39.70n 2m
++ 39.75n 1m  44.70n 1m  44.75n 0.5m  49.70n 0.5m
++ 49.75n 0.25m  54.70n 0.25m  54.75n 0.125m  59.70n 0.125m
++ 59.75n 0.0625m  64.70n 0.0625m  64.75n 8m  69.70n 8m
++ 69.75n 4m  74.70n 4m  74.75n 2m  79.70n 2m
++ 79.75n 1m  84.70n 1m  84.75n 0.5m  89.70n 0.5m
++ 89.75n 0.25m  94.70n 0.25m  94.75n 0.125m  99.70n 0.125m
++ 99.75n 0.0625m  104.70n 0.0625m  104.75n 8m  109.70n 8m
++ 109.75n 4m  114.70n 4m  114.75n 2m  119.70n 2m
++ 119.75n 1m  124.70n 1m  124.75n 0.5m  129.70n 0.5m
++ 129.75n 0.25m  134.70n 0.25m  134.75n 0.125m  139.70n 0.125m
++ 139.75n 0.0625m  144.70n 0.0625m  144.75n 8m  149.70n 8m
++ 149.75n 4m  154.70n 4m  154.75n 2m  159.70n 2m
++ 159.75n 1m  164.70n 1m  164.75n 0.5m  169.70n 0.5m
++ 169.75n 0.25m  174.70n 0.25m  174.75n 0.125m  179.70n 0.125m
++ 179.75n 0.0625m  184.70n 0.0625m  184.75n 8m  189.70n 8m
++ 189.75n 4m  194.70n 4m  194.75n 2m  199.70n 2m
++ 199.75n 1m  204.70n 1m  204.75n 0.5m  209.70n 0.5m
++ 209.75n 0.25m  214.70n 0.25m  214.75n 0.125m  219.70n 0.125m
++ 219.75n 0.0625m  224.70n 0.0625m  224.75n 8m  229.70n 8m
++ 229.75n 4m  234.70n 4m  234.75n 2m  239.70n 2m
++ 239.75n 1m  244.70n 1m  244.75n 0.5m  249.70n 0.5m
++ 249.75n 0.25m  254.70n 0.25m  254.75n 0.125m  259.70n 0.125m
++ 259.75n 0.0625m  264.70n 0.0625m  264.75n 8m  269.70n 8m
++ 269.75n 4m  274.70n 4m  274.75n 2m  279.70n 2m
++ 279.75n 1m  284.70n 1m  284.75n 0.5m  289.70n 0.5m
++ 289.75n 0.25m  294.70n 0.25m  294.75n 0.125m  299.70n 0.125m
++ 299.75n 0.0625m  304.70n 0.0625m  304.75n 8m  309.70n 8m
++ 309.75n 4m  314.70n 4m  314.75n 2m  319.70n 2m
++ 319.75n 1m  324.70n 1m  324.75n 0.5m  329.70n 0.5m
++ 329.75n 0.25m  334.70n 0.25m  334.75n 0.125m  339.70n 0.125m
++ 339.75n 0.0625m  344.70n 0.0625m  344.75n 8m  349.70n 8m
++ 349.75n 4m  354.70n 4m  354.75n 2m  359.70n 2m
++ 359.75n 1m  364.70n 1m  364.75n 0.5m  369.70n 0.5m
++ 369.75n 0.25m  374.70n 0.25m  374.75n 0.125m  379.70n 0.125m
++ 379.75n 0.0625m  384.70n 0.0625m  384.75n 8m  389.70n 8m
++ 389.75n 4m  394.70n 4m  394.75n 2m  399.70n 2m
++ 399.75n 1m  404.70n 1m  404.75n 0.5m  409.70n 0.5m
++ 409.75n 0.25m  414.70n 0.25m  414.75n 0.125m  419.70n 0.125m
++ 419.75n 0.0625m  424.70n 0.0625m  424.75n 8m  429.70n 8m
++ 429.75n 4m  434.70n 4m  434.75n 2m  439.70n 2m
++ 439.75n 1m  444.70n 1m  444.75n 0.5m  449.70n 0.5m
++ 449.75n 0.25m  454.70n 0.25m  454.75n 0.125m  459.70n 0.125m
++ 459.75n 0.0625m  464.70n 0.0625m  464.75n 8m  469.70n 8m
++ 469.75n 4m  474.70n 4m  474.75n 2m  479.70n 2m
++ 479.75n 1m  484.70n 1m  484.75n 0.5m  489.70n 0.5m
++ 489.75n 0.25m  494.70n 0.25m  494.75n 0.125m  499.70n 0.125m
++ 499.75n 0.0625m  504.70n 0.0625m  504.75n 8m  509.70n 8m
++ 509.75n 4m  514.70n 4m  514.75n 2m  519.70n 2m
++ 519.75n 1m  524.70n 1m  524.75n 0.5m  529.70n 0.5m
++ 529.75n 0.25m  534.70n 0.25m  534.75n 0.125m  539.70n 0.125m
++ 539.75n 0.0625m  544.70n 0.0625m  544.75n 8m  549.70n 8m
++ 549.75n 4m  554.70n 4m  554.75n 2m  559.70n 2m
++ 559.75n 1m  564.70n 1m  564.75n 0.5m  569.70n 0.5m
++ 569.75n 0.25m  574.70n 0.25m  574.75n 0.125m  579.70n 0.125m
++ 579.75n 0.0625m  584.70n 0.0625m  584.75n 8m  589.70n 8m
++ 589.75n 4m  594.70n 4m  594.75n 2m  599.70n 2m
++ 599.75n 1m  604.70n 1m  604.75n 0.5m  609.70n 0.5m
++ 609.75n 0.25m  614.70n 0.25m  614.75n 0.125m  619.70n 0.125m
++ 619.75n 0.0625m  624.70n 0.0625m  624.75n 8m  629.70n 8m
++ 629.75n 4m  634.70n 4m  634.75n 2m  639.70n 2m
++ 639.75n 1m  644.70n 1m  644.75n 0.5m  649.70n 0.5m
++ 649.75n 0.25m  654.70n 0.25m  654.75n 0.125m  659.70n 0.125m
++ 659.75n 0.0625m  664.70n 0.0625m  664.75n 8m  669.70n 8m
++ 669.75n 4m  674.70n 4m  674.75n 2m  679.70n 2m
++ 679.75n 1m  684.70n 1m  684.75n 0.5m  689.70n 0.5m
++ 689.75n 0.25m  694.70n 0.25m  694.75n 0.125m  699.70n 0.125m
++ 699.75n 0.0625m  704.70n 0.0625m  704.75n 8m  709.70n 8m
++ 709.75n 4m  714.70n 4m  714.75n 2m  719.70n 2m
++ 719.75n 1m  724.70n 1m  724.75n 0.5m  729.70n 0.5m
++ 729.75n 0.25m  734.70n 0.25m  734.75n 0.125m  739.70n 0.125m
++ 739.75n 0.0625m  744.70n 0.0625m  744.75n 8m  749.70n 8m
++ 749.75n 4m  754.70n 4m  754.75n 2m  759.70n 2m
++ 759.75n 1m  764.70n 1m  764.75n 0.5m  769.70n 0.5m
++ 769.75n 0.25m  774.70n 0.25m  774.75n 0.125m  779.70n 0.125m
++ 779.75n 0.0625m  784.70n 0.0625m  784.75n 8m  789.70n 8m
++ 789.75n 4m  794.70n 4m  794.75n 2m  799.70n 2m
++ 799.75n 1m  804.70n 1m  804.75n 0.5m  809.70n 0.5m
++ 809.75n 0.25m  814.70n 0.25m  814.75n 0.125m  819.70n 0.125m
++ 819.75n 0.0625m  824.70n 0.0625m  824.75n 8m  829.70n 8m
++ 829.75n 4m  834.70n 4m  834.75n 2m  839.70n 2m
++ 839.75n 1m  844.70n 1m  844.75n 0.5m  849.70n 0.5m
++ 849.75n 0.25m  854.70n 0.25m  854.75n 0.125m  859.70n 0.125m
++ 859.75n 0.0625m  864.70n 0.0625m  864.75n 8m  869.70n 8m
++ 869.75n 4m  874.70n 4m  874.75n 2m  879.70n 2m
++ 879.75n 1m  884.70n 1m  884.75n 0.5m  889.70n 0.5m
++ 889.75n 0.25m  894.70n 0.25m  894.75n 0.125m  899.70n 0.125m
++ 899.75n 0.0625m  904.70n 0.0625m  904.75n 8m  909.70n 8m
++ 909.75n 4m  914.70n 4m  914.75n 2m  919.70n 2m
++ 919.75n 1m  924.70n 1m  924.75n 0.5m  929.70n 0.5m
++ 929.75n 0.25m  934.70n 0.25m  934.75n 0.125m  939.70n 0.125m
++ 939.75n 0.0625m  944.70n 0.0625m  944.75n 8m  949.70n 8m
++ 949.75n 4m  954.70n 4m  954.75n 2m  959.70n 2m
++ 959.75n 1m  964.70n 1m  964.75n 0.5m  969.70n 0.5m
++ 969.75n 0.25m  974.70n 0.25m  974.75n 0.125m  979.70n 0.125m
++ 979.75n 0.0625m  984.70n 0.0625m  984.75n 8m  989.70n 8m
++ 989.75n 4m  994.70n 4m  994.75n 2m  999.70n 2m
++ 999.75n 1m  1004.70n 1m  1004.75n 0.5m  1009.70n 0.5m
++ 1009.75n 0.25m  1014.70n 0.25m  1014.75n 0.125m  1019.70n 0.125m
++ 1019.75n 0.0625m  1024.70n 0.0625m  1024.75n 8m  1029.70n 8m
++ 1029.75n 4m  1034.70n 4m  1034.75n 2m  1039.70n 2m
++ 1039.75n 1m  1044.70n 1m  1044.75n 0.5m  1049.70n 0.5m
++ 1049.75n 0.25m  1054.70n 0.25m  1054.75n 0.125m  1059.70n 0.125m
++ 1059.75n 0.0625m  1064.70n 0.0625m  1064.75n 8m  1069.70n 8m
++ 1069.75n 4m  1074.70n 4m  1074.75n 2m  1079.70n 2m
++ 1079.75n 1m  1084.70n 1m  1084.75n 0.5m  1089.70n 0.5m
++ 1089.75n 0.25m  1094.70n 0.25m  1094.75n 0.125m  1099.70n 0.125m
++ 1099.75n 0.0625m  1104.70n 0.0625m  1104.75n 8m  1109.70n 8m
++ 1109.75n 4m  1114.70n 4m  1114.75n 2m  1119.70n 2m
++ 1119.75n 1m  1124.70n 1m  1124.75n 0.5m  1129.70n 0.5m
++ 1129.75n 0.25m  1134.70n 0.25m  1134.75n 0.125m  1139.70n 0.125m
++ 1139.75n 0.0625m  1144.70n 0.0625m  1144.75n 8m  1149.70n 8m
++ 1149.75n 4m  1154.70n 4m  1154.75n 2m  1159.70n 2m
++ 1159.75n 1m  1164.70n 1m  1164.75n 0.5m  1169.70n 0.5m
++ 1169.75n 0.25m  1174.70n 0.25m  1174.75n 0.125m  1179.70n 0.125m
++ 1179.75n 0.0625m  1184.70n 0.0625m  1184.75n 8m  1189.70n 8m
++ 1189.75n 4m  1194.70n 4m  1194.75n 2m  1199.70n 2m
++ 1199.75n 1m  1204.70n 1m  1204.75n 0.5m  1209.70n 0.5m
++ 1209.75n 0.25m  1214.70n 0.25m  1214.75n 0.125m  1219.70n 0.125m
++ 1219.75n 0.0625m  1224.70n 0.0625m  1224.75n 8m  1229.70n 8m
++ 1229.75n 4m  1234.70n 4m  1234.75n 2m  1239.70n 2m
++ 1239.75n 1m  1244.70n 1m  1244.75n 0.5m  1249.70n 0.5m
++ 1249.75n 0.25m  1254.70n 0.25m  1254.75n 0.125m  1259.70n 0.125m
++ 1259.75n 0.0625m  1264.70n 0.0625m  1264.75n 8m  1269.70n 8m
++ 1269.75n 4m  1274.70n 4m  1274.75n 2m  1279.70n 2m
++ 1279.75n 1m  1284.70n 1m  1284.75n 0.5m  1289.70n 0.5m
++ 1289.75n 0.25m  1294.70n 0.25m  1294.75n 0.125m  1299.70n 0.125m
++ 1299.75n 0.0625m)
+vwindow  window  0  pulse(0 1 4.0n 10p 10p 0.49n 5n)
 cdac    level  0  1p
 * DC path for the operating point, 1 s against 1 pF
 rdac    level  0  1t
@@ -194,45 +196,45 @@ rcaln  caln_source  caln  50
 * Trim codes 0 to 31
 * ------------------------------------------------------------------------------
 vst0  st0_source  0  pwl(
-+ 0 0  63.70n 0  63.75n {hi}
-+ 103.70n {hi}  103.75n 0  143.70n 0  143.75n {hi}
-+ 183.70n {hi}  183.75n 0  223.70n 0  223.75n {hi}
-+ 263.70n {hi}  263.75n 0  303.70n 0  303.75n {hi}
-+ 343.70n {hi}  343.75n 0  383.70n 0  383.75n {hi}
-+ 423.70n {hi}  423.75n 0  463.70n 0  463.75n {hi}
-+ 503.70n {hi}  503.75n 0  543.70n 0  543.75n {hi}
-+ 583.70n {hi}  583.75n 0  623.70n 0  623.75n {hi}
-+ 663.70n {hi}  663.75n 0  703.70n 0  703.75n {hi}
-+ 743.70n {hi}  743.75n 0  783.70n 0  783.75n {hi}
-+ 823.70n {hi}  823.75n 0  863.70n 0  863.75n {hi}
-+ 903.70n {hi}  903.75n 0  943.70n 0  943.75n {hi}
-+ 983.70n {hi}  983.75n 0  1023.70n 0  1023.75n {hi}
-+ 1063.70n {hi}  1063.75n 0  1103.70n 0  1103.75n {hi}
-+ 1143.70n {hi}  1143.75n 0  1183.70n 0  1183.75n {hi}
-+ 1223.70n {hi}  1223.75n 0  1263.70n 0  1263.75n {hi})
++ 0 0  64.70n 0  64.75n {hi}
++ 104.70n {hi}  104.75n 0  144.70n 0  144.75n {hi}
++ 184.70n {hi}  184.75n 0  224.70n 0  224.75n {hi}
++ 264.70n {hi}  264.75n 0  304.70n 0  304.75n {hi}
++ 344.70n {hi}  344.75n 0  384.70n 0  384.75n {hi}
++ 424.70n {hi}  424.75n 0  464.70n 0  464.75n {hi}
++ 504.70n {hi}  504.75n 0  544.70n 0  544.75n {hi}
++ 584.70n {hi}  584.75n 0  624.70n 0  624.75n {hi}
++ 664.70n {hi}  664.75n 0  704.70n 0  704.75n {hi}
++ 744.70n {hi}  744.75n 0  784.70n 0  784.75n {hi}
++ 824.70n {hi}  824.75n 0  864.70n 0  864.75n {hi}
++ 904.70n {hi}  904.75n 0  944.70n 0  944.75n {hi}
++ 984.70n {hi}  984.75n 0  1024.70n 0  1024.75n {hi}
++ 1064.70n {hi}  1064.75n 0  1104.70n 0  1104.75n {hi}
++ 1144.70n {hi}  1144.75n 0  1184.70n 0  1184.75n {hi}
++ 1224.70n {hi}  1224.75n 0  1264.70n 0  1264.75n {hi})
 rst0  st0_source  st0  100
 vst1  st1_source  0  pwl(
-+ 0 0  103.70n 0  103.75n {hi}
-+ 183.70n {hi}  183.75n 0  263.70n 0  263.75n {hi}
-+ 343.70n {hi}  343.75n 0  423.70n 0  423.75n {hi}
-+ 503.70n {hi}  503.75n 0  583.70n 0  583.75n {hi}
-+ 663.70n {hi}  663.75n 0  743.70n 0  743.75n {hi}
-+ 823.70n {hi}  823.75n 0  903.70n 0  903.75n {hi}
-+ 983.70n {hi}  983.75n 0  1063.70n 0  1063.75n {hi}
-+ 1143.70n {hi}  1143.75n 0  1223.70n 0  1223.75n {hi})
++ 0 0  104.70n 0  104.75n {hi}
++ 184.70n {hi}  184.75n 0  264.70n 0  264.75n {hi}
++ 344.70n {hi}  344.75n 0  424.70n 0  424.75n {hi}
++ 504.70n {hi}  504.75n 0  584.70n 0  584.75n {hi}
++ 664.70n {hi}  664.75n 0  744.70n 0  744.75n {hi}
++ 824.70n {hi}  824.75n 0  904.70n 0  904.75n {hi}
++ 984.70n {hi}  984.75n 0  1064.70n 0  1064.75n {hi}
++ 1144.70n {hi}  1144.75n 0  1224.70n 0  1224.75n {hi})
 rst1  st1_source  st1  100
 vst2  st2_source  0  pwl(
-+ 0 0  183.70n 0  183.75n {hi}
-+ 343.70n {hi}  343.75n 0  503.70n 0  503.75n {hi}
-+ 663.70n {hi}  663.75n 0  823.70n 0  823.75n {hi}
-+ 983.70n {hi}  983.75n 0  1143.70n 0  1143.75n {hi})
++ 0 0  184.70n 0  184.75n {hi}
++ 344.70n {hi}  344.75n 0  504.70n 0  504.75n {hi}
++ 664.70n {hi}  664.75n 0  824.70n 0  824.75n {hi}
++ 984.70n {hi}  984.75n 0  1144.70n 0  1144.75n {hi})
 rst2  st2_source  st2  100
 vst3  st3_source  0  pwl(
-+ 0 0  343.70n 0  343.75n {hi}
-+ 663.70n {hi}  663.75n 0  983.70n 0  983.75n {hi})
++ 0 0  344.70n 0  344.75n {hi}
++ 664.70n {hi}  664.75n 0  984.70n 0  984.75n {hi})
 rst3  st3_source  st3  100
 vst4  st4_source  0  pwl(
-+ 0 0  663.70n 0  663.75n {hi})
++ 0 0  664.70n 0  664.75n {hi})
 rst4  st4_source  st4  100
 
 * ------------------------------------------------------------------------------
@@ -254,40 +256,40 @@ xflash_n  fn  0  sky130_fd_pr__cap_mim_m3_1 W=8.85 L=8.85 MF=1 m=1
 * At the default 1e-3 the integration nodes carry about 2 mV of solver error,
 * which moved single thresholds by up to 4 mV at ff_hot.
 .option reltol=1e-4
-.tran 100p 1305n
+.tran 100p 1306n
 
-.meas tran threshold_0  find v(level) at=64.0n
-.meas tran threshold_1  find v(level) at=104.0n
-.meas tran threshold_2  find v(level) at=144.0n
-.meas tran threshold_3  find v(level) at=184.0n
-.meas tran threshold_4  find v(level) at=224.0n
-.meas tran threshold_5  find v(level) at=264.0n
-.meas tran threshold_6  find v(level) at=304.0n
-.meas tran threshold_7  find v(level) at=344.0n
-.meas tran threshold_8  find v(level) at=384.0n
-.meas tran threshold_9  find v(level) at=424.0n
-.meas tran threshold_10 find v(level) at=464.0n
-.meas tran threshold_11 find v(level) at=504.0n
-.meas tran threshold_12 find v(level) at=544.0n
-.meas tran threshold_13 find v(level) at=584.0n
-.meas tran threshold_14 find v(level) at=624.0n
-.meas tran threshold_15 find v(level) at=664.0n
-.meas tran threshold_16 find v(level) at=704.0n
-.meas tran threshold_17 find v(level) at=744.0n
-.meas tran threshold_18 find v(level) at=784.0n
-.meas tran threshold_19 find v(level) at=824.0n
-.meas tran threshold_20 find v(level) at=864.0n
-.meas tran threshold_21 find v(level) at=904.0n
-.meas tran threshold_22 find v(level) at=944.0n
-.meas tran threshold_23 find v(level) at=984.0n
-.meas tran threshold_24 find v(level) at=1024.0n
-.meas tran threshold_25 find v(level) at=1064.0n
-.meas tran threshold_26 find v(level) at=1104.0n
-.meas tran threshold_27 find v(level) at=1144.0n
-.meas tran threshold_28 find v(level) at=1184.0n
-.meas tran threshold_29 find v(level) at=1224.0n
-.meas tran threshold_30 find v(level) at=1264.0n
-.meas tran threshold_31 find v(level) at=1304.0n
+.meas tran threshold_0  find v(level) at=65.0n
+.meas tran threshold_1  find v(level) at=105.0n
+.meas tran threshold_2  find v(level) at=145.0n
+.meas tran threshold_3  find v(level) at=185.0n
+.meas tran threshold_4  find v(level) at=225.0n
+.meas tran threshold_5  find v(level) at=265.0n
+.meas tran threshold_6  find v(level) at=305.0n
+.meas tran threshold_7  find v(level) at=345.0n
+.meas tran threshold_8  find v(level) at=385.0n
+.meas tran threshold_9  find v(level) at=425.0n
+.meas tran threshold_10 find v(level) at=465.0n
+.meas tran threshold_11 find v(level) at=505.0n
+.meas tran threshold_12 find v(level) at=545.0n
+.meas tran threshold_13 find v(level) at=585.0n
+.meas tran threshold_14 find v(level) at=625.0n
+.meas tran threshold_15 find v(level) at=665.0n
+.meas tran threshold_16 find v(level) at=705.0n
+.meas tran threshold_17 find v(level) at=745.0n
+.meas tran threshold_18 find v(level) at=785.0n
+.meas tran threshold_19 find v(level) at=825.0n
+.meas tran threshold_20 find v(level) at=865.0n
+.meas tran threshold_21 find v(level) at=905.0n
+.meas tran threshold_22 find v(level) at=945.0n
+.meas tran threshold_23 find v(level) at=985.0n
+.meas tran threshold_24 find v(level) at=1025.0n
+.meas tran threshold_25 find v(level) at=1065.0n
+.meas tran threshold_26 find v(level) at=1105.0n
+.meas tran threshold_27 find v(level) at=1145.0n
+.meas tran threshold_28 find v(level) at=1185.0n
+.meas tran threshold_29 find v(level) at=1225.0n
+.meas tran threshold_30 find v(level) at=1265.0n
+.meas tran threshold_31 find v(level) at=1305.0n
 
 .meas tran range_low   param='abs(threshold_0 - threshold_16) * 1000'
 .meas tran range_high  param='abs(threshold_31 - threshold_16) * 1000'

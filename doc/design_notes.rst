@@ -253,7 +253,8 @@ for the new, flatter gain would remove that conflict.
 
 **Transmission gate: the cut.** nfet_01v8_lvt 60/0.15 um and pfet_01v8_lvt
 84/0.35 um with half-size dummies (30/0.15 and 42/0.35 um), four 7 um Cs units
-a side, and track drivers of 48/18 um. The pfet was raised from 72 to 84 um
+a side (8 um since the taps were set for a gain of 0.85), and track drivers of
+48/18 um. The pfet was raised from 72 to 84 um
 because the switch is weakest at ss_cold near 0.97 V. The figures of the cut
 are in Section 2.4.
 
@@ -458,20 +459,129 @@ between. fold.gain_inner then read 0.779 at tt and 0.791 at ff_hot
 (``signoff sim signoff/kisfad.toml fold --corner tt``, and ``--corner
 ff_hot``, flash with kickback neutralisation).
 
-**Not fixed: the steering chain is too slow at ss_cold.** In the same run at
+**The steering chain was too slow at ss_cold.** In the same run at
 ss_cold, dp falls 0.40 ns after phi_s, decided rises 0.48 ns later through
 its 0.42 um pull-up into 14 fF, and the straight pair closes at 4.14 ns,
 after phi_f at 3.73 ns; fold.gain_inner reads 0.005. With the extracted
 wiring of every chain net removed from that netlist the gain is 0.77, with
 only that of decided removed 0.10, so every stage is short of drive. The
-fix is stronger steering gates in the chopper cell (the 0.42 um pull-ups,
-the reset gate and the switch-gate inverters first), a change of the
-circuit, not of the drawing.
+fix is stronger steering gates in the chopper cell, a change of the circuit,
+not of the drawing; it is described below, with the converter run on the
+extracted stage.
 
 **The MIM units add their own fringe.** Magic extracts 10.4 fF between the
 plates of each 10.5 um unit and 1.1 fF from the top plate to the substrate,
 beside the device that already carries the kit's perimeter term, so each
 side of Cs reads about 46 fF larger than its units.
+
+The figures below come from the converter run on the extracted stage (the
+fold_stage [[cell]] of signoff/kisfad.toml with its layout and parasitics =
+"c", no estimated wire loads in the stage), each with the command named.
+Figures called a scratch copy come from the same run's deck with the named
+change, run by hand; they locate a cause and are not results.
+
+**The chopper pair closed after phi_f at ss_cold.** With the steering chain
+as drawn (0.42 to 3 um), fold.gain_inner read -0.081 at ss_cold (``signoff
+sim signoff/kisfad.toml fold --corner ss_cold``). In the first period dp fell
+0.40 ns after phi_s, decided rose 0.48 ns later through its 0.42 um pull-up,
+reset fell 0.33 ns and reset_bar rose 0.33 ns after that (a 1 um stack into
+22 fF of wiring and the 6 um switch gate; a 2 um pfet into 19 fF of wiring
+and 47 fF of pfet gate), and the straight pair closed at 9.26 ns against
+phi_f at 8.72 ns. Fix: decided pull-ups of 2 um, reset stack of 4 um, reset
+inverter of 3/8 um, switch-gate stacks of 6/4/6 um, switch-gate inverters of
+4/6 um. The straight pair then closed 0.43 ns before phi_f at ss_cold and
+fold.gain_inner read 0.791 there (same command).
+
+**Larger chain gates slowed the sign decision.** The first sizing also
+widened every gate that dp and dn drive (the raw output inverters' pfets to
+2.1 um, the held pull-ups of the switch gates to 2 um, the middle stack
+device to 6 um), and sign_decision read 0.410 ns at ss_cold against 0.4 ns
+(``signoff run signoff/fold.toml``). A scratch copy of that run with only the
+dp and dn loads set back read 0.379 ns, so about 10 fF on each output costs
+30 ps. Fix: on dp and dn only the decided pull-ups (2 um), the middle stack
+device (4 um) and the raw output inverters (1.5/1.5 um) grow; the devices
+held during a decision stay at 1 um. sign_decision reads 0.387 ns at
+ss_cold, 0.299 ns at tt and 0.269 ns at ff_hot (``signoff run
+signoff/fold.toml``).
+
+**Stronger pull-ups on reset_bar slowed the closing edge.** To open the pair
+earlier in reset, the second sizing took the reset_bar pull-ups of the switch
+gates to 6 um and the decided pull-up of reset to 3 um. reset_bar rises as
+the stack's own gate, so the 6 um pfet fought the stack through the whole
+edge: fold.gain_inner fell to 0.693 at ss_cold (``signoff sim
+signoff/kisfad.toml fold --corner ss_cold``). Fix (the third sizing): the
+pull-up that opens the pair after a decision is the dp_bar one (6 um), whose
+gate has settled before reset_bar moves; the reset_bar one is 4 um and is
+driven from rstb through a 4 um pull-up of reset at the start of track; the
+decided pull-up of reset is 1 um again. fold.gain_inner reads 0.788 at
+ss_cold, 0.809 at tt and 0.818 at ff_hot (``signoff sim signoff/kisfad.toml
+fold --corner`` at each corner).
+
+**Track settling on the extracted stage: the chopper's opening and the
+wiring of the Cs nodes.** The track bench read 19.9 mV at ff_hot with the
+first sizing, 12.6 mV with the second and 10.7 mV with the third (``signoff
+sim signoff/kisfad.toml track --corner ff_hot``, limit 7.8 mV). With the first
+sizing the crossed pair opened 0.46 ns into the 0.67 ns track window while
+the flash input reset had closed, so Cs+ and Cs- were tied through the pair
+and the reset switch in track; with the third it opens 0.19 ns into track.
+The pair can open only after dp or dn has risen, 0.30 ns after phi_s falls at
+ff_hot through the sign comparator's 1.26 um reset devices, and rstb falls
+with trk. Scratch copies of the ff_hot run locate the rest: without the
+extracted wiring of the chopper's chain nets 9.3 mV, without that of csp,
+csn, the inputs and the track lines 7.7 mV (second sizing); without that of
+csp and csn alone 6.5 mV, and with 3 um output reset devices in the sign
+comparator 9.7 mV (third sizing). csp and csn each carry 150 fF: 80 fF to
+vss (the MIM fringe of 46 fF included), 14 fF each to the input and the
+calibration input, 12 fF to vdda, against the 10 fF estimate of the
+schematic runs. The same residue shows in the fold bench at ff_hot, where
+gain_step_minus reads 1.085 after a full-scale sample. Not fixed: the next
+steps are Cs units that give back the fringe (about 46 fF a side), an
+earlier opening of the pair, and less wiring on the Cs spines.
+
+**The sign latch settled after it was read.** The trim bench read a range
+of 31.9 mV, a largest step of 15.9 mV and a smallest step of -8.07 mV at
+ss_cold (``signoff sim signoff/kisfad.toml trim_sign --corner ss_cold``),
+the same to a microvolt with the second and the third chopper sizing. From
+code 8 on, a code approached from below read about 8 mV above its
+neighbours approached from above (codes 9 to 14: 10.4, 18.4, 6.4, 14.4, 2.4,
+10.4 mV), and codes 0 to 6 read 15.9 mV apart, the most the search moves in
+one code. The search acted on the previous period's decision: in a slow ramp
+of the input at code 16 (a scratch copy of the same run), sign_q rose
+1.98 ns after dp fell, 4.8 ns after clk, while the bench reads it 3.0 to
+3.5 ns after clk; the comparator itself showed no more than the 1 mV
+resolution of the ramp between its rising and falling thresholds. The path
+is three stages of 0.42 um devices (the hvt output buffer, the latch nfet,
+the latch's series hvt pullups) into 11 to 14 fF of wiring on set, clear, qb
+and sign_q. The same delay reaches the converter: the convert bench at tt
+read sine_error_lsb 5 (``signoff sim signoff/kisfad.toml convert --corner
+tt``), with a +64 mV sample after a -246 mV one coded on the negative side.
+With the latch and buffers 2 to 3.5 times wider in the scratch copy, sign_q
+followed dp by 0.89 ns. Fix: hvt output buffer pfets of 2 um, latch pfets of
+3 um and latch nfets of 1.5 um; sign_decision reads 0.391 ns at ss_cold
+(``signoff run signoff/fold.toml``), the convert bench reads 1 LSB of code
+error and 1.983 mW at tt (``signoff sim signoff/kisfad.toml convert --corner
+tt``), and the trim thresholds from code 2 on are monotonic, 1.9 to 2.7 mV
+apart (``signoff sim signoff/kisfad.toml trim_sign --corner ss_cold``:
+smallest step 1.89 mV, coverage 26.2 mV).
+
+**Not fixed: the sign trim range on the extracted stage.** In the same run
+the range reads 36.7 mV at ss_cold against 60 mV, and the largest step
+15.9 mV: the search of code 0 still ends at 56.8 mV, 15.9 mV above code 1,
+which the search then cannot follow (the bench's first periods on the
+extracted stage; not traced yet). The true steps of about 2.4 mV a code at
+ss_cold give the 36.7 mV of range, against 63 mV on the schematic: the
+24 fF of wiring on sign_x and sign_y dilutes the 0.42/0.38 um units.
+
+**Trim units against the sign decision.** Doubling the unit width (0.42 to
+0.9 um at 0.38 um) to restore the range slowed the sign decision to
+0.433 ns at ss_cold (``signoff run signoff/fold.toml``), and the trim bench
+still read the late latch, with a range of 50.3 mV (``signoff sim
+signoff/kisfad.toml trim_sign --corner ss_cold``). The units sit on the
+integration nodes, which already carry 24 fF of wiring each, so range and
+decision time rise together. The units went back to 0.42 um; a larger range
+needs a faster integration (tail current) or less wiring on sign_x and
+sign_y.
+
 
 2. Early measurements
 =====================
