@@ -582,6 +582,23 @@ decision time rise together. The units went back to 0.42 um; a larger range
 needs a faster integration (tail current) or less wiring on sign_x and
 sign_y.
 
+**The trim search read the sign before the converter does.** After the latch
+fix the search of code 0 still ended at 56.8 mV, 15.9 mV above code 1,
+which set the largest step at ss_cold. The bench moved its level 3.0 to
+3.5 ns after clk on the sign latch's output, which on the extracted stage at
+ss_cold settles after 3.5 ns; the converter's sign register reads on phi_f,
+about 4.1 ns after clk there. Large first steps of the search therefore
+acted on the previous decision and overshot beyond what the halving steps
+recover. Fix: the bench moves its level 4.0 to 4.5 ns after clk, and its
+code and step schedules and threshold reads 1 ns later. ``signoff sim
+signoff/kisfad.toml trim_sign --corner ss_cold`` then reads monotonic steps
+of 2.3 to 2.7 mV, a range of 36.5 mV (still short of 60 mV, signoff/pending)
+and a coverage of 6.5 mV; ``--corner ff_hot`` reads 61.8 mV and 4.38 mV.
+
+**The delay cell gave track the window the extracted stage needs.** With the
+0.9 um delay cell of Section 1.3, the track bench on the extracted stage reads
+3.90 mV at ff_hot and 5.29 mV at tt (``signoff sim signoff/kisfad.toml track
+--corner ff_hot,tt``), against 10.7 mV at ff_hot with the 0.8 um cell.
 
 2. Early measurements
 =====================
@@ -1274,6 +1291,80 @@ commit 7e1f4e3). The crossing stays covered by the locked corners' rows only
 through that record: the locked corners are not changed. The inner folding
 gain at ss_cold_rc_low, 0.747, meets its row but not the 0.75 budget of the
 plan.
+
+The benches of the blocks changed since were run again at the same four
+corners; the results are listed in the following table. The flash rows come
+from the new input pairs and trim units (Section 2.11) at commit 691aae4,
+with the folding stage from its schematic; fold and track from the extracted
+folding stage with the 0.9 um delay cell at commit 49c7235 (``signoff sim
+signoff/records/characterise.toml fold track --corner ...``). trim_sign and
+the wake benches were not run again at the crossed corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hot
+     - ff_hot_low
+     - ff_cold_rc_high
+     - ss_cold_rc_low
+   * - track.settle_mv, extracted
+     - at most 7.8
+     - 6.83
+     - 2.93
+     - 7.43
+     - 2.34
+   * - fold.gain_inner, extracted
+     - at least 0.7 (0.75)
+     - 0.816
+     - 0.788
+     - 0.838
+     - 0.723
+   * - trim_flash_outer.range_mv
+     - at least 60
+     - 69.9
+     - 87.1
+     - 92.3
+     - 63.7
+   * - trim_flash_outer.step_mv
+     - at most 8
+     - 5.62
+     - 6.29
+     - 6.63
+     - 6.20
+   * - trim_flash_outer.min_step_mv
+     - above 0
+     - 3.92
+     - 5.68
+     - 6.03
+     - 3.26
+   * - trim_flash_outer.coverage_mv
+     - at least 5
+     - 27.3
+     - 39.6
+     - 46.4
+     - 9.56
+   * - noise.noise_mv
+     - at most 4
+     - 0.71
+     - 0.83
+     - 0.64
+     - 0.51
+   * - common_mode.shift_lsb
+     - at most 0.5
+     - 0.31
+     - 0.27
+     - 0.23
+     - 0.36
+
+Every row holds at the crossings, but with little room in two places on the
+extracted stage: track settling at ff_cold_rc_high (7.43 mV against 7.8 mV)
+and the inner folding gain at ss_cold_rc_low (0.723 against the row's 0.7
+and the plan's 0.75). The fold bench there reads 0.883 for a positive and
+0.723 for a negative input at the innermost level, and 0.95 after a
+full-scale sample: the extracted stage keeps a residue of the previous
+sample, the same that track settling measures (Section 1.5).
 
 2.11 Flash comparator offset
 ----------------------------
