@@ -127,6 +127,9 @@ vlow   low   0  {0.05*vdd}
 * Margins are read at this tolerance: at the default 1e-3 single thresholds
 * moved by up to 4 mV between runs of the same deck.
 .option reltol=1e-4
+* Cs and the flash input float in the sign phase at t = 0; a planted chopper
+* fault left the operating point without a solution from there.
+.nodeset v(xfold.csp)={vcm} v(xfold.csn)={vcm} v(fp)={vcm} v(fn)={vcm}
 .tran 100p 80n
 
 .meas tran fold_dc_plus      find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=2

@@ -38,15 +38,17 @@ rcal_n     common_n caln 50
 * ------------------------------------------------------------------------------
 * Converter, non-mid trim pattern
 * ------------------------------------------------------------------------------
-* Codes, sign first: 19 17 13 18 14 19 19 12
-* 16 12 17 13 18 14 19 15. A higher code lowers the threshold.
-* Comparators 6 and 7 bound code 22 of the held-input run and are trimmed
-* away from it, so that the held level lies well inside its code whatever
-* the untrimmed error; with 15 and 20 it lay on the threshold of 7.
+* Codes, sign first: 19 13 13 18 14 19 19 12
+* 19 12 17 13 18 14 19 15. A higher code lowers the threshold.
+* The comparators that bound a level of the runs are trimmed away from it
+* (1 and 8 from the wake levels +0.5 and +8.5 LSB, 6 and 7 from the held
+* level +6.5 LSB), so that each level lies well inside its code whatever the
+* untrimmed error; with 15 and 20 the held level lay on the threshold of 7,
+* and with 17 the +0.5 LSB level on that of 1 at ss_cold.
 xdut inp inn calp caln refp refn clk en rst_n
 + vddd vddd 0 0 vddd
-+ vddd 0 0 0 vddd vddd 0 vddd vddd 0 0 vddd 0 0 vddd 0 vddd vddd vddd 0 vddd
-+ vddd 0 0 vddd vddd vddd 0 0 vddd 0 0 vddd vddd 0 0 0 0 0 vddd 0 0 vddd
++ vddd 0 vddd vddd 0 vddd 0 vddd vddd 0 0 vddd 0 0 vddd 0 vddd vddd vddd 0 vddd
++ vddd 0 0 vddd vddd vddd 0 0 vddd 0 0 vddd vddd 0 vddd vddd 0 0 vddd 0 0 vddd
 + vddd 0 vddd 0 0 0 vddd vddd 0 vddd vddd 0 0 vddd 0 0 vddd 0 vddd vddd vddd
 + 0 vddd vddd 0 0 vddd vddd vddd vddd vddd 0
 + gray0 gray1 gray2 gray3 gray4 vdda vddd 0 kisfad

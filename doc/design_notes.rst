@@ -328,6 +328,15 @@ of its own (wake_held) beside the wake cases. ``signoff sim
 signoff/kisfad.toml wake_held --corner ss_cold`` then reads wrong_codes = 0
 with the held code 22.
 
+**A wake level on a threshold at ss_cold.** The CI run of commit 9090255
+could not read the wake bench at ss_cold: the awake run at +0.5 LSB
+alternated between codes 16 and 17, since the pattern's code 17 on
+comparator 1 put its threshold at that level with the new flash pairs and the
+extracted stage. Fix: comparator 1 takes code 13 and comparator 8, which
+bounds the +8.5 LSB level from below, code 19, both away from their levels.
+``signoff sim signoff/kisfad.toml wake --corner ss_cold`` then reads 4.4
+cycles.
+
 1.4 Whole circuit
 -----------------
 
@@ -599,6 +608,20 @@ and a coverage of 6.5 mV; ``--corner ff_hot`` reads 61.8 mV and 4.38 mV.
 0.9 um delay cell of Section 1.3, the track bench on the extracted stage reads
 3.90 mV at ff_hot and 5.29 mV at tt (``signoff sim signoff/kisfad.toml track
 --corner ff_hot,tt``), against 10.7 mV at ff_hot with the 0.8 um cell.
+
+**The planted chopper fault gave no value on the extracted stage.** In the
+CI run of commit 9090255 the fold bench with tests/faults/chopper_one_sign.patch
+applied stopped at its operating point at every corner (singular matrix at
+csn, then "timestep too small"): at t = 0 the stage is in its sign phase,
+where Cs and the flash input float, and with both chopper pairs on one sign
+the solver found no start. Fix: the fold bench sets csp, csn, fp and fn to
+vdd/2 as a nodeset. With the fault, fold.gain_inner then reads -0.18 at tt,
+-0.073 at ss_cold and -0.070 at ff_hot (the fault's fold runs of ``signoff
+run signoff/kisfad.toml --only faults``; that run was stopped during its
+clean specification check, which reruns every bench, so the fault's verdict
+comes from the next CI run). The clean bench with the nodeset reads 0.745 at
+ss_cold and 0.807 at tt, as without it (``signoff sim signoff/kisfad.toml
+fold --corner ss_cold,tt``).
 
 2. Early measurements
 =====================
@@ -1153,19 +1176,29 @@ comparators 3 and 4 was not traced.
 The run of ``bash .ci/run`` in a fresh clone with an empty HOME, on 8 cores,
 took about 1 minute for signoff/fold.toml (drc, lvs, pex, its row and the
 layout fault) and 52 minutes for the specification check of
-signoff/kisfad.toml, against the 30 minutes that CI aims at. Other
-simulations shared the machine for most of that run, so the figure is an
-upper bound, but the benches have grown: the wake bench holds the held-input
-run (350 ns of the whole circuit), the fold bench runs 80 ns at reltol 1e-4,
-the trim_sign search ends each code on a finer step, the offset bench searches
-all sixteen comparators in each of its 20 samples, and the trim bank's code
-drivers add 46 devices to every comparator. The characterisation of the
-analog core through the folding stage (``make thresholds``, sixteen single
-comparator decks, four at once) took about 25 minutes at tt on the same
-loaded machine, and 24.9 minutes at ss_cold (``signoff sim
-signoff/records/characterise.toml core_thresholds --corner ss_cold``, at
-commit 2db2969, beside other simulations with a load average of about 8), so
-it stays a recorded run. Bringing CI back under 30 minutes is open work.
+signoff/kisfad.toml in the first run of this step, with other simulations on
+the machine. The benches had grown: the held-input wake run, the fold bench
+at reltol 1e-4, the finer trim_sign search, the offset bench on all sixteen
+comparators and the trim bank's code drivers. The held-input run then became
+a bench of its own, wake_held, so that it runs beside the wake cases.
+
+The last run of the step (commit 9090255, the machine otherwise idle) took
+47.6 minutes of wall time and 320 minutes of CPU: 45 minutes for the
+specification check and 56 s for the planted fault, which gave no value
+(Section 1.5). The extracted folding stage made every bench through it slower:
+the fold bench took 13 minutes at ss_cold beside the other runs (2.5 minutes
+on the schematic), and trim_sign did not finish within its 30 minutes at any
+corner, so its rows gave no value; the bench now has 60 minutes. CI is thus
+well over its 30 minutes; the ways back are a coarser extraction of the stage
+(the MIM fringe and the long spines carry most of its nodes) and fewer
+periods in the trim searches; neither was tried.
+
+The characterisation of the analog core through the folding stage (``make
+thresholds``, sixteen single-thread comparator decks that parse once, four
+at once) took about 25 minutes at tt, and 24.9 minutes at ss_cold
+(``signoff sim signoff/records/characterise.toml core_thresholds --corner
+ss_cold``, at commit 2db2969, beside other simulations with a load average
+of about 8), so it stays a recorded run.
 
 2.10 Crossed corners
 --------------------

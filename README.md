@@ -29,26 +29,24 @@ switched off so that the converter wakes to valid codes in a few cycles.
 The following table gives each row of the specification at the corner where
 it is worst of tt, ss_cold (ss, 1.7 V, -20 C) and ff_hot (ff, 1.9 V, 85 C),
 from the CI run of `bash .ci/run` (`signoff run signoff/kisfad.toml`) in a
-fresh clone, unless another run is named. Every figure comes from the
-schematic netlists, with junction areas and estimated wire loads. The folding
-stage is drawn and passes DRC, LVS and its own row on the extracted netlist
-(`signoff run signoff/fold.toml`), but the converter is still simulated from
-its schematic, because the extracted stage misses fold_gain at ss_cold
-(signoff/pending, fold_stage-extracted).
+fresh clone at commit 9090255, unless another run is named. The folding stage
+is simulated from its extracted layout (capacitance only, `parasitics = "c"`);
+every other block from its schematic netlist, with junction areas and
+estimated wire loads between blocks.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| function_typical: untrimmed 64-step ramp and near-Nyquist sine, largest code error | at most 1 LSB | 1 LSB | tt (only) | met, schematic |
-| power at 200 MS/s, input near Nyquist | at most 3 mW | 1.70 mW | tt (only) | met, schematic |
-| fold_gain: gain at the innermost threshold, loaded by the flash | at least 0.7 | 0.759 | ss_cold | met, schematic |
-| sign_trim_range | at least 60 mV | 61.2 mV | ss_cold | met, schematic |
-| sign_trim_step | at most 8 mV | 7.11 mV | ff_hot | met, schematic |
-| flash_trim_range (all fifteen comparators) | at least 60 mV | 61.4 mV | ss_cold | met, schematic, `signoff sim signoff/kisfad.toml trim_flash --corner ss_cold` after the last change of the trim units |
-| flash_trim_step (all fifteen comparators) | at most 8 mV | 6.89 mV | ff_hot | met, schematic, `signoff sim signoff/kisfad.toml trim_flash --corner ff_hot` after the last change of the trim units |
-| wake: enable to the first correct code | at most 10 cycles | 5.1 cycles | every corner | met, schematic |
-| sleep_current: vdda plus refp, asleep | at most 5 uA | 0.41 uA | ff_hot | met, schematic |
-| noise (stretch), estimate from .noise | at most 4 mV | 0.84 mV | ff_hot | met, schematic |
-| offset_sigma (stretch), outer flash comparator, 20 samples | reported | 14.0 mV | tt | measured, schematic |
+| function_typical: untrimmed 64-step ramp and near-Nyquist sine, largest code error | at most 1 LSB | 1 LSB | tt (only) | met at its limit, extracted stage |
+| power at 200 MS/s, input near Nyquist | at most 3 mW | 2.03 mW | tt (only) | met, extracted stage |
+| fold_gain: gain at the innermost threshold, loaded by the flash | at least 0.7 | 0.744 | ss_cold | met (the plan's budget is 0.75), extracted stage |
+| sign_trim_range | at least 60 mV | 36.5 mV | ss_cold | missed, pending; no value in CI (30-minute time-out); `signoff sim signoff/kisfad.toml trim_sign --corner ss_cold` |
+| sign_trim_step | at most 8 mV | 4.38 mV | ff_hot | met in `signoff sim ... trim_sign --corner ff_hot` and `--corner ss_cold` (2.69 mV); no value in CI |
+| flash_trim_range (all fifteen comparators) | at least 60 mV | 57.1 mV | ss_cold | missed, pending, extracted stage |
+| flash_trim_step (all fifteen comparators) | at most 8 mV | 7.15 mV | ff_hot | met, extracted stage |
+| wake: enable to the first correct code | at most 10 cycles | 4.4 cycles | every corner | met; no value at ss_cold in CI (a wake level lay on a threshold); 4.4 cycles there after the bench was mended (`signoff sim signoff/kisfad.toml wake --corner ss_cold`) |
+| sleep_current: vdda plus refp, asleep | at most 5 uA | 1.10 uA | ff_hot | met |
+| noise (stretch), estimate from .noise | at most 4 mV | 0.84 mV | ff_hot | met |
+| offset_sigma (stretch), outer flash comparator, 20 samples | reported | 10.6 mV | tt | measured |
 | inl, dnl, sndr, function, agreement (model and adc bench) | | | | not built, pending |
 | logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | | | not built, pending |
 
@@ -56,24 +54,30 @@ The project's own rows, from the same run, are listed below.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| track_settling: full-scale step at the end of track | at most 7.8 mV | 4.73 mV | tt |
+| track_settling: full-scale step at the end of track | at most 7.8 mV | 5.29 mV | tt |
 | wake_wrong_codes: codes after a wake that are neither held nor correct | 0 | 0 | every corner |
-| common_mode_shift: outer threshold for a 10 mV shift | at most 0.5 LSB | 0.42 LSB | ss_cold |
-| sign_trim_min_step, flash_trim_min_step | above 0 | 3.94 mV, 3.17 mV | ss_cold |
-| sign_trim_coverage | at least 5 mV | 32.6 mV | ss_cold |
-| flash_trim_coverage | at least 5 mV | 3.8 mV, pending | ss_cold |
-| offset_sigma_0 to offset_sigma_15: each 20-sample sigma against 1.26 times its 50-sample constant | per comparator | all met, closest comparator 7 at 12.8 mV against 13.7 mV | tt |
-| sign_decision on the extracted stage (signoff/fold.toml) | at most 0.4 ns | met | every corner |
+| common_mode_shift: outer threshold for a 10 mV shift | at most 0.5 LSB | 0.36 LSB | ss_cold |
+| sign_trim_min_step | above 0 | 2.30 mV | ss_cold (`signoff sim ... trim_sign --corner ss_cold`; no value in CI) |
+| flash_trim_min_step | above 0 | 2.94 mV | ss_cold |
+| sign_trim_coverage | at least 5 mV | 6.5 mV | ss_cold (`signoff sim ... trim_sign --corner ss_cold`; no value in CI) |
+| flash_trim_coverage | at least 5 mV | 7.14 mV | ss_cold |
+| offset_sigma_0 to offset_sigma_15: each 20-sample sigma against 1.26 times its 50-sample constant | per comparator | all met, closest comparator 9 at 13.35 mV against 13.4 mV | tt |
+| sign_decision on the extracted stage (signoff/fold.toml) | at most 0.4 ns | 0.391 ns | ss_cold |
 
 Two planted faults run in CI. The crossed chopper pair gated from the same
 sign output as the straight one (tests/faults/chopper_one_sign.patch, in the
-schematic and the layout script) takes fold_gain to about 0.01, and the
+schematic and the layout script) takes fold.gain_inner to -0.18 to -0.07
+(its fold runs with the nodeset of the fold bench; in the CI run of 9090255,
+before that nodeset, the faulted bench found no operating point and the
+fault gave no value), and the
 crossed chopper nfets gated from the straight signal in the layout script
 (tests/faults/crossed_gate_from_straight.patch) fail LVS. The sampling
 switches are low-Vt transmission gates with half-size dummies in antiphase
 (KISFAD design notes, Section 1.2), and every flash comparator has kickback
-neutralisation (Section 1.1). Every open item stands with its reason in
-signoff/pending.
+neutralisation (Section 1.1). The crossed corners of the specification's
+ranges are recorded in the design notes (Section 2.10, `make crossed`), and
+the whole converter at ss_cold and ff_hot in Section 2.8. Every open item
+stands with its reason in signoff/pending.
 
 ## 3. Use
 
