@@ -70,7 +70,7 @@ build/layout/fold_stage.gds: scripts/fold_stage_layout.tcl
 	    tail -20 build/layout/magic.log >&2; rm -f $@; exit 1; fi
 	@grep "drc errors" build/layout/magic.log
 
-# the stage from its schematic, for the recorded runs outside signoff
+# the stage from its schematic with its leaf cells, for runs by hand
 build/netlist/fold_stage.spice: spice/fold_stage.spice $(FOLD_LEAVES)
 	cat $^ > $@
 
