@@ -1557,3 +1557,36 @@ analog core (``make thresholds`` on one comparator): the input devices keep
 their 3 um width, so the gate-drain overlap that the neutralisers cancel is
 unchanged, but the longer channels of comparators 8 to 15 were not seen
 through the core.
+
+**The flash trim range fell on the extracted stage.** With the folding stage
+extracted, the flash trim range read 57.1 mV at ss_cold against 60 mV
+(comparator 1; the CI run of commit 9090255), and comparators 2, 3, 8 and 9
+stood at 60.2 to 61.0 mV, while the largest step at ff_hot was 7.15 mV
+(comparator 13). The units had been set on the schematic stage. Fix: units
+0.015 um longer on comparator 1 (0.205 um), 0.005 um longer on 2, 3, 8, 9
+and 14 (0.200, 0.200, 0.185, 0.185 and 0.170 um). The following table gives
+the figures of ``signoff sim signoff/kisfad.toml trim_flash --corner CORNER
+-D flash_jobs=2`` on the extracted stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range, worst comparator
+     - Largest step, worst comparator
+     - Smallest step
+     - Coverage
+   * - ss_cold
+     - 62.36 mV (12); 62.4 to 64.3 mV over all
+     - 6.03 mV (4)
+     - 2.93 mV
+     - 7.15 mV
+   * - ff_hot
+     - 93.7 mV (1)
+     - 7.16 mV (14)
+     - 6.10 mV
+     - 43.1 mV
+
+The range now has 4 % of margin on its row and the step 10 %; the
+architecture's trim budgets (70 mV and 7 mV) are not met together, as
+before.

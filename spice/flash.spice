@@ -7,14 +7,13 @@
 * ------------------------------------------------------------------------------
 * A higher code lowers the threshold. The unit length sets the step of each
 * comparator at the ADC input, through the folding gain of its own level: the
-* range at ss_cold about 62 mV with the folding stage from its schematic
-* (57 mV on the extracted stage, still open) and the largest step at ff_hot
-* about 7.2 mV, since the two budgets of 7 and 70 mV can't both hold. A longer input pair
-* raises I/gm and every step with it, so comparators 8 to 15 take shorter
-* units.
-.param flash_unit_l_1=0.190 flash_unit_l_2=0.195 flash_unit_l_3=0.195 flash_unit_l_4=0.200 flash_unit_l_5=0.200
-.param flash_unit_l_6=0.195 flash_unit_l_7=0.195 flash_unit_l_8=0.180 flash_unit_l_9=0.180 flash_unit_l_10=0.180
-.param flash_unit_l_11=0.180 flash_unit_l_12=0.170 flash_unit_l_13=0.170 flash_unit_l_14=0.165 flash_unit_l_15=0.165
+* range at ss_cold 62.4 to 64.3 mV on the extracted folding stage and the
+* largest step at ff_hot 7.16 mV, since the two budgets of 7 and 70 mV can't
+* both hold. A longer input pair raises I/gm and every step with it, so
+* comparators 8 to 15 take shorter units.
+.param flash_unit_l_1=0.205 flash_unit_l_2=0.200 flash_unit_l_3=0.200 flash_unit_l_4=0.200 flash_unit_l_5=0.200
+.param flash_unit_l_6=0.195 flash_unit_l_7=0.195 flash_unit_l_8=0.185 flash_unit_l_9=0.185 flash_unit_l_10=0.180
+.param flash_unit_l_11=0.180 flash_unit_l_12=0.170 flash_unit_l_13=0.170 flash_unit_l_14=0.170 flash_unit_l_15=0.165
 .param flash_unit_w=0.42
 
 * ------------------------------------------------------------------------------
