@@ -84,5 +84,7 @@ vlow   low   0  {0.05*vdd}
 * figures (80 ns at ss_cold: 4.3 minutes against 8.0).
 .options klu
 * Cs and the flash input float in the sign phase at t = 0; a planted chopper
-* fault left the operating point without a solution from there.
-.nodeset v(xfold.csp)={vcm} v(xfold.csn)={vcm} v(fp)={vcm} v(fn)={vcm}
+* fault left the operating point without a solution from there. Only ports of
+* the stage are named: the faulted layout extracts Cs under other names, and
+* a nodeset on a missing node is an error.
+.nodeset v(fp)={vcm} v(fn)={vcm}
