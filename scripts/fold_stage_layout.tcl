@@ -190,16 +190,18 @@ proc kit_cell {cell} {
 # A block is built about its own base and drawn once the channels above and
 # below it have their tracks: its shapes are kept as commands, its stubs as
 # {above|below net x y}, each to run on metal2 from (x, y) to its net's
-# track in that channel.
+# track in that channel. A block drawn after join_next is set shares the
+# channel below the block before it instead of having one above.
 proc add {args} { lappend ::items $args }
 
 proc add_stub {side net x y} { lappend ::stubs [list $side $net $x $y] }
 
 proc block {kind top bottom} {
     lappend ::blocks [dict create kind $kind top $top bottom $bottom \
-                          items $::items stubs $::stubs]
+                          items $::items stubs $::stubs join $::join_next]
     set ::items {}
     set ::stubs {}
+    set ::join_next 0
 }
 
 # ------------------------------------------------------------------------------
@@ -571,20 +573,21 @@ proc sign_regeneration {} {
 # Sign comparator trim and code drivers
 # ------------------------------------------------------------------------------
 # Binary-weighted MOS capacitors, bit i as 2^i fingers of one unit on its
-# own code line, in two rows of about equal width; each integration node's
-# bank on its own half.
+# own code line, in one row under the comparator's input devices and
+# sharing their channel, so that each integration node is one short trunk
+# from its drains to its gate bars; bit 0 nearest the axis keeps the trunk
+# short, since each bank leaves from its end nearest the axis.
 proc trim {} {
     set map {sign_x sign_y}
-    for {set bit 0} {$bit < 5} {incr bit} { lappend map line_x_$bit line_y_$bit }
-    foreach bits {{4 0} {3 2 1}} {
-        set bank {}
-        foreach bit $bits {
-            set fingers [expr {1 << $bit}]
-            lappend bank [list nfet_01v8 [expr {$::trim_unit_w * $fingers}] $::trim_unit_l \
-                              $fingers sign_x [lrepeat [expr {$fingers + 1}] line_x_$bit] vss]
-        }
-        mirrored_row $bank {} $map
+    set bank {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend map line_x_$bit line_y_$bit
+        set fingers [expr {1 << $bit}]
+        lappend bank [list nfet_01v8 [expr {$::trim_unit_w * $fingers}] $::trim_unit_l \
+                          $fingers sign_x [lrepeat [expr {$fingers + 1}] line_x_$bit] vss]
     }
+    set ::join_next 1
+    mirrored_row $bank {} $map
 }
 
 # Each bit's code and its complement from equal kit-cell drivers, sized per
@@ -607,19 +610,23 @@ proc code_drivers {} {
 # ------------------------------------------------------------------------------
 # Channels and risers
 # ------------------------------------------------------------------------------
-# Channels are numbered from the top, two a block. A net met in several
-# channels rises on metal4 near the middle of its stubs, where no riser of
-# the same channels runs; Cs+ and Cs- rise on their spines beside the array,
-# the supplies on both sides beyond everything.
+# Channels are numbered from the top, two a block; a joined block takes
+# the channel below the block before it, and its own above stays empty. A
+# net met in several channels rises on metal4 near the middle of its stubs,
+# where no riser of the same channels runs; Cs+ and Cs- rise on their
+# spines beside the array, the supplies on both sides beyond everything.
 proc channels {} {
     set index 0
     foreach block $::blocks {
+        set above [expr {[dict get $block join] ? $index - 1 : $index}]
+        lappend ::block_channels [list $above [expr {$index + 1}]]
         if {[dict get $block kind] eq "array"} { set ::cs_channel $index }
         foreach stub [dict get $block stubs] {
             lassign $stub side net x
-            set channel [expr {$side eq "above" ? $index : $index + 1}]
+            set channel [expr {$side eq "above" ? $above : $index + 1}]
             dict lappend ::points [list $channel $net] $x
             dict lappend ::reach $net $channel
+            if {[dict get $block join] && $side eq "above"} { dict set ::lower [list $channel $net] 1 }
         }
         incr index 2
     }
@@ -695,7 +702,8 @@ proc clear {x first last} {
     }
     foreach obstacle $::obstacles {
         lassign $obstacle block x1 x2
-        if {$first <= 2 * $block && $last > 2 * $block && $x > $x1 - $::riser_pitch &&
+        lassign [lindex $::block_channels $block] above below
+        if {$first <= $above && $last >= $below && $x > $x1 - $::riser_pitch &&
             $x < $x2 + $::riser_pitch} { return 0 }
     }
     dict for {net riser} $::risers {
@@ -707,7 +715,9 @@ proc clear {x first last} {
 
 # Trunks run from each net's stubs and risers. The sensitive nets take the
 # tracks nearest the row, alone, with one track left empty beyond them;
-# the supplies come last. Otherwise nets whose spans do not overlap share a
+# the supplies come last. In a shared channel the nets of the lower row
+# take the tracks nearest it, so that no stub from below crosses a track
+# that a stub from above reaches. Otherwise nets whose spans do not overlap share a
 # track, and a mirror pair takes one track where it can, for equal coupling.
 proc tracks {} {
     dict for {net riser} $::risers {
@@ -735,16 +745,16 @@ proc tracks {} {
                 lappend units [list $net]
             }
         }
-        set units [lsort -command [list apply {{nets a b} {
-            set ra [rank [lindex $a 0]]
-            set rb [rank [lindex $b 0]]
+        set units [lsort -command [list apply {{channel nets a b} {
+            set ra [rank [lindex $a 0] $channel]
+            set rb [rank [lindex $b 0] $channel]
             if {$ra != $rb} { return [expr {$ra - $rb}] }
             expr {[lindex [dict get $nets [lindex $a 0]] 0] > [lindex [dict get $nets [lindex $b 0]] 0] ? 1 : -1}
-        }} $nets] $units]
+        }} $channel $nets] $units]
         set used {}
         set start 0
         foreach unit $units {
-            if {[rank [lindex $unit 0]] > 0 && $start == 0 && [llength $used]} {
+            if {[rank [lindex $unit 0] $channel] > 0 && $start == 0 && [llength $used]} {
                 set start [expr {[llength $used] + 1}]
             }
             for {set track $start} {1} {incr track} {
@@ -774,7 +784,10 @@ proc tracks {} {
     }
 }
 
-proc rank {net} { expr {$net in $::sensitive ? 0 : $net in $::supplies ? 2 : 1} }
+proc rank {net channel} {
+    if {[dict exists $::lower [list $channel $net]]} { return 3 }
+    expr {$net in $::sensitive ? 0 : $net in $::supplies ? 2 : 1}
+}
 
 proc overlap {a b} {
     expr {[lindex $a 0] < [lindex $b 1] + $::track_space && [lindex $b 0] < [lindex $a 1] + $::track_space}
@@ -787,7 +800,12 @@ proc draw {} {
     set y 0
     set index 0
     foreach block $::blocks {
-        set y [channel_y $index $y]
+        lassign [lindex $::block_channels [expr {$index / 2}]] above
+        if {[dict get $block join]} {
+            set y [expr {$y + $::block_space}]
+        } else {
+            set y [channel_y $index $y]
+        }
         set ::dy [expr {$y - $::channel_margin - [dict get $block top]}]
         set base $::dy
         foreach item [dict get $block items] { {*}$item }
@@ -801,10 +819,10 @@ proc draw {} {
         set y [channel_y [expr {$index + 1}] [expr {$base + [dict get $block bottom] - $::channel_margin}]]
         foreach stub [dict get $block stubs] {
             lassign $stub side net x sy
-            set channel [expr {$side eq "above" ? $index : $index + 1}]
+            set channel [expr {$side eq "above" ? $above : $index + 1}]
             set track [dict get $::track_y [list $channel $net]]
             vwire metal2 $x [expr {$base + $sy}] $track $::stub_width
-            via via2 $x $track
+            landing $channel $net $x $track
         }
         set y [expr {$y - $::block_space}]
         incr index 2
@@ -830,6 +848,22 @@ proc draw {} {
         foreach c [dict get $::reach $net] { via via3 $x [dict get $::track_y [list $c $net]] }
         if {$net eq "vss"} { via via3 $x $::cs_sheet }
     }
+}
+
+# A stub lands on its track through a via, or, within a via pitch of one
+# already there (stubs from both rows of a shared channel), on that via.
+proc landing {channel net x y} {
+    set key [list $channel $net]
+    if {[dict exists $::landed $key]} {
+        foreach other [dict get $::landed $key] {
+            if {abs($other - $x) < 0.7} {
+                hwire metal2 $y [expr {min($x, $other) - 0.14}] [expr {max($x, $other) + 0.14}] 0.38
+                return
+            }
+        }
+    }
+    via via2 $x $y
+    dict lappend ::landed $key $x
 }
 
 # the tracks of a channel from y down; returns the channel's lower edge
@@ -867,10 +901,12 @@ proc labels {} {
 # Top
 # ------------------------------------------------------------------------------
 foreach name {device_cells geometry points reach risers tracks track_count \
-              track_y trunk_span spines cs_bars} {
+              track_y trunk_span spines cs_bars lower landed} {
     set $name [dict create]
 }
 set blocks {}
+set block_channels {}
+set join_next 0
 set obstacles {}
 set items {}
 set stubs {}
