@@ -22,7 +22,7 @@ C {iopin.sym} -400 0 0 0 {name=p_vss lab=vss}
 T {Clocked tails} -100 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M_tail_a
 L=0.5
-W=6
+W=10
 nf=1
 mult=1
 model=nfet_01v8
@@ -31,10 +31,10 @@ C {lab_pin.sym} 20 -30 0 0 {name=l_M_tail_a_D sig_type=std_logic lab=tail_a}
 C {lab_pin.sym} -20 0 0 1 {name=l_M_tail_a_G sig_type=std_logic lab=phi}
 C {lab_pin.sym} 20 30 0 0 {name=l_M_tail_a_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l_M_tail_a_B sig_type=std_logic lab=vss}
-T {limits the current, so I/gm follows the tail} 140 45 0 0 0.2 0.2 {}
+T {wide for the decision with 0.95 um trim units} 140 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=M_tail_b
 L=0.5
-W=6
+W=10
 nf=1
 mult=1
 model=nfet_01v8
@@ -43,7 +43,7 @@ C {lab_pin.sym} 440 -30 0 0 {name=l_M_tail_b_D sig_type=std_logic lab=tail_b}
 C {lab_pin.sym} 400 0 0 1 {name=l_M_tail_b_G sig_type=std_logic lab=phi}
 C {lab_pin.sym} 440 30 0 0 {name=l_M_tail_b_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 0 0 0 {name=l_M_tail_b_B sig_type=std_logic lab=vss}
-T {limits the current, so I/gm follows the tail} 560 45 0 0 0.2 0.2 {}
+T {wide for the decision with 0.95 um trim units} 560 45 0 0 0.2 0.2 {}
 T {Input and aux pairs} -100 200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=M_in_p
 L=0.15

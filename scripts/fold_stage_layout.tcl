@@ -37,8 +37,9 @@ set cs_bar_width    0.8
 set cs_bar_offset   0.7     ;# bar centre to the middle of the gap
 set spine_width     1.0
 set spine_margin    1.5     ;# array edge to its spine
-set trim_unit_w     0.42    ;# sign trim unit, as in the schematic
+set trim_unit_w     0.95    ;# sign trim unit, as in the schematic
 set trim_unit_l     0.38
+set trim_finger_units 4     ;# units a finger, fewer for bits 0 and 1: fewer gate ends on the node
 
 set via_size   [dict create mcon 0.17 via1 0.26 via2 0.28 via3 0.32]
 set via_metals [dict create mcon {{metal1 0.06}} via1 {{metal1 0.04} {metal2 0.04}} \
@@ -532,7 +533,7 @@ proc steering {} {
 # its two drain stripes.
 proc sign_inputs {} {
     mirrored_row {
-        {nfet_01v8     6  0.5  1 phi_s            {vss tail_a}          vss}
+        {nfet_01v8     10 0.5  1 phi_s            {vss tail_a}          vss}
         {nfet_01v8_lvt 24 0.15 4 {csp mid mid csp} {tail_a sign_x tail_b sign_x tail_a} vss}
     } {}
 }
@@ -582,8 +583,9 @@ proc trim {} {
     set bank {}
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         lappend map line_x_$bit line_y_$bit
-        set fingers [expr {1 << $bit}]
-        lappend bank [list nfet_01v8 [expr {$::trim_unit_w * $fingers}] $::trim_unit_l \
+        set units [expr {1 << $bit}]
+        set fingers [expr {max(1, $units / $::trim_finger_units)}]
+        lappend bank [list nfet_01v8 [expr {$::trim_unit_w * $units}] $::trim_unit_l \
                           $fingers sign_x [lrepeat [expr {$fingers + 1}] line_x_$bit] vss]
     }
     set ::join_next 1

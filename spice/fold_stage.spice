@@ -35,9 +35,11 @@ xcs_negative_4  csn vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 * ------------------------------------------------------------------------------
 xsign  csp csn mid phi_s sign_x sign_y dp dn sign_q vdda vss sign_comp
 
-* Longer units than the flash's, since no folding gain stands in front. The
-* length sets 63 mV of range at ss_cold and a largest step of 7.6 mV at ff_hot.
-xtrim  sign_x sign_y st0 st1 st2 st3 st4 vddd vss trim_bank unit_w=0.42 unit_l=0.38
+* Larger units than the flash's, since no folding gain stands in front and
+* about 18 fF of drawn wiring sits on each integration node. The width sets
+* the range at ss_cold against the largest step at ff_hot; the 10 um tails of
+* the comparator keep its decision within 0.4 ns with them.
+xtrim  sign_x sign_y st0 st1 st2 st3 st4 vddd vss trim_bank unit_w=0.95 unit_l=0.38
 
 * ------------------------------------------------------------------------------
 * Chopper and flash input reset
