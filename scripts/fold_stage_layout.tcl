@@ -573,11 +573,13 @@ proc sign_regeneration {} {
 # ------------------------------------------------------------------------------
 # Sign comparator trim and code drivers
 # ------------------------------------------------------------------------------
-# Binary-weighted MOS capacitors, bit i as 2^i fingers of one unit on its
-# own code line, in one row under the comparator's input devices and
-# sharing their channel, so that each integration node is one short trunk
-# from its drains to its gate bars; bit 0 nearest the axis keeps the trunk
-# short, since each bank leaves from its end nearest the axis.
+# Binary-weighted MOS capacitors, bit i as 2^i units on its own code line,
+# four units a finger (bits 0 and 1 in one finger each), in one row under
+# the comparator's input devices and sharing their channel, so that each
+# integration node is one short trunk from its drains to its gate bars.
+# Every finger adds a gate end and its contact to the node, whatever its
+# width: 31 fingers of one unit carried about 5 fF more than these 9. Bit 0
+# stands nearest the axis, since each bit leaves from its end nearest it.
 proc trim {} {
     set map {sign_x sign_y}
     set bank {}
