@@ -623,6 +623,158 @@ comes from the next CI run). The clean bench with the nodeset reads 0.745 at
 ss_cold and 0.807 at tt, as without it (``signoff sim signoff/kisfad.toml
 fold --corner ss_cold,tt``).
 
+**The fold bench's nodeset broke the planted chopper fault.** With the fault
+patch applied and the stage drawn again (``make netlist logic layout`` in a
+copy of the project with tests/faults/chopper_one_sign.patch), the extracted
+stage has no nets csp and csn: the patched layout extracts Cs under
+coordinate names. The nodeset above named xfold.csp and xfold.csn, ngspice
+stopped with ".nodeset syntax error" before the first step, and the fault
+gave no value (``signoff sim signoff/kisfad.toml fold --corner tt`` in that
+copy), which counts as no catch. Fix: the nodeset names only fp and fn,
+ports of the stage. The faulted copy then finds its operating point by gmin
+stepping and reads gain_inner = -0.18 at tt, while the clean bench reads
+0.8072 against 0.8073 with the old nodeset.
+
+**The trim rows and their riser loaded the integration nodes.** The two
+trim rows had channels of their own, so sign_x ran from the latch row's
+channel through a 50 um metal4 riser across the input row and both trim
+channels: 23.7 fF of wiring on sign_x, 11.7 fF of it to vss. By Magic's own
+layer figures about 5.9 fF of that is the gate poly of the 31 trim fingers,
+2.8 fF the riser, 2 to 3 fF each the local interconnect, metal1, metal2 and
+metal3. Fix: one trim row under the input devices that shares their
+channel (a joined block in the layout script), the nets of the lower row
+on the tracks nearest it, bit 0 nearest the axis: 22.8 fF, sign_decision
+0.384 ns at ss_cold (``signoff run signoff/fold.toml``). The quick search
+read 37.5 mV of range at ss_cold and 62.6 mV at ff_hot with the 0.42/0.38 um
+units, against 36.5 and 61.8 mV of the full bench on the old drawing: the
+drawing alone does not restore the range.
+
+**Stubs from both rows of a shared channel met on one track (met2.2,
+via2.2).** A trim gate stub landed 0.05 um from an input drain stub of the
+same net, each with its own via2. Fix: a stub that lands within a via pitch
+of a via already on its track joins that via through a metal2 bridge.
+
+**Larger units saturate the range.** With one-unit fingers the quick
+search at ss_cold read 38.6, 50.6 and 56.0 mV for units of 0.42, 0.6 and
+0.9 um (8 um tails), and 59.0 mV for 1.2 um units with 10 or 12 um tails.
+The decision time grows with the units: 0.384 and 0.405 ns for 0.42 and
+0.6 um with the 6 um tails. Each unit adds to the capacitance of both sides
+as well as to their difference, so the range grows more slowly than the
+units while the load grows with them.
+
+**Wider tails buy decision time, not range.** At 0.42 um units the tails of
+6 and 8 um read 37.5 and 38.6 mV (quick search, ss_cold); at 1.2 um units
+10 and 12 um both read 59.0 mV on the side of code 31. The decision at
+ss_cold falls from 0.384 to 0.337 ns (8 um) and 0.321 ns (10 um, 0.6 um
+units): the tails limit the integration current, while I/gm of the lvt
+input pairs at ss_cold stays near its weak-inversion value.
+
+**The bit-4 carry collapsed with 1.2 um units.** The step from code 15 to
+16 read 0.31 mV against about 3.9 mV a code (quick search, ss_cold, 10 and
+12 um tails). Each line moves by its driver's resistance times its bank's
+capacitance (Section 1.1), and the bits of four units per inv_1 of drive
+(2 to 4) lose more weight than bits 0 and 1 as the units grow. Doubling
+every driver (a scratch layout; the bank is shared with the flash) at
+0.9 um units gave 55.1 mV and a carry of 6.19 mV against 56.0 and 3.44 mV,
+and was not kept. Not fixed by itself: the fingers below keep the units
+under 1 um.
+
+**Every trim finger put a gate end on the node.** A finger of the MOS
+capacitor brings its poly end, its gate contact and its share of the gate
+bar to the integration node whatever its width, and 31 one-unit fingers
+carried about 5 fF more than the same bank in fingers of four units (bits 0
+and 1 one finger each, 9 fingers): 23.4 against 18.2 fF at 1.0 um units with
+10 um tails, and the quick search at ss_cold read 57.5 against 67.0 mV.
+Fix: four units a finger. The extracted devices are then 3.8 um wide, in
+another width bin of the kit than the schematic's one-unit devices.
+
+**The cut.** 0.95/0.38 um units in four-unit fingers and 10 um comparator
+tails (6 um before): sign_x and sign_y carry 18.2 and 18.3 fF, and
+sign_decision reads 0.336 ns at ss_cold (``signoff run signoff/fold.toml``,
+SIGNOFF PASS). The offset bench's sign comparator bank follows the units.
+The full bench then reads the figures in the following table, each from
+``signoff sim signoff/kisfad.toml trim_sign --corner CORNER`` on the
+extracted stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Largest step
+     - Smallest step
+     - Coverage
+   * - ss_cold
+     - 65.25 mV
+     - 5.31 mV
+     - 4.17 mV
+     - 36.3 mV
+   * - ff_hot
+     - 100.63 mV
+     - 7.44 mV
+     - 5.32 mV
+     - 75.2 mV
+
+**Not fixed: the sign steps still alternate at ff_hot.** At ss_cold the
+steps from code 2 on lie between 4.17 and 4.69 mV (the first two, 5.31 and
+5.18 mV, are the search's first codes, as before); at ff_hot every step
+that only bit 0 makes reads 6.8 to 7.44 mV, every carry into bit 1 6.7 to
+7.3 mV and every carry into bits 2 to 4 only 5.3 to 5.8 mV (mean 6.5 mV):
+bits 0 and 1 weigh about a tenth more than their share, as on the
+schematic stage of Section 2.2 (6.1 and 7.6 mV with the old units). The largest step therefore sits 1.15
+times above the mean, and the ratio of the largest step at ff_hot to the
+range at ss_cold is 0.114: a width that gives 64 mV at ss_cold gives
+7.3 mV at ff_hot, so the two targets of this cut (64 mV, 7.3 mV) meet only
+at that point, and the block budgets (70 mV, 7 mV) not at all. The cause of
+the alternation is not found; it does not show at ss_cold.
+
+**The cut lowered the inner folding gain at ss_cold.** fold.gain_inner
+reads 0.724 at ss_cold (``signoff sim signoff/kisfad.toml fold --corner
+ss_cold``; gain_dc_minus 0.724, gain_dc_plus 0.894), against 0.750 for the
+same drawing with the 0.42 um units and 6 um tails (a scratch layout, the
+same bench); 8 um tails with the 0.95 um units read 0.679 and reset
+devices of 2.5 um on sign_x and sign_y (against 1.26 um) 0.715, both
+scratch layouts. The gain follows neither the decision time (0.336 ns
+here, 0.374 ns with 8 um tails, 0.384 ns before) nor the reset of the
+integration nodes alone; the cause is not traced. At tt it reads 0.806
+(``--corner tt``; 0.807 before). The locked row (0.7) holds, the plan's
+0.75 does not at ss_cold (0.745 before this cut). The track bench
+reads 6.64 mV at tt against 5.29 mV before (``signoff sim
+signoff/kisfad.toml track --corner tt``, limit 7.8 mV), and the convert
+bench 1 LSB of code error and 2.084 mW at tt against 1.983 mW (``signoff
+sim signoff/kisfad.toml convert --corner tt``).
+
+**Decision noise of the sign comparator.** The noise bench holds flash
+comparator 1 only, so the sign comparator was estimated in a scratch copy
+of it (the comparator with its bank at mid-code and 23 or 18 fF of wiring
+on each node, .noise held in integration up to 1/(2 t_int)): 0.39 and
+0.52 mV rms at ss_cold and ff_hot with 6 um tails and 0.42 um units, 0.36
+and 0.50 mV with 10 um tails and 0.95 um units.
+
+The planted chopper fault (tests/faults/chopper_one_sign.patch) applies to
+the cut unchanged (``git apply --check`` in a scratch copy) and, built with
+``make netlist layout`` there, takes fold.gain_inner to -0.180 at tt
+(``signoff sim signoff/kisfad.toml fold --corner tt`` in that copy), as
+before.
+
+The offset bench at tt with the 10 um tails and 0.95 um units read a sign
+comparator sigma of 8.79 mV over its first 17 seeded samples (``signoff
+sim signoff/kisfad.toml offset --corner tt --samples 20``, stopped at 17
+for time) against the row's 9.6 mV and the 7.63 mV design constant; the
+full 20 samples, and the 50 of ``make sigma`` if the constant is to
+follow, are still to run.
+
+**The inner folding gain is set by its minus reading.** Of the four inner
+readings of the fold bench, dc_minus (-1 LSB after -1 LSB) is the smallest
+at ss_cold in both cuts: 0.744 against 0.905 for dc_plus before the cut
+(``signoff sim signoff/kisfad.toml fold --corner ss_cold`` at commit
+d04be25), 0.724 against 0.894 after it. A gain g and an offset d of the
+sample ahead of the fold, g(31.25 + d) and g(31.25 - d) mV, would fit these
+pairs with g = 0.81 and d = 3.3 mV after the cut; the readings after a
+full-scale sample (0.92 to 0.94) also carry the previous sample. Neither the
+offset nor the memory is traced yet, so the plan's 0.75 at ss_cold stays
+open work.
+
 2. Early measurements
 =====================
 
@@ -1199,6 +1351,50 @@ at once) took about 25 minutes at tt, and 24.9 minutes at ss_cold
 (``signoff sim signoff/records/characterise.toml core_thresholds --corner
 ss_cold``, at commit 2db2969, beside other simulations with a load average
 of about 8), so it stays a recorded run.
+
+**The sign trim search outran CI.** trim_sign searched all 32 codes in one
+serial transient of 1306 ns at reltol 1e-4 on the extracted folding stage:
+17.8 minutes at ss_cold and 19.4 at ff_hot on a lightly loaded machine
+(``signoff sim signoff/kisfad.toml trim_sign --corner ss_cold`` and
+``--corner ff_hot`` at commit 446c942), 30 to 45 minutes a corner inside CI,
+so that it was the critical path of the run and gave no value within its
+30-minute time-out. Fix: scripts/trim_sign.py runs the circuit of
+benches/trim_sign.sp as four single-thread decks at once, each searching
+eight consecutive codes with its own wide search at the first of them and
+the same steps, periods, read window and reltol; the deck moved to KLU. The
+same command at ss_cold then took 4.4 minutes of wall time and 16.7 minutes
+of CPU against 17.6 serially. Codes 0 to 7, which both runs search from the
+same start, came out identical to 1 uV; the other codes moved by up to
+0.17 mV (codes 18, 20 and 22), within the 0.2 mV to which runs of the serial
+deck agree at reltol 1e-4, against steps of 2.3 to 2.7 mV.
+
+**KLU slowed the common-mode bench.** On the default solver the common_mode
+deck took 5.4 s at ss_cold, on KLU 6.8 s, with the same shift of 0.3648 LSB
+(``signoff sim signoff/kisfad.toml common_mode --corner ss_cold``, both
+solvers). Two flash slices are too small a matrix for KLU's ordering to pay.
+Fix: the common_mode bench stays on the default solver; KLU went only where
+it measured faster (fold, track, offset, trim_sign).
+
+**The shortened fold bench lost the step after its last sample.** The fold
+bench was cut to its eight inner periods (40 ns) so that the planted chopper
+fault reruns those alone, and its last reading, fold_step_plus in period 7,
+fell from 29.42 to 27.71 mV at ss_cold and from 33.17 to 31.14 mV at ff_hot
+(``signoff sim signoff/kisfad.toml fold --corner ss_cold`` and ``--corner
+ff_hot``, against the 16-period bench). In the 16-period bench the input
+stepped to +8 LSB 3 ns into period 7, before phi_f rose, and that step
+couples through the open sampling switches onto Cs; the cut bench held the
+input still. Fix: the step to the next sample stays in the fold bench.
+
+**The first fold reading at ff_hot moved with the solver.** On KLU the fold
+bench read fold_dc_plus, its first reading (period 1, one period after the
+operating point), as 29.94 mV at ff_hot against 30.25 mV on the default
+solver, 1 %, while every later reading agreed within 0.03 mV and tt and
+ss_cold agreed within 0.01 mV (``signoff sim signoff/kisfad.toml fold
+--corner ff_hot``, 80-ns deck, both solvers; the 40-ns bench reads 29.94 mV
+too). The row figure gain_inner is the smallest gain, dc_minus there, and
+moved from 0.8206 to 0.8213. The likely cause is a flash latch state left by
+the operating point, which kicks fp and fn in the first periods. Not fixed:
+a lead-in period before the first reading would take it out.
 
 2.10 Crossed corners
 --------------------
