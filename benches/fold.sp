@@ -49,8 +49,11 @@ vinn  inn_source  0  pwl(
 * ------------------------------------------------------------------------------
 * The folded output is a magnitude, so each case divides fp - fn by the size
 * of its input, and a wrongly steered chopper gives a negative gain.
-.save v(fp) v(fn) v(phi_f) v(half)
-.tran 100p 40n
+.save v(fp) v(fn) v(phi_f) v(half) v(clk) v(trk)
+* Steps of at most 10 ps: each reading falls on the strobe edge, where
+* steps of 100 ps read the inner gain up to 0.08 low at ss_cold and moved
+* it with unrelated netlist changes; 20 ps reads within 0.001 of 10 ps.
+.tran 100p 40n 0 10p
 
 .meas tran fold_dc_plus      find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=2
 .meas tran fold_dc_minus     find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=4
@@ -62,4 +65,14 @@ vinn  inn_source  0  pwl(
 .meas tran gain_step_plus    param='fold_step_plus/lsb'
 .meas tran gain_inner        param='min(min(gain_dc_plus, gain_dc_minus), min(gain_step_minus, gain_step_plus))'
 
+* ------------------------------------------------------------------------------
+* Phase delays of the third period
+* ------------------------------------------------------------------------------
+* Printed for the timing plan (T_d 0.7 to 1.5 ns, T_tr 0.9 to 1.9 ns); no row.
+.meas tran clk_rise    when v(clk)=v(half)   rise=3
+.meas tran clk_fall    when v(clk)=v(half)   fall=3
+.meas tran track_end   when v(trk)=v(half)   fall=3
+.meas tran flash_start when v(phi_f)=v(half) rise=3
+.meas tran t_tr_ns     param='(track_end-clk_rise)*1e9'
+.meas tran t_d_ns      param='(flash_start-clk_fall)*1e9'
 .end

@@ -38,7 +38,10 @@ vinn  inn_source  0  pwl(
 * Gain at the rising edge of phi_f
 * ------------------------------------------------------------------------------
 .save v(fp) v(fn) v(phi_f) v(half) v(xfold.csp) v(xfold.csn) v(phi_s) v(low)
-.tran 100p 50n
+* Steps of at most 10 ps: each reading falls on the strobe edge, where
+* steps of 100 ps read the inner gain up to 0.08 low at ss_cold and moved
+* it with unrelated netlist changes; 20 ps reads within 0.001 of 10 ps.
+.tran 100p 50n 0 10p
 
 .meas tran fold_middle_plus  find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=4
 .meas tran fold_middle_minus find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=6

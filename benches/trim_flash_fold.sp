@@ -105,7 +105,10 @@ vhalf  half  0  {vdd/2}
 .option reltol=1e-4
 * KLU runs this deck in 4.9 minutes at ff_hot instead of more than 7.
 .options klu
-.tran 100p 100n
+* Steps of at most 10 ps: each reading falls on the strobe edge, where
+* steps of 100 ps read the inner gain up to 0.08 low at ss_cold and moved
+* it with unrelated netlist changes; 20 ps reads within 0.001 of 10 ps.
+.tran 100p 100n 0 10p
 
 .meas tran fold_plus_1   find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=2
 .meas tran fold_minus_1  find par('v(fp)-v(fn)') when v(phi_f)=v(half) rise=4
