@@ -771,9 +771,76 @@ at ss_cold in both cuts: 0.744 against 0.905 for dc_plus before the cut
 d04be25), 0.724 against 0.894 after it. A gain g and an offset d of the
 sample ahead of the fold, g(31.25 + d) and g(31.25 - d) mV, would fit these
 pairs with g = 0.81 and d = 3.3 mV after the cut; the readings after a
-full-scale sample (0.92 to 0.94) also carry the previous sample. Neither the
-offset nor the memory is traced yet, so the plan's 0.75 at ss_cold stays
-open work.
+full-scale sample (0.92 to 0.94) also carry the previous sample. The
+chopper's overlap with the next track (below) carries both; the plan's 0.75
+at ss_cold stays open work.
+
+**The inner gain reading sat on the strobe edge at 100 ps steps.** The fold
+benches read fp - fn as phi_f crosses vdd/2, where the flash strobe moves
+both nodes within tens of picoseconds, and their transients ran with the
+default maximum step of 100 ps. At ss_cold one fold deck read gain_inner
+0.7215 at 100 ps and 0.779 at 10 ps, and with a doubled phi_s pull-down
+0.680 at 100 ps, 0.757 at 20 ps and 0.756 at 10 ps (scratch copies of
+``signoff sim signoff/kisfad.toml fold --corner ss_cold`` with only the
+.tran line changed); the flash trim's fold deck read gain_minus_1
+0.847 at 100 ps and 0.904 at 10 ps (scratch copy of the trim_flash_fold
+deck at ss_cold), so the flash trim figures at the ADC input were referred
+through gains up to 7 % low. A maximum step of 4 ps stopped with "timestep
+too small" in the clock generator. Fix: fold, fold_levels and
+trim_flash_fold run with a maximum step of 10 ps; each deck ran faster
+than before (98 against 115 s for fold at ss_cold, 292 against 397 s for
+trim_flash_fold).
+
+**Not fixed: the inner gain reading is bimodal at ss_cold.** With the
+10 ps step the fold bench reads 0.725 at ss_cold (``signoff sim
+signoff/kisfad.toml fold --corner ss_cold``) where a scratch copy of the
+same deck read 0.779, and with a doubled phi_s pull-down two runs that
+differed in a .save line alone read 0.681 and 0.756. Of the four
+inner readings only dc_minus (-1 LSB after -1 LSB) moves; the waveforms of
+a run in the high mode show why it is fragile. In each period the chopper
+pair that the previous sign chose stays on into the next track: at ss_cold
+the sampling switches open 0.98 ns after clk rises, while the pair's gate
+falls only at 1.37 ns, after the sign comparator's slow reset (phi_s falls
+at 0.44 ns, dn rises at 0.97 ns) and the rstb path (0.98 ns). For about
+0.4 ns the input charges Cs together with the flash input through the old
+pair, so each sample carries some of the previous fold and of the old
+pair's polarity. The same overlap sets the plus-minus asymmetry of the
+inner readings (Section 1.5) and the track error at the crossed corner
+ff_cold_rc_high (Section 2.10).
+
+**Attempt: the chopper opened by phi_s.** A third input on the chopper's
+reset gate (phi_s, in place of the unused rst port; 4 um pull-up, 6 um
+third device of the series stack) opened the pairs as phi_s fell, before
+track. The stage passed drc and lvs and sign_decision read 0.335 ns
+(``signoff run signoff/fold.toml``), but fold.gain_inner fell to 0.468 at
+ss_cold and 0.786 at tt, and track_settling rose to 6.14 mV at tt and
+8.10 mV at ff_cold_rc_high (``signoff sim signoff/kisfad.toml fold track
+--corner tt,ss_cold,ff_hot`` and the crossed corners through
+signoff/records/characterise.toml): the three-device stack closes the
+pair later after the decision, and the new gates load phi_s, which starts
+track later. Not kept. Next: open the pairs from phi_s through a separate
+fast path that does not sit in the closing stack, and drive phi_s harder.
+
+**Attempt: a doubled phi_s pull-down.** The 10 um sign comparator tails
+of the trim cut put about 70 fF on phi_s, which falls more slowly and
+starts track later. A second 3 um pull-down in the clock generator took
+track_settling at ff_cold_rc_high from 10.0 to 7.61 mV and the window from
+0.694 to 0.730 ns (``signoff sim signoff/records/characterise.toml track
+--corner ff_cold_rc_high``), but fold.gain_inner then read 0.681 at
+ss_cold and 0.667 at ss_cold_rc_low (``signoff sim signoff/kisfad.toml fold
+--corner ss_cold``, 10 ps step), below the 0.7 row. Not kept. One 6 um
+device in place of two 3 um devices is in a kit bin whose parameters fail
+at ff_cold_rc_high (u0 negative).
+
+**Clock phases.** The fold bench now prints the phase delays of its third
+period, loaded by the flash: T_tr, from clk rising to the end of track,
+reads 2.15 ns at ss_cold, 1.68 ns at tt and 1.39 ns at ff_hot, and T_d,
+from clk falling to phi_f, 1.24, 1.00 and 0.85 ns (``signoff sim
+signoff/kisfad.toml fold --corner tt,ss_cold,ff_hot``). T_d stays within
+the timing plan's 0.7 to 1.5 ns; T_tr at ss_cold is 0.25 ns beyond its
+1.9 ns, since the 0.9 um delay cell (Section 1.3) sets both, which leaves
+1.6 ns from the end of track to phi_f at ss_cold for the sign decision
+(0.39 ns) and its latch.
 
 2. Early measurements
 =====================
@@ -1594,6 +1661,39 @@ and the plan's 0.75). The fold bench there reads 0.883 for a positive and
 0.723 for a negative input at the innermost level, and 0.95 after a
 full-scale sample: the extracted stage keeps a residue of the previous
 sample, the same that track settling measures (Section 1.5).
+
+**The sign trim cut at the crossings.** After the sign trim cut (10 um
+sign comparator tails, 0.95 um units) and the 10 ps step of the fold bench,
+the two short benches of the folding stage were run again at the crossings
+(``signoff sim signoff/records/characterise.toml fold track --corner
+CORNER``), as listed in the following table. Two track rows now fail:
+the wider tails load phi_s, which starts track later (window 0.694 ns at
+ff_cold_rc_high against 0.73 ns before), and the chopper's overlap with
+track (Section 1.5) leaves more of the previous sample on Cs. The misses
+stand in signoff/pending (chopper-track-overlap). trim_sign, trim_flash_outer,
+wake and wake_held were not run at the crossings after the cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hot
+     - ff_hot_low
+     - ff_cold_rc_high
+     - ss_cold_rc_low
+   * - track.settle_mv
+     - at most 7.8
+     - 8.31 (missed)
+     - 3.87
+     - 10.0 (missed)
+     - 2.99
+   * - fold.gain_inner, 10 ps step
+     - at least 0.7 (0.75)
+     - 0.822
+     - 0.790
+     - 0.835
+     - 0.704
 
 2.11 Flash comparator offset
 ----------------------------

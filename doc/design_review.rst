@@ -238,8 +238,12 @@ R16 and R17 concern the calibration logic and stay with it (signoff/pending).
      - The flash step of 7.997 mV met its 8 mV row by less than the solver
        error of the reltol 1e-3 searches.
      - medium
-     - Every threshold search and the fold bench at reltol 1e-4.
-     - trim_flash, trim_sign, fold and core_thresholds decks
+     - Every threshold search and the fold bench at reltol 1e-4; the gain
+       readings on the strobe edge at a maximum step of 10 ps, where 100 ps
+       read the inner gain up to 0.08 low at ss_cold.
+     - trim_flash, trim_sign, fold, fold_levels, trim_flash_fold and
+       core_thresholds decks; the bimodal inner reading at ss_cold is open
+       (signoff/pending, chopper-track-overlap)
    * - R18
      - The block benches and the whole circuit disagreed on the flash
        thresholds by up to 16 mV at the ADC input at tt, linear in the
