@@ -1463,6 +1463,24 @@ moved from 0.8206 to 0.8213. The likely cause is a flash latch state left by
 the operating point, which kicks fp and fn in the first periods. Not fixed:
 a lead-in period before the first reading would take it out.
 
+**Bench minutes measured alone timed out in CI.** The minutes of each bench
+had been set to about twice its slowest corner measured alone. In the CI
+run of commit 1aed562 (``bash .ci/run`` in a fresh clone with an empty
+HOME, 34.0 minutes) fold (5 minutes) and trim_sign (10) gave no value at any
+corner, and sleep (2) none at tt: CI runs eight benches at once, and
+trim_flash and trim_sign start four decks each, so a bench ran several
+times slower than alone. The planted chopper fault then could not be
+judged, since fold_gain failed without it. Fix: each bench has about three
+times its slowest corner measured alone.
+
+With those minutes, the CI run of commit 177d2fa (fresh clone, empty HOME)
+took 38.1 minutes of wall time and 241 minutes of CPU, against 47.6 and 320
+at commit 9090255, and still 8 over the plan's 30 minutes. Every bench gave
+its values, the planted chopper fault was caught on fold_gain, and the run
+ended SIGNOFF FAIL on one row: sign_trim_step read 9.19 mV at ff_hot,
+between codes 7 and 8, where the second share of the parallel search begins
+(signoff/pending). fold_levels is not run in CI, since no row reads it.
+
 2.10 Crossed corners
 --------------------
 

@@ -227,9 +227,11 @@ R16 and R17 concern the calibration logic and stay with it (signoff/pending).
    * - R14
      - The planted chopper fault reran the 10-minute convert bench.
      - high
-     - The fault is aimed at fold_gain, which sees it as a gain near zero in
-       about 2.5 minutes a corner; the fault patch covers the drawn chopper
-       too.
+     - The fault is aimed at fold_gain, which sees it as a negative gain;
+       the fold bench holds only the eight inner periods (about 2 minutes a
+       corner alone), the middle and outer levels stand in fold_levels, and
+       trim_sign searches its codes in four parallel decks. The fault patch
+       covers the drawn chopper too.
      - [[fault]] entry on fold_gain; CI wall time and the timed
        characterisation through the analog core (sixteen single-thread
        comparator decks, four at once: about 25 minutes at tt and at ss_cold
