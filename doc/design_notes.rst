@@ -1479,7 +1479,10 @@ at commit 9090255, and still 8 over the plan's 30 minutes. Every bench gave
 its values, the planted chopper fault was caught on fold_gain, and the run
 ended SIGNOFF FAIL on one row: sign_trim_step read 9.19 mV at ff_hot,
 between codes 7 and 8, where the second share of the parallel search begins
-(signoff/pending). fold_levels is not run in CI, since no row reads it.
+(signoff/pending). One share searching all 32 codes in series on the
+netlist of that run read a largest step of 7.39 mV at ff_hot
+(scripts/trim_sign.py with one share), so the miss belongs to the split
+bench, whose share starts with a wide search, not to the circuit. fold_levels is not run in CI, since no row reads it.
 
 2.10 Crossed corners
 --------------------

@@ -40,7 +40,7 @@ estimated wire loads between blocks.
 | power at 200 MS/s, input near Nyquist | at most 3 mW | 2.09 mW | tt (only) | met |
 | fold_gain: gain at the innermost threshold, loaded by the flash | at least 0.7 | 0.725 | ss_cold | met; the reading is bimodal at ss_cold (0.725 or 0.779) and the plan's budget is 0.75; pending (chopper-track-overlap) |
 | sign_trim_range | at least 60 mV | 65.9 mV | ss_cold | met |
-| sign_trim_step | at most 8 mV | 9.19 mV | ff_hot | missed, pending (codes 7 to 8, at a boundary of the parallel search) |
+| sign_trim_step | at most 8 mV | 9.19 mV | ff_hot | missed, pending: codes 7 to 8, at a boundary of the parallel search; one serial search on the same netlist reads 7.39 mV |
 | flash_trim_range (all fifteen comparators) | at least 60 mV | 62.4 mV | ss_cold | met |
 | flash_trim_step (all fifteen comparators) | at most 8 mV | 7.16 mV | ff_hot | met |
 | wake: enable to the first correct code | at most 10 cycles | 4.4 cycles | every corner | met |
