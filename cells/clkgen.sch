@@ -472,7 +472,7 @@ C {lab_pin.sym} 3520 30 0 1 {name=l_M_sign_drv_p_D sig_type=std_logic lab=phi_s}
 C {lab_pin.sym} 3480 0 0 0 {name=l_M_sign_drv_p_G sig_type=std_logic lab=sign_n}
 C {lab_pin.sym} 3520 -30 0 1 {name=l_M_sign_drv_p_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 3520 0 0 1 {name=l_M_sign_drv_p_B sig_type=std_logic lab=vdda}
-T {40 fF of sign comparator tails} 3620 -10 0 0 0.2 0.2 {}
+T {about 70 fF: two 10/0.5 um sign comparator tails} 3620 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 100 0 0 {name=M_sign_drv_n
 L=0.15
 W=3
