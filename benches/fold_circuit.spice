@@ -80,8 +80,9 @@ vlow   low   0  {0.05*vdd}
 * Margins are read at this tolerance: at the default 1e-3 single thresholds
 * moved by up to 4 mV between runs of the same deck.
 .option reltol=1e-4
-* KLU runs this circuit in about half the time of the default solver, same
-* figures (80 ns at ss_cold: 4.3 minutes against 8.0).
+* KLU runs this circuit in about half the time of the default solver with
+* the same figures (an earlier 80 ns fold deck at ss_cold: 4.3 minutes
+* against 8.0).
 .options klu
 * Cs and the flash input float in the sign phase at t = 0; a planted chopper
 * fault left the operating point without a solution from there. Only ports of

@@ -77,7 +77,7 @@ c_inn_0     inn_0 0 650f
 x_sign      inp_0 inn_0 mid phi x_0 y_0 dp_0 dn_0 q_0 vdda 0 sign_comp
 
 * own banks at mid-code, units as in the folding stage
-x_bank_0    x_0 y_0 code_lo code_lo code_lo code_lo code_hi vddd 0 trim_bank unit_w=0.95 unit_l=0.38
+x_bank_0    x_0 y_0 code_lo code_lo code_lo code_lo code_hi vddd 0 trim_bank unit_w=0.90 unit_l=0.38
 
 * chopper gate load, estimate
 c_dp_0      dp_0 0 10f

@@ -253,8 +253,9 @@ xflash_n  fn  0  sky130_fd_pr__cap_mim_m3_1 W=8.85 L=8.85 MF=1 m=1
 * Threshold at the end of each code
 * ------------------------------------------------------------------------------
 * scripts/trim_sign.py runs this circuit as four decks at once, each with a
-* share of eight codes and its own wide search at the first of them: 4.4
-* minutes at ss_cold against 17.8 for the whole search in one deck.
+* share of eight codes; a later share first searches the two codes before
+* its own, widely and then tracking, and reads only its own: about 5 minutes
+* at ss_cold against 17.8 for the whole search in one deck.
 .save v(level) v(sign_q)
 * At the default 1e-3 the integration nodes carry about 2 mV of solver error,
 * which moved single thresholds by up to 4 mV at ff_hot.

@@ -165,7 +165,7 @@ C {lab_pin.sym} 1380 300 0 0 {name=l_M_strobe_gate_nb_G sig_type=std_logic lab=s
 C {lab_pin.sym} 1420 330 0 1 {name=l_M_strobe_gate_nb_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 300 0 1 {name=l_M_strobe_gate_nb_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 440 0 0 {name=M_strobe_d1_p
-L=0.18
+L=0.4
 W=2
 nf=1
 mult=1
@@ -175,9 +175,9 @@ C {lab_pin.sym} 1420 470 0 1 {name=l_M_strobe_d1_p_D sig_type=std_logic lab=stro
 C {lab_pin.sym} 1380 440 0 0 {name=l_M_strobe_d1_p_G sig_type=std_logic lab=strobe_n}
 C {lab_pin.sym} 1420 410 0 1 {name=l_M_strobe_d1_p_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1420 440 0 1 {name=l_M_strobe_d1_p_B sig_type=std_logic lab=vdda}
-T {x3 taper} 1520 430 0 0 0.2 0.2 {}
+T {L 0.4 lengthens T_d by about 0.2 ns at ss_cold: the sign pair then closes 0.4 ns before phi_f there, not 0.2} 1520 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 540 0 0 {name=M_strobe_d1_n
-L=0.15
+L=0.4
 W=1
 nf=1
 mult=1
@@ -484,6 +484,18 @@ C {lab_pin.sym} 3520 70 0 1 {name=l_M_sign_drv_n_D sig_type=std_logic lab=phi_s}
 C {lab_pin.sym} 3480 100 0 0 {name=l_M_sign_drv_n_G sig_type=std_logic lab=sign_n}
 C {lab_pin.sym} 3520 130 0 1 {name=l_M_sign_drv_n_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3520 100 0 1 {name=l_M_sign_drv_n_B sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 220 0 0 {name=M_sign_drv_n_second
+L=0.15
+W=3
+nf=2
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 3520 190 0 1 {name=l_M_sign_drv_n_second_D sig_type=std_logic lab=phi_s}
+C {lab_pin.sym} 3480 220 0 0 {name=l_M_sign_drv_n_second_G sig_type=std_logic lab=sign_n}
+C {lab_pin.sym} 3520 250 0 1 {name=l_M_sign_drv_n_second_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3520 220 0 1 {name=l_M_sign_drv_n_second_B sig_type=std_logic lab=vss}
+T {A second 3 um device, not one of 6 um: a single 6 um nfet falls in a kit bin that fails at ff_cold_rc_high. Together they pull the 70 fF of the sign comparator tails down so that track starts earlier.} 3620 210 0 0 0.2 0.2 {}
 T {Track select} 4200 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 0 0 0 {name=M_cal_inv_p
 L=0.18
@@ -598,29 +610,6 @@ C {lab_pin.sym} 4220 950 0 1 {name=l_M_cal_gate_nb_D sig_type=std_logic lab=cal_
 C {lab_pin.sym} 4180 980 0 0 {name=l_M_cal_gate_nb_G sig_type=std_logic lab=cal}
 C {lab_pin.sym} 4220 1010 0 1 {name=l_M_cal_gate_nb_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4220 980 0 1 {name=l_M_cal_gate_nb_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 1120 0 0 {name=M_reset_inv_p
-L=0.18
-W=1.3
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 4220 1150 0 1 {name=l_M_reset_inv_p_D sig_type=std_logic lab=reset_n}
-C {lab_pin.sym} 4180 1120 0 0 {name=l_M_reset_inv_p_G sig_type=std_logic lab=track_on}
-C {lab_pin.sym} 4220 1090 0 1 {name=l_M_reset_inv_p_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 4220 1120 0 1 {name=l_M_reset_inv_p_B sig_type=std_logic lab=vdda}
-T {small rst driver load} 4320 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 1220 0 0 {name=M_reset_inv_n
-L=0.15
-W=0.65
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 4220 1190 0 1 {name=l_M_reset_inv_n_D sig_type=std_logic lab=reset_n}
-C {lab_pin.sym} 4180 1220 0 0 {name=l_M_reset_inv_n_G sig_type=std_logic lab=track_on}
-C {lab_pin.sym} 4220 1250 0 1 {name=l_M_reset_inv_n_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4220 1220 0 1 {name=l_M_reset_inv_n_B sig_type=std_logic lab=vss}
 T {Track drivers} 4900 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4900 0 0 0 {name=M_trk_drv_p
 L=0.18
@@ -762,71 +751,48 @@ C {lab_pin.sym} 4920 1330 0 1 {name=l_M_ctrkb_drv_n_S sig_type=std_logic lab=vss
 C {lab_pin.sym} 4920 1300 0 1 {name=l_M_ctrkb_drv_n_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4900 1440 0 0 {name=M_rst_drv_p
 L=0.18
-W=1.68
+W=0.84
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 4920 1470 0 1 {name=l_M_rst_drv_p_D sig_type=std_logic lab=rst}
-C {lab_pin.sym} 4880 1440 0 0 {name=l_M_rst_drv_p_G sig_type=std_logic lab=reset_n}
+C {lab_pin.sym} 4880 1440 0 0 {name=l_M_rst_drv_p_G sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 4920 1410 0 1 {name=l_M_rst_drv_p_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 4920 1440 0 1 {name=l_M_rst_drv_p_B sig_type=std_logic lab=vdda}
-T {20 fF of the chopper reset switch} 5020 1430 0 0 0.2 0.2 {}
+T {complement only, the stage leaves rst open} 5020 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4900 1540 0 0 {name=M_rst_drv_n
-L=0.15
-W=0.84
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 4920 1510 0 1 {name=l_M_rst_drv_n_D sig_type=std_logic lab=rst}
-C {lab_pin.sym} 4880 1540 0 0 {name=l_M_rst_drv_n_G sig_type=std_logic lab=reset_n}
-C {lab_pin.sym} 4920 1570 0 1 {name=l_M_rst_drv_n_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4920 1540 0 1 {name=l_M_rst_drv_n_B sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4900 1680 0 0 {name=M_rstb_pre_p
-L=0.18
-W=0.84
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 4920 1710 0 1 {name=l_M_rstb_pre_p_D sig_type=std_logic lab=reset_p}
-C {lab_pin.sym} 4880 1680 0 0 {name=l_M_rstb_pre_p_G sig_type=std_logic lab=reset_n}
-C {lab_pin.sym} 4920 1650 0 1 {name=l_M_rstb_pre_p_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 4920 1680 0 1 {name=l_M_rstb_pre_p_B sig_type=std_logic lab=vdda}
-T {light load, keeps the skew small} 5020 1670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4900 1780 0 0 {name=M_rstb_pre_n
 L=0.15
 W=0.42
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 4920 1750 0 1 {name=l_M_rstb_pre_n_D sig_type=std_logic lab=reset_p}
-C {lab_pin.sym} 4880 1780 0 0 {name=l_M_rstb_pre_n_G sig_type=std_logic lab=reset_n}
-C {lab_pin.sym} 4920 1810 0 1 {name=l_M_rstb_pre_n_S sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4920 1780 0 1 {name=l_M_rstb_pre_n_B sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4920 1510 0 1 {name=l_M_rst_drv_n_D sig_type=std_logic lab=rst}
+C {lab_pin.sym} 4880 1540 0 0 {name=l_M_rst_drv_n_G sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 4920 1570 0 1 {name=l_M_rst_drv_n_S sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4920 1540 0 1 {name=l_M_rst_drv_n_B sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4900 1920 0 0 {name=M_rstb_drv_p
 L=0.18
-W=1.68
+W=3
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 4920 1950 0 1 {name=l_M_rstb_drv_p_D sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 4880 1920 0 0 {name=l_M_rstb_drv_p_G sig_type=std_logic lab=reset_p}
+C {lab_pin.sym} 4880 1920 0 0 {name=l_M_rstb_drv_p_G sig_type=std_logic lab=sign_n}
 C {lab_pin.sym} 4920 1890 0 1 {name=l_M_rstb_drv_p_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 4920 1920 0 1 {name=l_M_rstb_drv_p_B sig_type=std_logic lab=vdda}
-T {20 fF of the chopper reset switch} 5020 1910 0 0 0.2 0.2 {}
+T {Fed from sign_n beside phi_s, so the chopper pairs open as phi_s falls, before track starts; 3 um for the chopper reset gate and its wiring.} 5020 1910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4900 2020 0 0 {name=M_rstb_drv_n
 L=0.15
-W=0.84
+W=1.5
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 4920 1990 0 1 {name=l_M_rstb_drv_n_D sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 4880 2020 0 0 {name=l_M_rstb_drv_n_G sig_type=std_logic lab=reset_p}
+C {lab_pin.sym} 4880 2020 0 0 {name=l_M_rstb_drv_n_G sig_type=std_logic lab=sign_n}
 C {lab_pin.sym} 4920 2050 0 1 {name=l_M_rstb_drv_n_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4920 2020 0 1 {name=l_M_rstb_drv_n_B sig_type=std_logic lab=vss}
 T {Skew match} 5600 -120 0 0 0.4 0.4 {}

@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l_M_tail_a_D sig_type=std_logic lab=tail_a}
 C {lab_pin.sym} -20 0 0 1 {name=l_M_tail_a_G sig_type=std_logic lab=phi}
 C {lab_pin.sym} 20 30 0 0 {name=l_M_tail_a_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l_M_tail_a_B sig_type=std_logic lab=vss}
-T {wide for the decision with 0.95 um trim units} 140 45 0 0 0.2 0.2 {}
+T {wide for the decision with 0.9 um trim units} 140 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=M_tail_b
 L=0.5
 W=10
@@ -43,7 +43,7 @@ C {lab_pin.sym} 440 -30 0 0 {name=l_M_tail_b_D sig_type=std_logic lab=tail_b}
 C {lab_pin.sym} 400 0 0 1 {name=l_M_tail_b_G sig_type=std_logic lab=phi}
 C {lab_pin.sym} 440 30 0 0 {name=l_M_tail_b_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 0 0 0 {name=l_M_tail_b_B sig_type=std_logic lab=vss}
-T {wide for the decision with 0.95 um trim units} 560 45 0 0 0.2 0.2 {}
+T {wide for the decision with 0.9 um trim units} 560 45 0 0 0.2 0.2 {}
 T {Input and aux pairs} -100 200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=M_in_p
 L=0.15
@@ -191,6 +191,18 @@ C {lab_pin.sym} 1240 960 0 1 {name=l_M_reset_y_G sig_type=std_logic lab=phi}
 C {lab_pin.sym} 1280 930 0 0 {name=l_M_reset_y_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1280 960 0 0 {name=l_M_reset_y_B sig_type=std_logic lab=vdda}
 T {precharge of x, y} 1400 1005 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 960 0 0 {name=M_equalize
+L=0.15
+W=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1700 990 0 0 {name=l_M_equalize_D sig_type=std_logic lab=y}
+C {lab_pin.sym} 1660 960 0 1 {name=l_M_equalize_G sig_type=std_logic lab=phi}
+C {lab_pin.sym} 1700 930 0 0 {name=l_M_equalize_S sig_type=std_logic lab=x}
+C {lab_pin.sym} 1700 960 0 0 {name=l_M_equalize_B sig_type=std_logic lab=vdda}
+T {x and y short of vdda when phi rises, under the trim bank's gate load: without this 2 um short each decision shifted the next, and at ff_hot decisions alternated} 1820 1005 0 0 0.2 0.2 {}
 T {Output buffers} -100 1160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1280 0 0 {name=M_buffer_px
 L=0.15

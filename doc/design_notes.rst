@@ -832,6 +832,74 @@ ss_cold and 0.667 at ss_cold_rc_low (``signoff sim signoff/kisfad.toml fold
 device in place of two 3 um devices is in a kit bin whose parameters fail
 at ff_cold_rc_high (u0 negative).
 
+**Attempt: rstb from phi_s's own input.** The chopper's reset gate takes
+rstb, which the clock generator made from track_on through four gates, so
+the pairs could open only with track. rstb now comes from sign_n through one
+3/1.5 um inverter beside the phi_s driver and falls with phi_s (rst is its
+complement; the stage leaves it open). At ff_cold_rc_high the crossed pair
+then opened 0.03 ns after track started, against 0.4 ns before, and
+track_settling read 8.18 mV there against 10.0 (``signoff sim
+signoff/records/characterise.toml track --corner ff_cold_rc_high``), but
+fold.gain_inner fell to 0.665 at ss_cold (``signoff sim
+signoff/kisfad.toml fold --corner ss_cold``). Kept, with the fix below.
+
+**Opening the pairs before track slows track.** A scratch copy of that
+track run with two 3 um pull-ups on straight_bar and crossed_bar, gated by
+rstb, opened the crossed pair 0.13 ns before track started, and
+track_settling rose to 8.86 mV: while the old pair is on, it and the flash
+input's reset switch draw Cs towards zero, which helps a full-scale step.
+The overlap is not what makes track miss; the late start of the track
+window is: at ff_cold_rc_high track started 0.6 ns after clk, 0.26 ns of
+it for phi_s to fall into the sign comparator's 70 fF of tails. Not kept.
+
+**What sets the inner gain at ss_cold.** Waveforms of the fold bench at
+ss_cold (a scratch copy of ``signoff sim signoff/kisfad.toml fold --corner
+ss_cold`` with more nodes saved) show two causes. The decision on a 1 LSB
+sample closes the pair 1.1 ns after phi_s rises and only 0.2 ns before
+phi_f, so Cs and the flash input were still 2 to 3 mV apart at the
+reading. And the next sample's step couples through the open sampling
+switches into Cs during the hold: the dc_minus sample, followed by a
+full-scale step of the other sign, lost 6.8 mV of its 31.5 mV between
+phi_s rising and the pair closing, where a sample followed by a full-scale
+step of its own sign gained 4.6 mV (about 1 % of the step). The bench's
+order of samples gives the opposite step to dc_minus, which is why that
+reading sets the inner gain.
+
+**Fix: later phi_f and earlier track.** The first strobe inverter has 0.4
+um channels, which lengthens T_d by about 0.2 ns at ss_cold (1.45 ns
+against 1.24, inside the timing plan's 1.5 ns), so the pair closes 0.4 ns
+before phi_f there; with 0.6 um channels (T_d about 1.6 ns) the readings
+fell by about 1 mV again as the shared charge decays (scratch copies of the
+fold run at ss_cold). A second 3 um pull-down of phi_s starts track earlier
+(two devices, since one of 6 um falls in the kit bin that fails at
+ff_cold_rc_high), and rstb comes from sign_n as above. fold.gain_inner then
+read 0.791 at ss_cold (``signoff sim signoff/kisfad.toml fold --corner
+ss_cold``) and track_settling 6.38 mV at ss_hot and 6.04 mV at
+ff_cold_rc_high (``signoff sim signoff/records/characterise.toml track
+--corner ss_hot,ff_cold_rc_high``). The doubled pull-down alone had cost the
+inner gain (attempt above); with the later phi_f it no longer does.
+
+**The sign comparator remembered its last decision.** The sign trim search
+read different steps at the same carry depending on how it reached it: 10.6
+mV from code 7 to 8 in the split search against 7.4 mV in series, both at
+ff_hot on the same netlist. In a scratch deck of the trim_sign circuit at
+ff_hot, three tracking searches of code 8 in a row read 46.7, 52.0 and 52.6
+mV, and with the input held 0.2 mV from the threshold the decisions
+alternated every period. The integration nodes x and y were still 40 to
+100 mV below vdda when phi_s rose, and 21 mV apart between the two
+decisions: the 1.26 um reset pfets charge the trim bank's MOS gates and,
+through the input devices, the tails. With the chopper pairs held off the
+searches wandered as before, so the memory is the comparator's own. Two
+cures stopped the alternation in that deck: 3 um reset pfets on x and y
+(three searches of code 8 then read 54.6 to 55.3 mV) and a 2 um pfet from x
+to y gated by phi_s. Drawn, the wider reset pfets made the comparator start
+each decision from vdda, and sign_decision read 0.381 ns at ss_cold against
+0.335 ns before (``signoff run signoff/fold.toml``, limit 0.4 ns); not kept.
+Fix: the 2 um equalising pfet, drawn on the axis of the comparator's
+regeneration row, with the 1.26 um reset pfets as before; sign_decision
+reads 0.355 ns at ss_cold (same command), and the stage's area grows from
+25598 to 26229 um2.
+
 **Clock phases.** The fold bench now prints the phase delays of its third
 period, loaded by the flash: T_tr, from clk rising to the end of track,
 reads 2.15 ns at ss_cold, 1.68 ns at tt and 1.39 ns at ff_hot, and T_d,
@@ -1481,8 +1549,14 @@ ended SIGNOFF FAIL on one row: sign_trim_step read 9.19 mV at ff_hot,
 between codes 7 and 8, where the second share of the parallel search begins
 (signoff/pending). One share searching all 32 codes in series on the
 netlist of that run read a largest step of 7.39 mV at ff_hot
-(scripts/trim_sign.py with one share), so the miss belongs to the split
-bench, whose share starts with a wide search, not to the circuit. fold_levels is not run in CI, since no row reads it.
+(scripts/trim_sign.py with one share), so the miss was taken for a fault of
+the split bench, whose share starts with a wide search. A share led by the
+previous share's last code then read 8.58 mV at the same carry
+(``signoff sim signoff/kisfad.toml trim_sign --corner ff_hot``), and the
+cause was found in the comparator, which remembered its last decision
+(Section 1.5): the serial and split searches differ by their histories. After
+that fix each later share is led by the two codes before it (Section 1.5).
+fold_levels is not run in CI, since no row reads it.
 
 2.10 Crossed corners
 --------------------

@@ -37,7 +37,7 @@ set cs_bar_width    0.8
 set cs_bar_offset   0.7     ;# bar centre to the middle of the gap
 set spine_width     1.0
 set spine_margin    1.5     ;# array edge to its spine
-set trim_unit_w     0.95    ;# sign trim unit, as in the schematic
+set trim_unit_w     0.90    ;# sign trim unit, as in the schematic
 set trim_unit_l     0.38
 set trim_finger_units 4     ;# units a finger, fewer for bits 0 and 1: fewer gate ends on the node
 
@@ -563,6 +563,7 @@ proc sign_regeneration {} {
         {nfet_01v8     1    0.15 1 dn             {pending_stack vss}   vss}
         {nfet_01v8     4    0.15 2 rstb           {reset_stack reset reset_stack} vss}
         {nfet_01v8     4    0.15 2 decided        {vss reset_stack vss} vss}
+        {pfet_01v8     2    0.15 1 phi_s          {sign_x sign_y}       vdda}
         {pfet_01v8     1    0.15 1 decided        {vdda reset}          vdda}
         {pfet_01v8     4    0.15 2 rstb           {vdda reset vdda}     vdda}
         {nfet_01v8     1    0.15 1 dp             {decided pending_stack} vss}

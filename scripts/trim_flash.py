@@ -12,7 +12,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from trim_measure import (CODES, LSB, REFERENCE, SIGMA_FILE, TrimError,  # noqa: E402
                           coverage, largest_step, read_figures, read_sigma,
-                          read_tap_gain, read_thresholds, smallest_step,
+                          read_tap_gain, read_thresholds, signoff_paths, smallest_step,
                           trim_range)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -292,13 +292,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=JOBS, help="decks at once, one thread each")
     options = parser.parse_args(argv)
     try:
-        header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
-        netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
-        folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print("trim_flash: %s is not set" % missing, file=sys.stderr)
-        return 1
-    try:
+        header, netlist, folder = signoff_paths()
         comparators = [int(word) for word in options.comparators.split(",")]
         if any(k < 1 or k > 15 for k in comparators):
             raise TrimError("comparators are numbered 1 to 15")

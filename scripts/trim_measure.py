@@ -2,6 +2,7 @@
 # trim_measure.py  trim range, steps and coverage of one comparator
 # ==============================================================================
 import math
+import os
 import re
 
 CODES       = list(range(32))
@@ -16,6 +17,18 @@ NUMBER      = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 class TrimError(Exception):
     pass
+
+
+# ------------------------------------------------------------------------------
+# Signoff environment
+# ------------------------------------------------------------------------------
+def signoff_paths():
+    """Header, netlist and run folder that signoff passes a command."""
+    try:
+        return tuple(os.path.abspath(os.environ[name])
+                     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as missing:
+        raise TrimError("%s is not set" % missing)
 
 
 # ------------------------------------------------------------------------------

@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from trim_flash import deck_for_signoff, run_all  # noqa: E402
 from trim_measure import (CODES, MID_CODE, SIGMA_FILE, TrimError,  # noqa: E402
-                          read_figures, read_sigma)
+                          read_figures, read_sigma, signoff_paths)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -27,6 +27,7 @@ TRACK_STEPS   = [0.008 / 2 ** n for n in range(8)]            # from the last co
 CHANGE_NS     = 0.30      # step and code lines change this long before a period ends
 EDGE_NS       = 0.05
 SHARES        = 4
+LEAD_CODES    = 2         # codes searched ahead of a later share, not read
 JOBS          = 4
 # serial deck statements that the shares write again
 SEARCH_NAMES  = {"vstep", "vst0", "vst1", "vst2", "vst3", "vst4", ".tran", ".meas", ".end"}
@@ -46,6 +47,16 @@ def shares(count=SHARES):
         result.append(CODES[start:start + length])
         start += length
     return result
+
+
+def searched(parts, index):
+    """Codes one share's deck searches: after the first share, the previous
+    share's last LEAD_CODES codes lead, so that each reported code is tracked
+    from its neighbour as in the serial deck. At ff_hot the code that follows
+    a wide search read up to 1.5 mV from its tracked threshold."""
+    before = [code for codes in parts[:index] for code in codes]
+    lead = before[-LEAD_CODES:] if index > 0 else []
+    return lead + list(parts[index])
 
 
 def schedule(codes):
@@ -131,8 +142,12 @@ def circuit(text):
     return kept
 
 
-def share_deck(template, codes):
-    """The serial deck's circuit with the schedule of one share of codes."""
+def share_deck(template, codes, reported=None):
+    """The serial deck's circuit with the schedule of one share of codes;
+    thresholds are read of the reported codes (all by default)."""
+    reported = list(codes) if reported is None else list(reported)
+    if not set(reported) <= set(codes):
+        raise TrimError("reported codes outside the share")
     lines = circuit(template)
     if not lines or not lines[0].startswith("*"):
         raise TrimError("%s: no title line" % DECK)
@@ -141,7 +156,8 @@ def share_deck(template, codes):
     lines += ["", ".control", "set num_threads=1",
               "tran 100p %.1fn" % (read_times(codes)[-1] + 1.0)]
     for code, time in zip(codes, read_times(codes)):
-        lines.append("meas tran threshold_%d find v(level) at=%.1fn" % (code, time))
+        if code in reported:
+            lines.append("meas tran threshold_%d find v(level) at=%.1fn" % (code, time))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -159,11 +175,15 @@ def check_tracking(thresholds, parts):
     """A search that ran out of reach has lost its threshold."""
     first_reach = sum(FIRST_STEPS)
     track_reach = sum(TRACK_STEPS)
+    first = parts[0][0]
+    if abs(thresholds[first]) > 0.98 * first_reach:
+        raise TrimError("code %d threshold %.1f mV at the edge of the search"
+                        % (first, 1000 * thresholds[first]))
+    # later shares track their first code from the previous share's last
     for codes in parts:
-        if abs(thresholds[codes[0]]) > 0.98 * first_reach:
-            raise TrimError("code %d threshold %.1f mV at the edge of the search"
-                            % (codes[0], 1000 * thresholds[codes[0]]))
-        for code in codes[1:]:
+        for code in codes:
+            if code == first:
+                continue
             if abs(thresholds[code] - thresholds[code - 1]) > 0.98 * track_reach:
                 raise TrimError("search lost the threshold at code %d" % code)
 
@@ -209,19 +229,13 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=JOBS, help="decks at once, one thread each")
     options = parser.parse_args(argv)
     try:
-        header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
-        netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
-        folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print("trim_sign: %s is not set" % missing, file=sys.stderr)
-        return 1
-    try:
+        header, netlist, folder = signoff_paths()
         if not 1 <= options.jobs <= JOBS:
             raise TrimError("at most %d decks at once" % JOBS)
         sigma = read_sigma(os.path.join(ROOT, SIGMA_FILE))
         template = deck_for_signoff(os.path.join(ROOT, DECK), header, netlist)
         parts = shares()
-        decks = [("trim_sign_%d" % index, share_deck(template, codes))
+        decks = [("trim_sign_%d" % index, share_deck(template, searched(parts, index), codes))
                  for index, codes in enumerate(parts)]
         outputs = run_all(decks, folder, options.jobs)
         thresholds = joined_output(outputs, parts)

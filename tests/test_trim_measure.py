@@ -163,3 +163,25 @@ def test_sigma_file_comments_are_skipped(tmp_path):
     rows = "".join("%d\t10.0\trun\n" % k for k in range(16))
     path.write_text("# generated\ncomparator\tsigma_mv\trun\n" + rows)
     assert trim_measure.read_sigma(path)[15] == pytest.approx(10.0)
+
+
+# ------------------------------------------------------------------------------
+# Signoff environment
+# ------------------------------------------------------------------------------
+def test_signoff_paths_in_order(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", "run")
+    assert trim_measure.signoff_paths() == (str(tmp_path / "header.spice"),
+                                            str(tmp_path / "netlist.spice"),
+                                            str(tmp_path / "run"))
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
+def test_signoff_paths_missing_fails(monkeypatch, name):
+    for each in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(each, "x")
+    monkeypatch.delenv(name)
+    with pytest.raises(TrimError):
+        trim_measure.signoff_paths()

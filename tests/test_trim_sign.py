@@ -79,6 +79,23 @@ def test_code_lines_start_at_the_share():
     assert source_points(lines[0])[:3] == [(0, 0), (64_700_000, 0), (64_750_000, 1e9)]
 
 
+def test_later_shares_lead_with_the_previous_last_codes():
+    parts = trim_sign.shares()
+    assert trim_sign.searched(parts, 0) == list(range(8))
+    assert trim_sign.searched(parts, 1) == [6, 7] + list(range(8, 16))
+    assert trim_sign.searched(parts, 3) == [22, 23] + list(range(24, 32))
+
+
+def test_lead_codes_are_searched_but_not_read():
+    deck = trim_sign.share_deck(SERIAL, [6, 7] + list(range(8, 16)), list(range(8, 16)))
+    assert "threshold_6 " not in deck and "threshold_7 " not in deck
+    # leads: 13 periods and 8; code 8 tracked for 8 more
+    assert "threshold_8 find v(level) at=145.0n" in deck
+    assert "threshold_15 find v(level) at=425.0n" in deck
+    with pytest.raises(TrimError):
+        trim_sign.share_deck(SERIAL, list(range(8, 16)), [7])
+
+
 def test_four_shares_of_eight():
     parts = trim_sign.shares()
     assert [len(codes) for codes in parts] == [8, 8, 8, 8]
@@ -179,20 +196,21 @@ def test_lost_search_within_a_share_fails():
         trim_sign.joined_output(share_outputs(thresholds, parts), parts)
 
 
-def test_large_step_between_shares_is_read():
-    # code 16 starts a wide search, so a 20 mV carry is found, not lost
+def test_lost_search_at_a_share_start_fails():
+    # code 16 is tracked from code 15, so a 20 mV carry there is lost
     parts = trim_sign.shares()
     thresholds = linear(0.004)
     for code in range(16, 32):
         thresholds[code] -= 0.016
-    joined = trim_sign.joined_output(share_outputs(thresholds, parts), parts)
-    assert trim_sign.deck_figures(joined)["step_mv"] == pytest.approx(20.0)
+    with pytest.raises(TrimError):
+        trim_sign.joined_output(share_outputs(thresholds, parts), parts)
 
 
 def test_wide_search_at_its_edge_fails():
     parts = trim_sign.shares()
     thresholds = linear(0.004)
-    thresholds[24] = 0.255
+    thresholds[0] = 0.255
+    thresholds[1] = 0.250
     with pytest.raises(TrimError):
         trim_sign.joined_output(share_outputs(thresholds, parts), parts)
 
@@ -236,7 +254,7 @@ def test_command_prints_figures(signoff_folder, capsys):
 
 
 def test_command_fails_when_a_deck_fails(signoff_folder, monkeypatch, capsys):
-    monkeypatch.setattr(trim_sign, "share_deck", lambda template, codes: "* FAIL\n")
+    monkeypatch.setattr(trim_sign, "share_deck", lambda template, codes, reported: "* FAIL\n")
     assert trim_sign.main([]) == 1
 
 
