@@ -900,15 +900,33 @@ regeneration row, with the 1.26 um reset pfets as before; sign_decision
 reads 0.355 ns at ss_cold (same command), and the stage's area grows from
 25598 to 26229 um2.
 
-**Clock phases.** The fold bench now prints the phase delays of its third
+**The sign trim after the equaliser.** With the equaliser and 0.95 um
+units the sign trim read a range of 69.4 mV at ss_cold and a largest step of
+8.20 mV at ff_hot (``signoff sim signoff/kisfad.toml trim_sign --corner
+ss_cold`` and ``--corner ff_hot``), the comparator's memory having raised
+every step (7.3 to 7.7 mV at ff_hot, against about 7 before). The 8.20 mV
+step fell at code 24, the first code that the fourth share tracks after its
+wide search on code 23; in a scratch deck of the same circuit at ff_hot code
+24 read 57.7 mV tracked after a wide search and 56.2 mV after two codes,
+against 49.5 mV for code 23 and 63.4 mV for code 25. The comparator still
+keeps about 1.5 mV of memory at ff_hot (repeated searches of one code); a
+2 um equaliser leaves x and y a few mV apart at the end of reset. Fix: each
+later share is led by the two codes before its own (one wide search, one
+tracked), and the unit is 0.90 um: range 67.2 mV at ss_cold, largest step
+7.44 mV at ff_hot, 6.7 to 7.0 mV at the share boundaries (same commands).
+The plan's budgets of 70 and 7 mV are still not both met.
+
+**Clock phases.** The fold bench prints the phase delays of its third
 period, loaded by the flash: T_tr, from clk rising to the end of track,
-reads 2.15 ns at ss_cold, 1.68 ns at tt and 1.39 ns at ff_hot, and T_d,
-from clk falling to phi_f, 1.24, 1.00 and 0.85 ns (``signoff sim
-signoff/kisfad.toml fold --corner tt,ss_cold,ff_hot``). T_d stays within
-the timing plan's 0.7 to 1.5 ns; T_tr at ss_cold is 0.25 ns beyond its
-1.9 ns, since the 0.9 um delay cell (Section 1.3) sets both, which leaves
-1.6 ns from the end of track to phi_f at ss_cold for the sign decision
-(0.39 ns) and its latch.
+reads 2.14 ns at ss_cold, 1.67 ns at tt and 1.38 ns at ff_hot, and T_d,
+from clk falling to phi_f, 1.45, 1.16 and 0.99 ns (``signoff sim
+signoff/kisfad.toml fold --corner ss_cold`` and ``--corner tt,ff_hot``, after
+the later phi_f above). T_d stays within the timing plan's 0.7 to 1.5 ns;
+T_tr at ss_cold is 0.24 ns beyond its 1.9 ns, since the 0.9 um delay cell
+(Section 1.3) sets both. With these phases fold.gain_inner reads 0.789 at
+ss_cold, 0.785 at tt and 0.814 at ff_hot, and track_settling 4.41, 4.83 and
+3.19 mV (``signoff sim signoff/kisfad.toml fold track --corner
+ss_cold,tt,ff_hot``).
 
 2. Early measurements
 =====================

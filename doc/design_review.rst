@@ -244,8 +244,9 @@ R16 and R17 concern the calibration logic and stay with it (signoff/pending).
        readings on the strobe edge at a maximum step of 10 ps, where 100 ps
        read the inner gain up to 0.08 low at ss_cold.
      - trim_flash, trim_sign, fold, fold_levels, trim_flash_fold and
-       core_thresholds decks; the bimodal inner reading at ss_cold is open
-       (signoff/pending, chopper-track-overlap)
+       core_thresholds decks; the unsteady inner reading at ss_cold came
+       from charge sharing unfinished at phi_f, mended by a later phi_f
+       (design notes, Section 1.5)
    * - R18
      - The block benches and the whole circuit disagreed on the flash
        thresholds by up to 16 mV at the ADC input at tt, linear in the
