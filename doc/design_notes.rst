@@ -1808,6 +1808,134 @@ wake and wake_held were not run at the crossings after the cut.
      - 0.835
      - 0.704
 
+**After the clock and comparator changes.** After the later phi_f, the
+second phi_s pull-down, rstb from sign_n, the sign comparator's equaliser
+and the 0.90 um sign trim units (Section 1.5), with the new sigma
+constants, every bench of ``make crossed`` (``signoff sim
+signoff/records/characterise.toml BENCHES --corner
+ss_hot,ff_hot_low,ff_cold_rc_high,ss_cold_rc_low``) was run again at commit
+d7bb787; the results are listed in the following table. trim_flash_outer
+gave no value in that run: its fold deck now includes the fold benches'
+shared circuit, whose includes name $ROOT, and scripts/trim_flash.py ran
+ngspice without that variable. Fixed (the script passes the project root);
+its figures come from the same command run again for that bench alone
+after the fix (comparators 1, 8 and 15).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hot
+     - ff_hot_low
+     - ff_cold_rc_high
+     - ss_cold_rc_low
+   * - track.settle_mv
+     - at most 7.8
+     - 6.44
+     - 2.57
+     - 6.13
+     - 1.90
+   * - fold.gain_inner
+     - at least 0.7 (0.75)
+     - 0.785
+     - 0.771
+     - 0.832
+     - 0.755
+   * - fold.t_d_ns
+     - (0.7 to 1.5)
+     - **1.53**
+     - 1.20
+     - 0.89
+     - 1.45
+   * - trim_sign.range_mv
+     - at least 60
+     - 81.0
+     - 90.3
+     - 97.2
+     - 67.2
+   * - trim_sign.step_mv
+     - at most 8
+     - 6.62
+     - 6.96
+     - 7.60
+     - 5.31
+   * - trim_sign.min_step_mv
+     - above 0
+     - 5.31
+     - 5.31
+     - 5.31
+     - 3.94
+   * - trim_sign.coverage_mv
+     - at least 5
+     - 50.1
+     - 59.3
+     - 65.6
+     - 41.7
+   * - trim_flash_outer.range_mv
+     - at least 60
+     - 70.7
+     - 85.7
+     - 85.4
+     - 62.9
+   * - trim_flash_outer.step_mv
+     - at most 8
+     - 5.49
+     - 6.22
+     - 6.59
+     - 5.59
+   * - trim_flash_outer.min_step_mv
+     - above 0
+     - 4.61
+     - 5.45
+     - 5.47
+     - 2.91
+   * - trim_flash_outer.coverage_mv
+     - at least 5
+     - 27.1
+     - 42.4
+     - 39.9
+     - 17.5
+   * - sleep.idd_ua
+     - at most 5
+     - 0.014
+     - 0.742
+     - 0.006
+     - 0.001
+   * - noise.noise_mv
+     - at most 4
+     - 0.71
+     - 0.83
+     - 0.61
+     - 0.51
+   * - common_mode.shift_lsb
+     - at most 0.5
+     - 0.31
+     - 0.27
+     - 0.23
+     - 0.36
+   * - wake.wake_cycles
+     - at most 10
+     - 7.8
+     - 4.8
+     - 4.4
+     - 4.4
+   * - wake_held.wrong_codes
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+Every row holds at the crossings. Two figures have less room than before:
+T_d at ss_hot is 0.03 ns beyond the timing plan's 1.5 ns (the flash
+aperture still ends 1.2 ns before the next clk rises), and wake at ss_hot
+takes 7.8 cycles against 5.8 at commit d4216a9, in the case that wakes to
+the outer level (code 29), where the ladder taps recharge slowest with
+resistors and capacitors high; the other two cases there take 4.4 and 5.1
+cycles. The wake benches had not been run at the crossings since that
+commit, so the change is not assigned to one cause.
+
 2.11 Flash comparator offset
 ----------------------------
 
@@ -1999,3 +2127,39 @@ the figures of ``signoff sim signoff/kisfad.toml trim_flash --corner CORNER
 The range now has 4 % of margin on its row and the step 10 %; the
 architecture's trim budgets (70 mV and 7 mV) are not met together, as
 before.
+
+**Offset constants after the retune.** The sigma constants had not been
+measured again since the cut above. ``make sigma`` (``signoff sim
+signoff/kisfad.toml offset --corner tt --samples 50``) at commit d91fdb4,
+after this retune and the sign comparator's equaliser (Section 1.5), gives
+the constants of the following table at the ADC input. The seeded draws
+move with the netlist, so constants moved where the devices did not. Every
+offset row of signoff/kisfad.toml is held to 1.26 times its new constant,
+rounded down to 0.1 mV; the first 20 samples of that run, the seeds of the
+CI row, read 0.51 to 0.88 of their bounds (the sign comparator 8.53 mV
+against 9.7 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - Before
+     - Now
+   * - 0 (sign)
+     - 7.63 mV
+     - 7.72 mV
+   * - 1 to 7
+     - 9.60 to 12.90 mV
+     - 10.45 to 12.66 mV
+   * - 8 to 11
+     - 8.94 to 11.21 mV
+     - 9.46 to 11.92 mV
+   * - 12 to 15
+     - 9.94 to 11.63 mV
+     - 9.39 to 11.23 mV
+
+With the new constants, the thresholds of the ss_cold and ff_hot runs of the
+table above give a worst flash coverage of 11.2 mV at ss_cold (comparator
+14) and 45.5 mV at ff_hot, against 6.6 and 43.0 mV with the old constants
+(reach less the mid-code error less four sigma, from those runs' printed
+figures).

@@ -249,7 +249,10 @@ def run_ngspice(deck_text, name, folder):
     log = os.path.join(run_folder, name + ".log")
     with open(deck, "w") as handle:
         handle.write(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=run_folder)
+    # decks include files that name the project root as $ROOT
+    environment = dict(os.environ, ROOT=ROOT)
+    result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True,
+                            cwd=run_folder, env=environment)
     with open(log, "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:

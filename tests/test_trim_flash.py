@@ -287,3 +287,25 @@ def test_search_deck_takes_the_comparators_own_sizes():
     assert "unit_l={flash_unit_l_12}" in deck
     assert "pair_l={flash_pair_l_12}" in deck
     assert "flash_pair_l_2}" not in deck
+
+
+# ------------------------------------------------------------------------------
+# Running a deck, with a stand-in for ngspice
+# ------------------------------------------------------------------------------
+ECHO_ROOT = """#!/usr/bin/env python3
+import os
+print("root = " + os.environ.get("ROOT", "unset"))
+"""
+
+
+def test_deck_runs_with_the_project_root(tmp_path, monkeypatch):
+    # fold_circuit.spice, which trim_flash_fold.sp includes, names $ROOT
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    fake = binary / "ngspice"
+    fake.write_text(ECHO_ROOT)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", "%s%s%s" % (binary, os.pathsep, os.environ["PATH"]))
+    monkeypatch.delenv("ROOT", raising=False)
+    output = trim_flash.run_ngspice("* deck\n.end\n", "one", str(tmp_path))
+    assert output.strip() == "root = " + trim_flash.ROOT
