@@ -135,6 +135,12 @@ xdut inp inn calp caln refp refn clk en rst_n
 + v(gray0) v(gray1) v(gray2) v(gray3) v(gray4)
 + v(vdda) v(vddd) v(refp_source) v(refn_source)
 + i(vvdda) i(vvddd) i(vrefp) i(vrefn)
+* Operating point: the flash input floats and the sign comparator resets
+* its outputs high. Without these values source stepping failed at tt once
+* the comparator had its x-y equaliser, and ngspice's transient operating
+* point then ran past the bench's 30 minutes (wake_held at tt).
+.nodeset v(xdut.xcore.fp)={vdd/2} v(xdut.xcore.fn)={vdd/2}
++ v(xdut.xcore.xfold.dp)={vdd} v(xdut.xcore.xfold.dn)={vdd}
 * KLU solves this circuit about a third faster than the default solver.
 .options klu
 .tran 100p 516n

@@ -52,3 +52,10 @@ xdut inp inn calp caln refp refn clk en rst_n
 + vddd 0 vddd 0 0 0 vddd vddd 0 vddd vddd 0 0 vddd 0 0 vddd 0 vddd vddd vddd
 + 0 vddd vddd 0 0 vddd vddd vddd vddd vddd 0
 + gray0 gray1 gray2 gray3 gray4 vdda vddd 0 kisfad
+
+* Operating point: the flash input floats and the sign comparator resets
+* its outputs high. Without these values source stepping failed at tt once
+* the comparator had its x-y equaliser, and ngspice's transient operating
+* point then ran past the bench's 30 minutes (wake_held at tt).
+.nodeset v(xdut.xcore.fp)={vdd/2} v(xdut.xcore.fn)={vdd/2}
++ v(xdut.xcore.xfold.dp)={vdd} v(xdut.xcore.xfold.dn)={vdd}

@@ -916,6 +916,17 @@ tracked), and the unit is 0.90 um: range 67.2 mV at ss_cold, largest step
 7.44 mV at ff_hot, 6.7 to 7.0 mV at the share boundaries (same commands).
 The plan's budgets of 70 and 7 mV are still not both met.
 
+**The whole converter lost its operating point at tt.** In the CI run of
+commit 80fb990 the wake_held bench at tt gave no value within its 30
+minutes: source stepping failed and ngspice's transient operating point ran
+on, while ss_cold and ff_hot finished in 8 minutes. Scratch copies of that
+deck, run to 12 ns, found the operating point by source stepping without
+the sign comparator's equaliser, or with the clock generator of commit
+1aed562, but not with both changes. Fix: the whole-converter benches (wake,
+wake_held, convert) give the floating flash input and the sign comparator's
+outputs their values asleep by .nodeset; the 12 ns copy then found the
+operating point directly and ran in 37 s.
+
 **Clock phases.** The fold bench prints the phase delays of its third
 period, loaded by the flash: T_tr, from clk rising to the end of track,
 reads 2.14 ns at ss_cold, 1.67 ns at tt and 1.38 ns at ff_hot, and T_d,
