@@ -927,6 +927,18 @@ wake_held, convert) give the floating flash input and the sign comparator's
 outputs their values asleep by .nodeset; the 12 ns copy then found the
 operating point directly and ran in 37 s.
 
+**Not fixed: the first code after a wake is one high at ff_hot.** In the
+CI run of commit e17bc2f (``bash .ci/run`` in a fresh clone) wake_held read
+4 wrong codes at ff_hot and 0 at tt and ss_cold; the crossed corners had
+read 0 (Section 2.10). After each of the four wakes the first new code is
+23 for the held 22, and 22 follows. The code held through sleep is 31, made
+by the conversions during sleep entry, as in the CI run of commit 1aed562,
+where the first code after each wake was already 22. The first sample after
+a wake thus carries some of the full-scale state left before sleep, as the
+fold bench's readings after a full-scale sample do (1.13 of the input at
+ff_hot). Which of this session's changes (the later phi_f, rstb from sign_n,
+the equaliser) moved it was not found; it stands in signoff/pending.
+
 **Clock phases.** The fold bench prints the phase delays of its third
 period, loaded by the flash: T_tr, from clk rising to the end of track,
 reads 2.14 ns at ss_cold, 1.67 ns at tt and 1.38 ns at ff_hot, and T_d,
@@ -1586,6 +1598,16 @@ cause was found in the comparator, which remembered its last decision
 (Section 1.5): the serial and split searches differ by their histories. After
 that fix each later share is led by the two codes before it (Section 1.5).
 fold_levels is not run in CI, since no row reads it.
+
+The CI run of commit 80fb990 took 71 minutes: wake_held at tt gave no value
+within its 30 minutes, since the operating point failed (Section 1.5), and
+the run ended SIGNOFF ERROR on that row. With the operating point mended, the
+CI run of commit e17bc2f took 43.2 minutes of wall time and 271 minutes of
+CPU (``bash .ci/run`` in a fresh clone with an empty HOME), against 38.1 and
+241 at commit 177d2fa: the trim shares' lead codes and the later benches
+of the whole converter (convert 35 minutes at tt in the run of 80fb990,
+against 23 at 1aed562) add to it. The plan's 30 minutes is not met; the CI
+time stands in signoff/pending (ci-time).
 
 2.10 Crossed corners
 --------------------

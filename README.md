@@ -29,7 +29,7 @@ switched off so that the converter wakes to valid codes in a few cycles.
 The following table gives each row of the specification at the corner where
 it is worst of tt, ss_cold (ss, 1.7 V, -20 C) and ff_hot (ff, 1.9 V, 85 C),
 from the CI run of `bash .ci/run` (`signoff run signoff/kisfad.toml`) in a
-fresh clone at commit 177d2fa, unless another run is named. The folding stage
+fresh clone at commit e17bc2f, unless another run is named. The folding stage
 is simulated from its extracted layout (capacitance only, `parasitics = "c"`);
 every other block from its schematic netlist, with junction areas and
 estimated wire loads between blocks.
@@ -38,15 +38,15 @@ estimated wire loads between blocks.
 |---|---|---|---|---|
 | function_typical: untrimmed 64-step ramp and near-Nyquist sine, largest code error | at most 1 LSB | 1 LSB | tt (only) | met at its limit |
 | power at 200 MS/s, input near Nyquist | at most 3 mW | 2.09 mW | tt (only) | met |
-| fold_gain: gain at the innermost threshold, loaded by the flash | at least 0.7 | 0.725 | ss_cold | met; the reading is bimodal at ss_cold (0.725 or 0.779) and the plan's budget is 0.75; pending (chopper-track-overlap) |
-| sign_trim_range | at least 60 mV | 65.9 mV | ss_cold | met |
-| sign_trim_step | at most 8 mV | 9.19 mV | ff_hot | missed, pending: codes 7 to 8, at a boundary of the parallel search; one serial search on the same netlist reads 7.39 mV |
-| flash_trim_range (all fifteen comparators) | at least 60 mV | 62.4 mV | ss_cold | met |
+| fold_gain: gain at the innermost threshold, loaded by the flash | at least 0.7 | 0.785 | tt | met; the plan's budget of 0.75 is met at every locked and crossed corner |
+| sign_trim_range | at least 60 mV | 67.2 mV | ss_cold | met |
+| sign_trim_step | at most 8 mV | 7.44 mV | ff_hot | met |
+| flash_trim_range (all fifteen comparators) | at least 60 mV | 61.6 mV | ss_cold | met, 3 % of margin |
 | flash_trim_step (all fifteen comparators) | at most 8 mV | 7.16 mV | ff_hot | met |
-| wake: enable to the first correct code | at most 10 cycles | 4.4 cycles | every corner | met |
+| wake: enable to the first correct code | at most 10 cycles | 4.4 cycles | tt | met |
 | sleep_current: vdda plus refp, asleep | at most 5 uA | 1.10 uA | ff_hot | met |
 | noise (stretch), estimate from .noise | at most 4 mV | 0.84 mV | ff_hot | met |
-| offset_sigma (stretch), outer flash comparator, 20 samples | reported | 10.5 mV | tt | measured |
+| offset_sigma (stretch), outer flash comparator, 20 samples | reported | 9.4 mV | tt | measured |
 | inl, dnl, sndr, function, agreement (model and adc bench) | | | | not built, pending |
 | logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | | | not built, pending |
 
@@ -54,30 +54,33 @@ The project's own rows, from the same run, are listed below.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| track_settling: full-scale step at the end of track | at most 7.8 mV | 6.64 mV | tt (missed at the crossed corners ss_hot and ff_cold_rc_high, design notes Section 2.10; pending) |
-| wake_wrong_codes: codes after a wake that are neither held nor correct | 0 | 0 | every corner |
+| track_settling: full-scale step at the end of track | at most 7.8 mV | 4.83 mV | tt (6.44 mV at the crossed corner ss_hot, design notes Section 2.10) |
+| wake_wrong_codes: codes after a wake that are neither held nor correct | 0 | 4 (missed, pending: the first code after each wake is one high) | ff_hot (0 elsewhere) |
 | common_mode_shift: outer threshold for a 10 mV shift | at most 0.5 LSB | 0.36 LSB | ss_cold |
-| sign_trim_min_step | above 0 | 2.65 mV | ss_cold |
-| flash_trim_min_step | above 0 | 2.97 mV | ss_cold |
-| sign_trim_coverage | at least 5 mV | 36.3 mV | ss_cold |
-| flash_trim_coverage | at least 5 mV | 6.94 mV | ss_cold |
-| offset_sigma_0 to offset_sigma_15: each 20-sample sigma against 1.26 times its 50-sample constant | per comparator | all met, closest comparator 9 at 13.35 mV against 13.4 mV | tt |
-| sign_decision on the extracted stage (signoff/fold.toml) | at most 0.4 ns | 0.335 ns | ss_cold |
+| sign_trim_min_step | above 0 | 3.94 mV | ss_cold |
+| flash_trim_min_step | above 0 | 2.85 mV | ss_cold |
+| sign_trim_coverage | at least 5 mV | 41.7 mV | ss_cold |
+| flash_trim_coverage | at least 5 mV | 11.4 mV | ss_cold |
+| offset_sigma_0 to offset_sigma_15: each 20-sample sigma against 1.26 times its 50-sample constant | per comparator | all met, closest the sign comparator at 8.53 mV against 9.7 mV | tt |
+| sign_decision on the extracted stage (signoff/fold.toml) | at most 0.4 ns | 0.352 ns | ss_cold |
 
-That run took 38.1 minutes on 8 cores (241 CPU-minutes), against the 30 of
-the plan, and ended SIGNOFF FAIL on sign_trim_step alone, which was then put
-on the pending list. Two planted faults run in CI. The crossed chopper pair
+That run took 43.2 minutes on 8 cores (271 CPU-minutes), against the 30 of
+the plan, and ended SIGNOFF FAIL on wake_wrong_codes alone (4 codes at
+ff_hot), which was then put on the pending list with the CI time. Two
+planted faults run in CI. The crossed chopper pair
 gated from the same sign output as the straight one
 (tests/faults/chopper_one_sign.patch, in the schematic and the layout
 script) makes fold.gain_inner negative, and the crossed chopper nfets gated
 from the straight signal in the layout script
 (tests/faults/crossed_gate_from_straight.patch) fail LVS. The sampling
 switches are low-Vt transmission gates with half-size dummies in antiphase
-(KISFAD design notes, Section 1.2), and every flash comparator has kickback
-neutralisation (Section 1.1). The crossed corners of the specification's
-ranges are recorded in the design notes (Section 2.10, `make crossed`), and
-the whole converter at ss_cold and ff_hot in Section 2.8. Every open item
-stands with its reason in signoff/pending.
+(KISFAD design notes, Section 1.2), every flash comparator has kickback
+neutralisation (Section 1.1), and the sign comparator equalises its
+integration nodes in reset, without which it remembered its last decision
+(Section 1.5). The crossed corners of the specification's ranges are
+recorded in the design notes (Section 2.10, `make crossed`), and the whole
+converter at ss_cold and ff_hot in Section 2.8. Every open item stands with
+its reason in signoff/pending.
 
 ## 3. Use
 
