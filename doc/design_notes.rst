@@ -936,8 +936,11 @@ by the conversions during sleep entry, as in the CI run of commit 1aed562,
 where the first code after each wake was already 22. The first sample after
 a wake thus carries some of the full-scale state left before sleep, as the
 fold bench's readings after a full-scale sample do (1.13 of the input at
-ff_hot). Which of this session's changes (the later phi_f, rstb from sign_n,
-the equaliser) moved it was not found; it stands in signoff/pending.
+ff_hot). Two scratch copies of that run's deck at ff_hot locate it: with the
+first strobe inverter back at 0.18/0.15 um channels (the earlier phi_f) the
+four wakes gave 0 wrong codes, and without the sign comparator's equaliser
+still 4. The later phi_f is the cause; it stands in signoff/pending, since
+the inner gain at ss_cold needs it (above).
 
 **Clock phases.** The fold bench prints the phase delays of its third
 period, loaded by the flash: T_tr, from clk rising to the end of track,
