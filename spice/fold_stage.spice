@@ -37,9 +37,10 @@ xsign  csp csn mid phi_s sign_x sign_y dp dn sign_q vdda vss sign_comp
 
 * Larger units than the flash's, since no folding gain stands in front and
 * about 18 fF of drawn wiring sits on each integration node. The width sets
-* the range at ss_cold against the largest step at ff_hot (0.95 um read 69.4
-* mV and 8.2 mV); the 10 um tails of the comparator keep its decision within
-* 0.4 ns with them.
+* the range at ss_cold against the largest step at ff_hot: 0.95 um read 69.4
+* mV and 8.2 mV (signoff sim signoff/kisfad.toml trim_sign, --corner ss_cold
+* and --corner ff_hot); the 10 um tails of the comparator keep its decision
+* within 0.4 ns with them.
 xtrim  sign_x sign_y st0 st1 st2 st3 st4 vddd vss trim_bank unit_w=0.90 unit_l=0.38
 
 * ------------------------------------------------------------------------------
