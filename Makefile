@@ -33,19 +33,22 @@ build/netlist/%.spice: cells/%.sch cells/%.sym scripts/netlist_cell.sh
 # ------------------------------------------------------------------------------
 # Conversion logic
 # ------------------------------------------------------------------------------
-LOGIC_RTL  := rtl/kisfad_encoder.sv rtl/kisfad_clock_gate.sv rtl/kisfad_convert.sv
+LOGIC_RTL  := rtl/kisfad_encoder.sv rtl/kisfad_clock_gate.sv rtl/kisfad_convert.sv \
+              rtl/kisfad_cal.sv rtl/kisfad_logic.sv
+LOGIC_TOPS := kisfad_convert kisfad_logic
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .PHONY: logic test-encoder
 
-logic: build/logic/kisfad_convert.spice
+logic: $(patsubst %,build/logic/%.spice,$(LOGIC_TOPS))
 
-build/logic/kisfad_convert.json: $(LOGIC_RTL) scripts/synth.tcl
+# one Yosys run writes both netlists
+build/logic/kisfad_convert.json build/logic/kisfad_logic.json &: $(LOGIC_RTL) scripts/synth.tcl
 	mkdir -p build/logic
-	yosys -q -l build/logic/synth.log -c scripts/synth.tcl
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth.tcl
 
-build/logic/kisfad_convert.spice: build/logic/kisfad_convert.json scripts/netlist_to_spice.py $(VENV)/done
-	python3 scripts/netlist_to_spice.py $< --library $(CELL_SPICE) --top kisfad_convert -o $@
+build/logic/%.spice: build/logic/%.json scripts/netlist_to_spice.py $(VENV)/done
+	python3 scripts/netlist_to_spice.py $< --library $(CELL_SPICE) --top $* -o $@
 
 test-encoder: $(LOGIC_RTL) tests/encoder_tb.sv
 	mkdir -p build/logic

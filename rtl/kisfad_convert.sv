@@ -30,9 +30,12 @@ module kisfad_convert (
 
     assign awake = en_sync[1];
 
-    // The ladder needs no synchronised enable, and its taps take several
-    // periods to settle from refp, so it starts on en itself.
-    assign ladder_on = en & rst_n;
+    // The ladder starts on en itself, since its taps take several periods to
+    // settle from refp, and stays on until the clock gate has stopped: the
+    // synchronised en stops the clock two edges after en falls, and the flash
+    // must not strobe on a collapsing ladder in between, nor after a low
+    // glitch of en.
+    assign ladder_on = rst_n & (en | awake);
 
     // clock gate
     kisfad_clock_gate clock_gate (
@@ -76,11 +79,14 @@ module kisfad_convert (
         .gray  (gray_next)
     );
 
-    // output register
+    // Output register. On the first gated falling edge after a wake the flash
+    // and sign latches still hold decisions from before the sleep, so the
+    // register loads only once the strobe enable was already high at the edge
+    // before, and holds the last code converted before the sleep until then.
     always_ff @(negedge clk_gated or negedge rst_n) begin
         if (!rst_n)
             gray <= 5'b0;
-        else
+        else if (strobe_enable)
             gray <= gray_next;
     end
 
