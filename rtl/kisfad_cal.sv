@@ -93,12 +93,8 @@ module kisfad_cal #(
 
     // Trials 0 to 4 set bits 4 to 0 in turn. The sixth trial measures
     // whichever of code and code + 1 the bit-0 trial did not.
-    always_comb begin
-        if (trial == SIXTH_TRIAL)
-            tested = code[0] ? code + 5'd1 : code;
-        else
-            tested = code | (5'b10000 >> trial);
-    end
+    assign tested = (trial != SIXTH_TRIAL) ? code | (5'b10000 >> trial) :
+                    code[0]                ? code + 5'd1 : code;
 
     assign total      = ones + {6'd0, decision};
     assign below_half = total < HALF;
@@ -110,15 +106,10 @@ module kisfad_cal #(
     assign keep_above    = distance(count_above) < distance(count_at_code);
 
     // At code 31 no sixth trial runs, and the last trial measured code 31.
-    always_comb begin
-        if (trial == SIXTH_TRIAL) begin
-            final_code  = keep_above ? code + 5'd1 : code;
-            final_count = keep_above ? count_above : count_at_code;
-        end else begin
-            final_code  = sar_code;
-            final_count = total;
-        end
-    end
+    assign final_code  = (trial != SIXTH_TRIAL) ? sar_code :
+                         keep_above              ? code + 5'd1 : code;
+    assign final_count = (trial != SIXTH_TRIAL) ? total :
+                         keep_above              ? count_above : count_at_code;
 
     // a miss: an end code with its count still on the far side of one half
     assign final_miss = (final_code == 5'd0  && final_count >= HALF) ||
