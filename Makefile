@@ -38,7 +38,7 @@ LOGIC_RTL  := rtl/kisfad_encoder.sv rtl/kisfad_clock_gate.sv rtl/kisfad_convert.
 LOGIC_TOPS := kisfad_convert kisfad_logic
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: logic test-encoder
+.PHONY: logic logic-bench
 
 logic: $(patsubst %,build/logic/%.spice,$(LOGIC_TOPS))
 
@@ -50,10 +50,18 @@ build/logic/kisfad_convert.json build/logic/kisfad_logic.json &: $(LOGIC_RTL) sc
 build/logic/%.spice: build/logic/%.json scripts/netlist_to_spice.py $(VENV)/done
 	python3 scripts/netlist_to_spice.py $< --library $(CELL_SPICE) --top $* -o $@
 
-test-encoder: $(LOGIC_RTL) tests/encoder_tb.sv
-	mkdir -p build/logic
-	iverilog -g2012 -o build/logic/encoder_tb.vvp tests/encoder_tb.sv $(LOGIC_RTL)
-	vvp -n build/logic/encoder_tb.vvp
+# the logic bench and reset test on the core model, as signoff runs them
+logic-bench: $(LOGIC_RTL)
+	bash scripts/logic_bench.sh
+
+# ------------------------------------------------------------------------------
+# OpenROAD flow of the logic
+# ------------------------------------------------------------------------------
+.PHONY: flow
+
+# the stock flow in build/flow, timed at its slow and fast corners
+flow:
+	python3 scripts/flow.py
 
 # ------------------------------------------------------------------------------
 # Layout of the folding stage
@@ -95,7 +103,7 @@ sim: $(VENV)/done netlist logic
 test: $(VENV)/done
 	python3 -m pytest -q tests
 
-check: $(VENV)/done netlist logic layout test test-encoder
+check: $(VENV)/done netlist logic layout test
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -107,9 +115,10 @@ check: $(VENV)/done netlist logic layout test test-encoder
 # Recorded runs, outside CI
 # ------------------------------------------------------------------------------
 # Each prints figures that the design notes quote with the command.
-SIGMA_RUN := signoff sim signoff/kisfad.toml offset --corner tt --samples 50
+SIGMA_RUN      := signoff sim signoff/kisfad.toml offset --corner tt --samples 50
+PARAMETERS_RUN := signoff sim signoff/records/characterise.toml model_parameters --corner tt
 
-.PHONY: sigma thresholds crossed
+.PHONY: sigma thresholds crossed parameters
 
 sigma: $(VENV)/done netlist
 	$(SIGMA_RUN) -j 4 --out build/sigma
@@ -119,6 +128,12 @@ sigma: $(VENV)/done netlist
 thresholds: $(VENV)/done netlist
 	signoff sim signoff/records/characterise.toml core_thresholds --corner tt
 
+# core model parameters at tt, kept in model/
+parameters: $(VENV)/done netlist layout
+	$(PARAMETERS_RUN) --out build/parameters
+	mkdir -p model
+	cp build/parameters/spec/model_parameters/tt/parameters_tt.txt model/parameters_tt.txt
+
 crossed: $(VENV)/done netlist logic
 	signoff sim signoff/records/characterise.toml $(CROSSED_BENCHES) -j 6 \
 	    --corner ss_hot,ff_hot_low,ff_cold_rc_high,ss_cold_rc_low
@@ -126,9 +141,25 @@ crossed: $(VENV)/done netlist logic
 CROSSED_BENCHES := track fold trim_sign trim_flash_outer sleep noise common_mode wake wake_held
 
 # ------------------------------------------------------------------------------
+# Real-number model
+# ------------------------------------------------------------------------------
+# The calibration RTL on the core model of one corner, over the 16 seeded
+# dies: INL, DNL, SNDR and the searches that missed.
+MODEL_PARAMETERS := model/parameters_tt.txt
+MODEL_SOURCES    := model/adc_tb.sv model/kisfad_model.sv model/kisfad_core_model.sv $(LOGIC_RTL)
+
+.PHONY: model
+
+model: $(VENV)/done $(MODEL_SOURCES) $(MODEL_PARAMETERS)
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/adc_tb.vvp $(MODEL_SOURCES)
+	vvp -n build/model/adc_tb.vvp +parameters=$(MODEL_PARAMETERS) +out=build/model/record.txt +dies=16
+	python3 scripts/adc_figures.py build/model/record.txt
+
+# ------------------------------------------------------------------------------
 # Later steps
 # ------------------------------------------------------------------------------
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

@@ -954,6 +954,52 @@ ss_cold, 0.785 at tt and 0.814 at ff_hot, and track_settling 4.41, 4.83 and
 3.19 mV (``signoff sim signoff/kisfad.toml fold track --corner
 ss_cold,tt,ff_hot``).
 
+1.6 Calibration logic and model
+-------------------------------
+
+**The ladder opened while the flash still strobed.** ladder_on was en AND
+rst_n, while the synchronised en stops the clock two edges after en falls, so
+the flash strobed twice on a collapsing ladder and the held-input run kept
+code 31 through every sleep. Fix: ladder_on = rst_n AND (en OR awake). The
+logic bench counts every flash strobe while the ladder is off over its whole
+run; with the old expression it counts 23, with the new one none.
+
+**The first code after a wake was stale.** The output register loaded on the
+first gated falling edge after a wake, from flash and sign latches that had
+not strobed since the sleep. Fix: it loads only when the strobe enable was
+already high at the edge before. The logic bench drives the conversion logic
+alone with a thermometer code set in sleep and finds the first gated fall
+loading it with the old register and loading nothing with the new one.
+
+**The trim registers cost a write multiplexer each.** The first kisfad_cal
+gave every register its own choice of four sources (the first code of a
+level, the next trial's code, the kept code and the port), 1096 kit cells in
+all (``yosys`` with the kit's tt Liberty). Since the search and the port
+never write at once, one write port (index, code, enable) now serves both,
+and the register of the current level follows the code on trial from one
+period after each trial starts, within the settling periods: 790 cells, 147
+of them flip-flops and three latches (build/logic/kisfad_logic.stat).
+
+**The reset test counted six unknown outputs.** The bench started rst_n at 0,
+so no falling edge reached the asynchronous resets, and the calibration
+registers stayed unknown until the first edge of a clock gated by unknown
+enables. Fix: the bench starts rst_n unknown and asserts it half a
+nanosecond later, as at power-up; every output is then known from one
+period on.
+
+**Icarus Verilog read no string arrays.** The model's first parameter reader
+split each line into an array of strings and compared the key in a case
+statement; Icarus 13 compiled both and then failed at run time. Fix: the
+reader takes the key into one string, converts each field at once into an
+array of reals, and compares the key with if statements; a field that is not
+a number stops the load.
+
+**The model took 5.9 s a die for the search.** The folding gain at each
+comparator's threshold was interpolated twice per comparator and conversion.
+Fix: the gains are computed once after the parameters are read; the search
+then takes 2.2 s instead of 5.9 s (one die, search alone, on the synthetic
+parameters of tests/cases).
+
 2. Early measurements
 =====================
 

@@ -69,7 +69,10 @@ and a general pass. Its findings are listed in the following table.
        15 with an 8 mV step.
      - medium
      - Sixth trial comparing c with c+1, keeping the code nearer one half.
-     - logic bench and adc bench (Step 3)
+     - logic bench (search results against the placed thresholds, a quarter
+       and three quarters of a step from them with noise of a quarter step);
+       planted fault tests/faults/sixth_trial_farther.patch; adc bench dnl
+       row (Step 3c)
    * - R5
      - Calibration ignored sleep: a cal_start in sleep counts frozen latches
        and drives every code to an end, a sleep mid-trial decides a bit on
@@ -78,7 +81,10 @@ and a general pass. Its findings are listed in the following table.
      - Search only while awake; a cal_start in sleep waits; sleep freezes
        the search and repeats the trial; ready is search done AND a wake
        counter cleared by the synchronised enable.
-     - logic bench (Step 3)
+     - logic bench: cal_start in sleep, sleep at five points of a search
+       (settling, counting, the last period of a trial, the sixth trial, a
+       comparator boundary), rst_n in a search, ready against the code on
+       the output after three wakes
    * - R6
      - The calibration logic, about 105 flip-flops on the 200 MHz clock,
        takes about 1 mW with no budget line, and a flash comparator needs
@@ -182,7 +188,7 @@ wakes.
 The landed first cut was read as netlists and its CI run as waveforms and logs
 (every bench at tt, ss_cold and ff_hot), and the revised plan was given to one
 further independent reading. Its findings are listed in the following table.
-R16 and R17 concern the calibration logic and stay with it (signoff/pending).
+R16 and R17 concern the calibration logic and are covered in Section 5.
 
 .. list-table::
    :header-rows: 1
@@ -268,3 +274,79 @@ R16 and R17 concern the calibration logic and stay with it (signoff/pending).
      - wake_held bench (input held at code 22 through four sleeps, the
        bounding comparators trimmed away from it) and its project row
        wake_wrong_codes at every corner
+
+5. Review of the calibration plan and of step 2
+===============================================
+
+The findings on the calibration logic of the first-cut review (R16, R17) and
+the review of the landed step 2 that bear on the logic and the model (R21,
+R22, R27) are listed in the following table. The other findings of that
+review (R20, R23 to R26) concern the flash input common mode, the benches and
+the simulation cost, and stand in signoff/pending until their step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - A wake counter on the calibration clock, which is stopped outside a
+       search, never counts after a finished search, so ready stays low; on
+       the gated conversion clock with a synchronous clear the clear is
+       never seen, since the gate stops on the edge on which en falls.
+     - medium
+     - Wake counter in kisfad_cal on the gated conversion clock, cleared
+       asynchronously while the synchronised en is low and synchronously
+       while the input is on the calibration levels; ready is a finished
+       search (or a write through the trim port) AND nine counted periods.
+     - logic bench: ready low in sleep, high nine gated periods after each
+       of three wakes at different phases, and never high with a code not
+       converted since the wake
+   * - R17
+     - With about 1 mV of decision noise against 8 mV steps the sixth trial
+       often ties; a search that ends at code 31 compares it with code 32,
+       which wraps to 0.
+     - medium
+     - Sixth trial only for codes up to 30; code 31 and code 0 are checked
+       by the miss test; a tie keeps the lower code.
+     - logic bench: noiseless model at a quarter, a half and three quarters
+       of a step (every result the lower code), levels past both ends of
+       the trim on four comparators (end code and miss flag), seeded dies
+       on the measured model; adc bench dnl row (Step 3c)
+   * - R21
+     - ladder_on was en AND rst_n, while the synchronised en stops the clock
+       two edges later: the flash strobed on a collapsing ladder and codes
+       of 31 were held through sleep; a low glitch of en did the same.
+     - medium
+     - ladder_on = rst_n AND (en OR awake), so the ladder stays on until the
+       clock gate has stopped and starts on en at wake.
+     - logic bench (no flash strobe while the ladder is off, over the whole
+       run, with en low for one period at four phases and a shorter
+       glitch); wake_held bench at every corner (the code held through each
+       sleep and the codes after an en glitch counted by wake_wrong_codes)
+   * - R22
+     - On the first gated falling edge after a wake the output register
+       loaded flash and sign latches that had not strobed since the sleep.
+     - low
+     - The output register loads only when the strobe enable was already
+       high at the edge before, so it holds the last code converted before
+       the sleep until the first new conversion.
+     - logic bench (the first gated fall after a wake loads no code; ready
+       never high with a stale code)
+   * - R27
+     - A model with a static folding transfer and a tracking time constant
+       leaves out the residue of the previous sample and the feedthrough of
+       the input's change during hold, which the fold bench shows (gains of
+       0.949 and 0.785 after samples of their own value, 1.021 and 1.076
+       after a full-scale sample of the other sign, at tt).
+     - medium
+     - The core model carries the folding transfer for each sign, a residue
+       share and a feedthrough for each sign, taken by the characterisation
+       script from cases of the fold_model deck that separate them.
+     - model parameters at tt (recorded run, design notes Section 3); adc
+       and agreement rows (Step 3c)
+
