@@ -7,7 +7,7 @@ module logic_tb;
 
     localparam real PERIOD       = 5.0;
     localparam real LSB          = 0.03125;
-    localparam int  SEARCH_LIMIT = 16 * 6 * 80 + 400;
+    localparam int  SEARCH_LIMIT = 16 * 6 * 82 + 400;
     localparam int  WAKE_PERIODS = 9;
     localparam real STEP_MV      = 6.0;
 

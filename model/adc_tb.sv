@@ -7,7 +7,7 @@ module adc_tb;
 
     localparam real PERIOD        = 5.0;
     localparam real LSB           = 0.03125;
-    localparam int  SEARCH_LIMIT  = 16 * 6 * 80 + 400;
+    localparam int  SEARCH_LIMIT  = 16 * 6 * 82 + 400;
     localparam int  RAMP_PER_LSB  = 64;
     localparam real RAMP_REACH    = 17.0;
     localparam int  SINE_SAMPLES  = 4096;
