@@ -976,9 +976,21 @@ gave every register its own choice of four sources (the first code of a
 level, the next trial's code, the kept code and the port), 1096 kit cells in
 all (``yosys`` with the kit's tt Liberty). Since the search and the port
 never write at once, one write port (index, code, enable) now serves both,
-and the register of the current level follows the code on trial from one
-period after each trial starts, within the settling periods: 790 cells, 147
-of them flip-flops and three latches (build/logic/kisfad_logic.stat).
+and the register of the current level follows the code on trial: 790 cells,
+147 of them flip-flops and three latches (817 and 160 since the evaluation
+stage of the next note).
+
+**The search missed a period at the slow corner.** The first flow run on
+kisfad_logic read a setup slack of -8.22 ns at the slow corner (ss, 1.60 V,
+-40 C) and -0.48 ns at the fast one (``signoff sim signoff/kisfad.toml flow
+--corner tt``): the decision, taken on the falling edge, fed the count, the
+sixth trial's distance comparisons and the write decoder of the trim and miss
+registers in half a period, about 10 ns of logic there, and whole-period
+paths through the same arithmetic missed by up to 5.4 ns. Fix: the decision
+is taken again on the rising edge, the count only adds it, and a trial ends
+with one period that evaluates the count into registers (next code, kept
+code, miss, end of comparator) and one that acts on them, 82 periods a
+trial in place of 80.
 
 **The reset test counted six unknown outputs.** The bench started rst_n at 0,
 so no falling edge reached the asynchronous resets, and the calibration
@@ -999,6 +1011,79 @@ comparator's threshold was interpolated twice per comparator and conversion.
 Fix: the gains are computed once after the parameters are read; the search
 then takes 2.2 s instead of 5.9 s (one die, search alone, on the synthetic
 parameters of tests/cases).
+
+1.7 Logic through the OpenROAD flow
+-----------------------------------
+
+The figures of this section come from ``python3 scripts/flow.py``, which
+runs the stock flow and times the routed database at the slow (ss, 1.60 V,
+-40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate; the
+first two items from the same flow on kisfad_convert alone, before
+kisfad_logic existed.
+
+**The clock-gate latch opened late after the clock tree.** The clock tree
+builder balanced the ungated sinks (the en synchroniser and the gate's latch)
+against the gated registers with four delay buffers, so the latch opened
+1.6 ns after its AND saw the clock, and the gate's setup check missed by
+0.01 ns at the slow corner. With -delay_buffer_derate 0 the four buffers
+stayed. Fix: -no_insertion_delay, which stops the balancing.
+
+**Falling-edge outputs timed to the rising edge.** gray and strobe_enable
+leave falling-edge registers. Counted to the next clk rise they had 1.5 ns,
+against 2.9 ns of gated clock latency, clock-to-Q and output buffer at the
+slow corner (-1.36 ns). Fix: their output delay counts to the next clk fall,
+since both hold for a whole period.
+
+**Routing stopped on pins beside a power stripe.** The detailed router kept
+10 met3 spacing violations between the pins on the right edge and the via
+pads of a met4 VDD stripe that fell on the core edge, 1 um inside the die.
+Fix: a core margin of 4 um; the router then ends with none.
+
+**The calibration clock's root over the fanout limit.** Its tree drove 16
+leaf buffers from the root buffer, against the SDC's limit of 10. Fix:
+buffers at the branch points (a distance of 40 um, 20 um at branches); no
+fanout violation remains, for one more buffer level in the tree.
+
+**Design rule markers that only a second check found.** drt::check_drc on
+the final database flagged five "NS Metal" markers on li1 at buf_4 outputs,
+where the router's last pass had ended with none. The platform's KLayout
+deck (``make drc`` of the flow) found no error, and Magic's full check
+nothing there (its only findings, licon.8a, lie inside the kit's cells). The
+violations figure counts the router's own report.
+
+**OpenSTA stopped in its latch code.** The flow's finish-stage metrics, with
+both corners loaded, ended in an assertion in OpenSTA's reconvergence code
+for latches (signal 6), on every try with one thread and on one of four with
+two. A path search from a named register stops the same way with one corner
+loaded; worst slacks and unfiltered path reports do not. Fix:
+SKIP_REPORT_METRICS = 1, and the script's sessions query no filtered paths.
+In the same sessions the fanout violation count ended in signal 11 unless
+report_check_types had run first, which the script now does.
+
+**Hold short after routing.** With a 0.1 ns hold margin, repaired on
+global-route parasitics, the routed database left the decision register
+0.019 ns short at the slow corner (therm against the calibration clock's
+2.46 ns of latency and the 0.8 ns spread of phi_f). Fix: a 0.2 ns margin;
+hold then reads 0.023 ns at the slow corner and 0.185 ns at the fast one,
+with 0 violations (``signoff sim signoff/kisfad.toml flow --corner tt``).
+
+**Not fixed: the search arithmetic of kisfad_cal is too deep for the
+clock.** The same run reads a setup slack of -8.22 ns at the slow corner and
+-0.47 ns at the fast one (-2.17 ns at tt on the same database). The worst
+path leaves the decision register, on the falling edge of the calibration
+clock, and runs through total = ones + decision, the sixth trial's distance
+comparisons, the final code and the write decoder to the trim and miss
+registers on the rising edge: half a period for about 10 ns of logic at the
+slow corner. Full-period paths through the same arithmetic miss too, at the
+slow corner from ones by 5.37 ns, from code by 3.98 ns, from last_ones by
+3.60 ns and from trial by 3.06 ns, and level into the decision register, a
+half-period path through the therm selector, by 1.21 ns (the run with the
+0.1 ns hold margin). The calibration gate's enable, busy through an OR4
+against a clock gated by itself, misses its gating check by 0.38 ns. The
+flow's repair spends 479 buffers on these paths and takes 15 minutes.
+Register stages in the arithmetic are the next step, the decision copied on
+the rising edge and a comparator's end taken a period after its last count
+from registered counts, and then a new run of the flow.
 
 2. Early measurements
 =====================
@@ -2245,3 +2330,157 @@ table above give a worst flash coverage of 11.2 mV at ss_cold (comparator
 14) and 45.5 mV at ff_hot, against 6.6 and 43.0 mV with the old constants
 (reach less the mid-code error less four sigma, from those runs' printed
 figures).
+
+3. Calibration logic and model
+==============================
+
+3.1 Calibration search
+----------------------
+
+kisfad_cal searches the sign comparator at calibration level 0 and then flash
+comparator k at level k. Each trial sets the code on trial into the current
+comparator's trim register, waits 16 settling periods, counts the
+comparator's ones over 64 conversions, evaluates the count into registers in
+one period and acts on them in the next, so a trial takes 82 periods and a
+whole search at most 16 x 6 x 82 periods (39.4 us). Trials 0 to 4 set bits 4
+to 0 of the code, keeping a bit while the count stays below 32. The sixth
+trial runs for codes up to 30 and measures whichever of c and c + 1 the bit-0
+trial did not; the code whose count lies nearer 32 is kept, and a tie keeps
+c. A search that ends at code 0 with a count of 32 or more, or at code 31
+with a count below 32, is flagged as a miss. The decision is taken from the
+comparator's raw latch output on the falling edge, as the output register
+takes it, and again on the rising edge (the sign from the output code's top
+bit).
+
+The search runs only while awake: a cal_start in sleep is held until the
+wake, and a sleep in a trial restarts that trial, whose settling periods
+cover the wake-up. The calibration clock gate is open only while a search is
+pending or running, or while cal_start or trim_write is high. Ready is a
+finished search, or a write through the trim port, AND a wake counter on the
+gated conversion clock that counts nine gated periods after each wake and
+after the input returns from the calibration levels; the worst wake figure
+is 7.8 periods (crossed corner ss_hot, Section 2.10), and the first gated
+period comes two to three periods after en. The counter has its own clock
+gate, which stops once it has counted.
+
+The following table gives the logic's size from synthesis to the kit's cells
+at tt (build/logic/*.stat, `make logic`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Top
+     - Cells
+     - Flip-flops and latches
+     - Area
+   * - kisfad_convert
+     - 42
+     - 10 and 1
+     - 469 um2
+   * - kisfad_logic (kisfad_convert and kisfad_cal)
+     - 817
+     - 160 and 3
+     - 8055 um2
+
+3.2 Core model
+--------------
+
+model/kisfad_core_model.sv carries, per conversion, the sign decision on the
+sampled input against the sign comparator's threshold at its trim code, the
+folding transfer of that sign at the flash decision instant (piecewise
+linear through the measured points), the residue of the previous flash input
+and the feedthrough of the input's change during hold, and each flash
+comparator's threshold at its trim code with its offset and decision noise
+referred through the folding gain at its threshold. Offsets are drawn from
+N(0, sigma_k) with sigma_k from benches/offset_sigma.tsv, with a fixed seed
+for each of the 16 dies; die 0 is the nominal die. The ladder taps settle
+with a time constant of one period after the ladder switch closes, from the
+wake budget of three periods (architecture, Section 5.4); this is a budget,
+not a measurement.
+
+The parameters at tt (model/parameters_tt.txt) come from ``make
+parameters`` (``signoff sim signoff/records/characterise.toml
+model_parameters --corner tt``, three decks at once, 14.0 minutes of wall
+time and 40.1 CPU-minutes). The following table gives its main figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Positive input
+     - Negative input
+   * - Folding gain, input held, at 1, 2, 4, 8 and 15 LSB
+     - 0.947, 0.913, 0.895, 0.883, 0.871
+     - 0.934, 0.907, 0.892, 0.882, 0.871
+   * - Residue share of the previous flash input
+     - 0.00075
+     - 0.00079
+   * - Feedthrough, flash input per input change in hold
+     - 0.0091
+     - 0.0090
+
+The sampling instant is 1.86 ns and the flash decision 3.66 ns after the clock
+rise, from the fold circuit, which drives the clock generator without the
+clock gate. Decision noise is 0.586 mV rms at the ADC input (an estimate from
+.noise). With the input held the folding gain is 0.87 to 0.95, above the 0.85
+for which the taps are set, so every flash comparator's mid-code threshold
+lies low, by 5.7 mV (comparator 1) to 13.9 mV (comparator 15) at the ADC
+input; the sign comparator's lies at -0.02 mV. The fold run of trim_flash
+reads the gains with the next level's step in hold, 0.853 at 15 LSB against
+0.871 held, and trim_flash refers its thresholds through those gains; this
+stands in signoff/pending (trim-flash-gain-feedthrough), as does a residue
+that depends on the sign of the previous sample, up to 1 mV at the flash
+input at small levels, which the model does not carry
+(model-sign-flip-residue).
+
+3.3 Model figures at tt
+-----------------------
+
+``make model`` runs the calibration RTL on the core model with the
+parameters at tt for the 16 seeded dies; each die is calibrated, read back
+through the trim port, and then converts a slow ramp (64 samples an LSB over
++-17 LSB) and a coherent sine of -0.5 dBFS at 2039/4096 of the sample rate
+over 4096 samples. INL and DNL come from the transition levels of the ramp
+against the ideal grid, SNDR from the FFT of the sine. These figures are not
+rows yet; the adc bench judges them at every corner. The following table
+gives the worst over the dies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst of 16 dies
+   * - INL
+     - 0.180 LSB
+   * - DNL
+     - 0.266 LSB
+   * - SNDR
+     - 30.69 dB
+   * - Searches that missed
+     - 0
+
+The run took 57 s on one core. Its noise draws follow the order of events in
+the simulation, so a change of the logic's timing moves single figures by a
+few hundredths of an LSB: before the evaluation stage of Section 3.1 the same
+run read a DNL of 0.234 LSB and an SNDR of 30.65 dB.
+
+3.4 Logic bench
+---------------
+
+The logic bench (benches/logic_tb.sv, ``signoff sim signoff/kisfad.toml logic
+--corner tt``) runs in Icarus Verilog around the core model. It checks the
+encoder against every thermometer code and each single bubble in both orders;
+the conversion logic alone, code for code, with the first gated fall after a
+wake loading nothing; the synchroniser and the ladder through low glitches of
+en; the search on placed thresholds, noiseless and with noise of a quarter
+step, at a quarter, a half and three quarters of a step from the thresholds,
+and past both ends of the trim; the search on four seeded dies of the
+measured model, each result within its step plus twice the noise of its
+level and every miss beyond reach; cal_start in sleep; a sleep at five points
+of a search; rst_n in a search; the trim port written, read back and ignored
+in a search; the codes held through sleep; and ready, nine gated periods after
+each of three wakes, never high with a stale code. Over the whole run it
+counts flash strobes while the ladder is off and short pulses of the gated
+clock. It made 847 checks with no failure and no unknown output after reset,
+in 41 s. The planted fault tests/faults/sixth_trial_farther.patch fails 32 of
+its checks.

@@ -8,7 +8,10 @@ by the raw sign outputs shares the sampled charge onto a 4-bit flash of fifteen
 StrongARM comparators with built-in thresholds from a resistor ladder and 5-bit
 MOS-capacitor trim. There is no amplifier and no bias circuit: apart from the
 ladder every block draws only dynamic power, and in sleep the ladder is
-switched off so that the converter wakes to valid codes in a few cycles.
+switched off so that the converter wakes to valid codes in a few cycles. A
+calibration search in the logic sets each comparator's trim code at start-up
+and holds it through sleep; a real-number model of the analog core runs that
+search over seeded dies.
 
 ## 1. Block diagram
 
@@ -18,10 +21,11 @@ switched off so that the converter wakes to valid codes in a few cycles.
                    (cap_mim_m3_1) │ raw sign output is low     │ (shorted  │  aux pairs on ladder taps │
                           │       └────────────────────────────┘  in track)   5-bit MOS-cap trim       │
                           └── sign_comp (StrongARM, own 5-bit trim) ── SR ── sign register (phi_f) ────┤
- refp,refn ── ladder (res_high_po, sleep switch on en, decoupled taps) ── aux gates                    │
+ refp,refn ── ladder (res_high_po, sleep switch, decoupled taps) ── aux gates                         │
  clk ── clock gate (vddd) ── clkgen (delay line) ── track, phi_s, phi_f                                │
- kisfad_convert (vddd): en synchroniser, clock gate, Gray encoder, output register ◄───────────────────┘
-        ── gray[4:0]
+ kisfad_convert (vddd): en synchroniser, clock gate, Gray encoder, output register ◄───────────────────┤
+ kisfad_cal (vddd): search, 16 x 5 trim registers and port, cal_sel, ready ◄───────────────────────────┘
+        ── gray[4:0], ready, cal_sel[3:0], trim_q[4:0]
 ```
 
 ## 2. Results
@@ -89,12 +93,16 @@ with the EDA tools and the sky130A kit under `$PDK_ROOT`):
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the netlists and the conversion logic, then runs the convert bench at tt and prints its figures |
+| `make sim` | builds the netlists and the logic, then runs the convert bench at tt and prints its figures |
 | `make layout` | draws the folding stage with Magic (build/layout/fold_stage.gds) and writes its LVS schematic |
+| `make model` | runs the calibration RTL on the core model with the parameters at tt over 16 seeded dies and prints INL, DNL, SNDR and the searches that missed |
+| `make logic-bench` | runs the self-checking logic bench and reset test in Icarus Verilog |
+| `make flow` | takes the logic through the stock OpenROAD flow and times it at the slow and fast corners |
+| `make parameters` | measures the core model's parameters at tt on transistors and writes model/parameters_tt.txt (recorded run) |
 | `make sigma` | runs the offset bench over 50 seeded samples at tt and writes the sigma constants, benches/offset_sigma.tsv |
 | `make thresholds` | finds every comparator's mid-code threshold through the analog core at tt (recorded run) |
 | `make crossed` | runs the shortest bench of each block at the crossed corners of signoff/records/characterise.toml |
-| `bash .ci/run` | installs the packages, builds everything, runs the unit tests and the encoder test, then `signoff run` on each configuration in signoff/ |
+| `bash .ci/run` | installs the packages, builds everything, runs the unit tests, then `signoff run` on each configuration in signoff/ |
 
 The project needs `signoff`, the sign-off command installed with the machine
 image, and judges nothing on its own: only the last line `SIGNOFF PASS` of
@@ -112,9 +120,11 @@ The repository holds sources only; everything under build/ is made by make.
 |---|---|
 | cells/ | leaf cells as xschem schematics and symbols |
 | spice/ | the levels above them, hand-written SPICE |
-| rtl/ | conversion logic, SystemVerilog |
+| rtl/ | conversion and calibration logic, SystemVerilog |
+| model/ | real-number model of the analog core, its parameters at tt (generated) and the bench of `make model` |
+| flow/ | settings and constraints of the OpenROAD flow of the logic |
 | benches/ | ngspice decks of the sign-off benches and their post scripts |
 | scripts/ | cell netlister, synthesis, kit-cell netlist writer, measurements, the folding stage's Magic layout script and its picture |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurements and writers, the encoder bench, planted faults |
+| tests/ | unit tests of the measurements, writers and the model's parameter reader, planted faults |
 | doc/ | design notes, the design review table and a picture of the folding stage layout |
