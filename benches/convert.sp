@@ -2,10 +2,10 @@
 * ==============================================================================
 * convert.sp  whole-converter ramp and sine, code for code
 * ==============================================================================
-.include $ROOT/spice/kisfad.spice
+.include $ROOT/spice/kisfad_ip.spice
 .include $ROOT/spice/kisfad_core.spice
 .include $ROOT/spice/flash.spice
-.include $ROOT/build/logic/kisfad_convert.spice
+.include $ROOT/build/logic/kisfad_logic.spice
 .include $ROOT/benches/reference.spice
 
 .param period    = 5n
@@ -120,12 +120,13 @@ rcal_n  common_n caln 50
 * ------------------------------------------------------------------------------
 * Converter, trim at mid-code
 * ------------------------------------------------------------------------------
-xdut inp inn calp caln refp refn clk en rst_n
-+ 0 0 0 0 vddd
-+ 0 0 0 0 vddd 0 0 0 0 vddd 0 0 0 0 vddd 0 0 0 0 vddd 0 0 0 0 vddd 0 0 0 0
-+ vddd 0 0 0 0 vddd 0 0 0 0 vddd 0 0 0 0 vddd 0 0 0 0 vddd 0 0 0 0 vddd 0 0 0
-+ 0 vddd 0 0 0 0 vddd 0 0 0 0 vddd 0 0 0 0 vddd
-+ gray0 gray1 gray2 gray3 gray4 vdda vddd 0 kisfad
+* rst_n sets every trim register to mid-code. cal_start, trim_write and the
+* trim port stay low, so the search stays idle with its clock stopped.
+xdut inp inn calp caln refp refn clk en rst_n 0
++ 0 0 0 0
++ 0 0 0 0 0 0
++ gray0 gray1 gray2 gray3 gray4 ready cal_sel0 cal_sel1 cal_sel2 cal_sel3
++ trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_miss vdda vddd 0 kisfad_ip
 
 * ------------------------------------------------------------------------------
 * Run

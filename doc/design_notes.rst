@@ -1015,11 +1015,12 @@ parameters of tests/cases).
 1.7 Logic through the OpenROAD flow
 -----------------------------------
 
-The figures of this section come from ``python3 scripts/flow.py``, which
-runs the stock flow and times the routed database at the slow (ss, 1.60 V,
--40 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate; the
-first two items from the same flow on kisfad_convert alone, before
-kisfad_logic existed.
+The figures of this section come from ``python3 scripts/flow.py`` (through
+``signoff sim signoff/kisfad.toml flow --corner tt`` where named), which runs
+the stock flow and times the routed database at the slow (ss, 1.60 V, -40 C)
+and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate. The first two
+items came from the same flow on kisfad_convert alone, before kisfad_logic
+existed.
 
 **The clock-gate latch opened late after the clock tree.** The clock tree
 builder balanced the ungated sinks (the en synchroniser and the gate's latch)
@@ -1054,36 +1055,38 @@ violations figure counts the router's own report.
 **OpenSTA stopped in its latch code.** The flow's finish-stage metrics, with
 both corners loaded, ended in an assertion in OpenSTA's reconvergence code
 for latches (signal 6), on every try with one thread and on one of four with
-two. A path search from a named register stops the same way with one corner
+two. A path search from named registers stops the same way with one corner
 loaded; worst slacks and unfiltered path reports do not. Fix:
 SKIP_REPORT_METRICS = 1, and the script's sessions query no filtered paths.
 In the same sessions the fanout violation count ended in signal 11 unless
 report_check_types had run first, which the script now does.
 
-**Hold short after routing.** With a 0.1 ns hold margin, repaired on
-global-route parasitics, the routed database left the decision register
-0.019 ns short at the slow corner (therm against the calibration clock's
-2.46 ns of latency and the 0.8 ns spread of phi_f). Fix: a 0.2 ns margin;
-hold then reads 0.023 ns at the slow corner and 0.185 ns at the fast one,
-with 0 violations (``signoff sim signoff/kisfad.toml flow --corner tt``).
+**Hold short after routing.** Hold is repaired on global-route parasitics.
+With a 0.1 ns margin the routed database left the decision register
+0.019 ns short at the slow corner, therm against the calibration clock's
+2.46 ns of latency and the 0.8 ns spread of phi_f (``signoff sim``, first
+run on kisfad_logic). Fix: a 0.2 ns margin; hold then read 0.023 ns.
 
-**Not fixed: the search arithmetic of kisfad_cal is too deep for the
-clock.** The same run reads a setup slack of -8.22 ns at the slow corner and
--0.47 ns at the fast one (-2.17 ns at tt on the same database). The worst
-path leaves the decision register, on the falling edge of the calibration
-clock, and runs through total = ones + decision, the sixth trial's distance
-comparisons, the final code and the write decoder to the trim and miss
-registers on the rising edge: half a period for about 10 ns of logic at the
-slow corner. Full-period paths through the same arithmetic miss too, at the
-slow corner from ones by 5.37 ns, from code by 3.98 ns, from last_ones by
-3.60 ns and from trial by 3.06 ns, and level into the decision register, a
-half-period path through the therm selector, by 1.21 ns (the run with the
-0.1 ns hold margin). The calibration gate's enable, busy through an OR4
-against a clock gated by itself, misses its gating check by 0.38 ns. The
-flow's repair spends 479 buffers on these paths and takes 15 minutes.
-Register stages in the arithmetic are the next step, the decision copied on
-the rising edge and a comparator's end taken a period after its last count
-from registered counts, and then a new run of the flow.
+**Slew over the limit after routing.** After the search's evaluation stage
+(Section 1.6) six pins read 1.52 ns of slew at the slow corner against the
+library's 1.5 ns, repaired on estimated parasitics. Fix: 20 % slew and
+capacitance margins in the repair; none remains.
+
+**Not fixed: setup at the slow corner.** With the evaluation stage of
+Section 1.6, ``signoff sim`` reads 0 violations, a hold slack of 0.081 ns
+(at the fast corner) and a setup slack of -2.32 ns at the slow corner, where
+136 endpoints miss, and 0.187 ns at the fast one. The read-back outputs
+trim_q and trim_miss miss by up to 2.32 ns: the trim registers' clock
+arrives 2.3 ns late through the calibration gate and its tree, and two mux4
+levels follow, against the 20 % output delay. The evaluation period misses
+by up to 1.90 ns, from ones through the distance comparisons into
+kept_miss (about 5.8 ns of logic in a 5 ns period), and the paths into
+kept_code, misses, level and the trim registers by 1.1 to 1.7 ns; cal,
+cal_sel and ready miss as outputs, and the calibration gate's enable, busy
+through an OR4 into a latch clocked ahead of busy's own register, misses its
+gating check by 0.34 ns. The flow's repair spends about 480 buffers on these
+paths, and the run takes 14.7 minutes (21 CPU-minutes), against 2 to 3 for
+kisfad_convert alone.
 
 2. Early measurements
 =====================

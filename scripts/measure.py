@@ -164,27 +164,45 @@ def wake_cycles(enable_time, update_times, codes, reference, period):
     return (update_times[first] - enable_time) / period
 
 
-def wrong_wake_codes(rises, falls, update_times, codes, correct):
-    """Codes after each enable rise, up to the next enable fall, that are
-    neither the code held through the sleep before it nor the correct one."""
+def wrong_held_codes(falls, rises, update_times, codes, correct, glitch):
+    """Codes read with the input held that are neither the correct code nor
+    one the circuit may keep. Through a low of en and up to the next fall,
+    that is the code read before en fell; after a sleep it is the code held
+    through the sleep instead. A low shorter than glitch is a glitch."""
     codes = np.asarray(codes)
     update_times = np.asarray(update_times, dtype=float)
-    rises = np.asarray(rises, dtype=float)
     falls = np.asarray(falls, dtype=float)
+    rises = np.asarray(rises, dtype=float)
     if codes.size == 0 or codes.shape != update_times.shape:
         raise MeasureError("codes and update times differ in number or are empty")
-    if rises.size == 0:
-        raise MeasureError("enable never rises")
-    wrong = 0
-    for rise in rises:
-        before = np.nonzero(update_times < rise)[0]
+    if falls.size == 0:
+        raise MeasureError("enable never falls")
+
+    def last_before(instant):
+        before = np.nonzero(update_times < instant)[0]
         if before.size == 0:
-            raise MeasureError("no code is held before enable rises")
-        held = codes[before[-1]]
-        later = falls[falls > rise]
-        end = later[0] if later.size else np.inf
-        window = codes[(update_times > rise) & (update_times < end)]
-        if window.size == 0:
+            raise MeasureError("no code is read before enable falls")
+        return codes[before[-1]]
+
+    def count(low, high, allowed):
+        window = codes[(update_times > low) & (update_times < high)]
+        return int(np.count_nonzero(~np.isin(window, allowed)))
+
+    wrong = 0
+    for index, fall in enumerate(falls):
+        later = rises[rises > fall]
+        if later.size == 0:
+            raise MeasureError("enable stays low at the end of the record")
+        rise = later[0]
+        end = falls[index + 1] if index + 1 < falls.size else np.inf
+        if end < rise:
+            raise MeasureError("enable falls twice without rising")
+        if not np.any((update_times > rise) & (update_times < end)):
             raise MeasureError("no code is read between enable rising and falling")
-        wrong += int(np.count_nonzero((window != held) & (window != correct)))
+        before = last_before(fall)
+        if rise - fall < glitch:
+            wrong += count(fall, end, [before, correct])
+        else:
+            wrong += count(fall, rise, [before, correct])
+            wrong += count(rise, end, [last_before(rise), correct])
     return wrong

@@ -116,7 +116,8 @@ LEVELS = [16, 24, 30]
 STARTS = [20.5e-9, 22e-9, 23.5e-9]
 
 
-HELD_EDGES = [3e-9, 45e-9, 85.5e-9, 120.5e-9, 161.7e-9, 196.7e-9, 238e-9, 273e-9, 314.2e-9]
+HELD_EDGES = [3e-9, 45e-9, 85.5e-9, 120.5e-9, 161.7e-9, 196.7e-9, 238e-9, 273e-9, 314.2e-9,
+              346.5e-9, 351.5e-9, 377.6e-9, 379.4e-9]
 
 
 def enable_wave(time, edges):
@@ -125,23 +126,29 @@ def enable_wave(time, edges):
 
 
 def wake_record(path, enable, codes_at, stop=95e-9, edges=None):
-    """Gray updated at each clock fall to codes_at(fall time)."""
+    """Gray updated at each clock fall to codes_at(fall time); the gated
+    clock keeps a period whose rise saw en high 7 ns before it."""
     time = np.arange(0, stop, 20e-12)
     falls = np.arange(2.5e-9, stop, PERIOD) + 0.05e-9
     bits = gray_bits(time, falls, [codes_at(fall) for fall in falls])
+    edges = edges or [enable]
+    rise = np.floor((time - 0.05e-9) / PERIOD) * PERIOD + 0.05e-9
+    awake = enable_wave(rise - 7e-9, edges)
     columns = {"time": time, "v(clk)": clock(time),
-               "v(en)": enable_wave(time, edges or [enable])}
+               "v(xdut.clk_gated)": np.where(awake > 0, clock(time), 0.0),
+               "v(en)": enable_wave(time, edges)}
     for bit, wave in enumerate(bits):
         columns[f"v(gray{bit})"] = wave
     write_table(path, columns)
 
 
-def held_record(folder, strays=()):
-    """Code 22 from 30 ns on, with a stray code 25 at each given fall index."""
+def held_record(folder, strays=(), edges=HELD_EDGES):
+    """Code 22 from 30 ns on; strays maps a clock fall index to its code."""
+    strays = dict.fromkeys(strays, 25) if not isinstance(strays, dict) else strays
     def held(fall):
         index = int(round((fall - 2.55e-9) / PERIOD))
-        return 25 if index in strays else 22 if fall > 30e-9 else 0
-    wake_record(folder / "wake-held.dat", None, held, stop=350e-9, edges=HELD_EDGES)
+        return strays.get(index, 22 if fall > 30e-9 else 0)
+    wake_record(folder / "wake-held.dat", None, held, stop=390e-9, edges=edges)
 
 
 def wake_records(folder, lags, strays=()):
@@ -180,12 +187,35 @@ def test_wake_missing_case_fails(tmp_path):
     assert run_post("wake_post.py", tmp_path, "cases").returncode != 0
 
 
-def test_wake_counts_wrong_codes_after_wakes(tmp_path):
-    # falls 17 and 48 follow the wakes at 85.5 and 238 ns; 12 lies in sleep
-    wake_records(tmp_path, [4.0, 4.0, 4.0], strays=(12, 17, 48))
+# Clock fall k lies at 2.55 + 5k ns, and the gated clock follows en about
+# 7 ns late: fall 9 is the entry of the first sleep, 21 and 52 follow the
+# wakes at 85.5 and 238 ns, 70 lies in the one-period low at 346.5 ns and 72
+# after it (fall 71 is not gated), 76 follows the short glitch at 377.6 ns.
+def test_wake_held_counts_strays_in_sleep_after_wakes_and_glitches(tmp_path):
+    wake_records(tmp_path, [4.0, 4.0, 4.0], strays=(9, 21, 52, 70, 76))
     result = run_post("wake_post.py", tmp_path, "held")
     assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["wrong_codes"] == 5
+
+
+def test_wake_held_ignores_strays_the_gated_clock_never_loads(tmp_path):
+    # falls 12 and 17 lie in the first sleep with the gated clock stopped
+    wake_records(tmp_path, [4.0, 4.0, 4.0], strays=(12, 17))
+    assert figures(run_post("wake_post.py", tmp_path, "held").stdout)["wrong_codes"] == 0
+
+
+def test_wake_held_counts_code_held_through_sleep_in_sleep_only(tmp_path):
+    # 31 from the sleep entry (two gated falls) until after the wake
+    wake_records(tmp_path, [4.0, 4.0, 4.0], strays=dict.fromkeys(range(9, 20), 31))
+    result = run_post("wake_post.py", tmp_path, "held")
     assert figures(result.stdout)["wrong_codes"] == 2
+    assert "while low [31, 31], after [31, 22" in result.stdout
+
+
+def test_wake_held_counts_code_kept_after_a_glitch(tmp_path):
+    # after a glitch only the code before it may stay, not one it left
+    wake_records(tmp_path, [4.0, 4.0, 4.0], strays={70: 25, 71: 25, 72: 25, 73: 25})
+    assert figures(run_post("wake_post.py", tmp_path, "held").stdout)["wrong_codes"] == 3
 
 
 def test_wake_held_input_without_strays(tmp_path):
@@ -193,11 +223,28 @@ def test_wake_held_input_without_strays(tmp_path):
     assert figures(run_post("wake_post.py", tmp_path, "held").stdout)["wrong_codes"] == 0
 
 
+def test_wake_held_without_glitches_fails(tmp_path):
+    wake_records(tmp_path, [4.0, 4.0, 4.0])
+    held_record(tmp_path, edges=HELD_EDGES[:-4])
+    assert run_post("wake_post.py", tmp_path, "held").returncode != 0
+
+
+def test_wake_held_without_gated_clock_fails(tmp_path):
+    wake_records(tmp_path, [4.0, 4.0, 4.0])
+    path = tmp_path / "wake-held.dat"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    column = header.index("v(xdut.clk_gated)")
+    kept = [" ".join(field for index, field in enumerate(line.split()) if index != column)
+            for line in lines]
+    path.write_text("\n".join(kept) + "\n")
+    assert run_post("wake_post.py", tmp_path, "held").returncode != 0
+
+
 def test_wake_missing_held_record_fails(tmp_path):
     wake_records(tmp_path, [4.0, 4.0, 4.0])
     (tmp_path / "wake-held.dat").unlink()
     assert run_post("wake_post.py", tmp_path, "held").returncode != 0
-
 
 
 def test_wake_without_mode_fails(tmp_path):

@@ -183,33 +183,58 @@ def test_wake_with_unchanged_input_fails():
         measure.wake_cycles(10e-9, updates, [20, 20, 20, 20], 20, 5e-9)
 
 
-def test_wrong_wake_codes_counts_strays_in_each_window():
-    updates = 2.5e-9 + 5e-9 * np.arange(20)
-    codes = [22] * 6 + [22, 25, 17, 22] + [22] * 4 + [22, 26, 22] + [22] * 3
-    rises = [30e-9, 70e-9]
-    falls = [50e-9, 90e-9]
-    assert measure.wrong_wake_codes(rises, falls, updates, codes, 22) == 3
+# sleep from 20 to 50 ns, glitch from 90 to 95 ns, correct code 22
+HELD_UPDATES = 1e-9 * np.array([2.5, 7.5, 12.5, 17.5, 22.5, 57.5, 62.5, 67.5, 72.5, 77.5,
+                                82.5, 87.5, 92.5, 97.5, 102.5, 107.5])
 
 
-def test_wrong_wake_codes_accepts_held_and_correct_codes():
-    updates = 2.5e-9 + 5e-9 * np.arange(10)
-    codes = [9, 9, 9, 9, 9, 9, 22, 22, 22, 22]
-    assert measure.wrong_wake_codes([20e-9], [], updates, codes, 22) == 0
+def held_codes(falls=(20e-9, 90e-9), rises=(50e-9, 95e-9), **changes):
+    codes = np.full(HELD_UPDATES.size, 22)
+    for index, code in changes.items():
+        codes[int(index[1:])] = code
+    return measure.wrong_held_codes(falls, rises, HELD_UPDATES, codes, 22, 10e-9)
 
 
-def test_wrong_wake_codes_ignores_codes_in_sleep():
-    updates = 2.5e-9 + 5e-9 * np.arange(10)
-    codes = [22, 22, 22, 22, 30, 30, 22, 22, 22, 22]
-    assert measure.wrong_wake_codes([5e-9, 31e-9], [20e-9], updates, codes, 22) == 0
+def test_wrong_held_codes_counts_each_window():
+    # 31 registered in sleep and held, 23 after the wake, 25 after the glitch
+    assert held_codes(u4=31, u5=31, u6=23, u12=25) == 3
 
 
-def test_wrong_wake_codes_without_rise_fails():
-    updates = 2.5e-9 + 5e-9 * np.arange(4)
+def test_wrong_held_codes_keeps_code_after_sleep_not_after_glitch():
+    assert held_codes(u4=31, u5=31) == 1
+    assert held_codes(u12=25, u13=25) == 2
+
+
+def test_wrong_held_codes_in_either_order():
+    # the glitch first, from 10 to 15 ns, then a sleep from 70 to 100 ns
+    codes = dict(u2=25, u3=25, u15=26)
+    assert held_codes(falls=(10e-9, 70e-9), rises=(15e-9, 100e-9), **codes) == 3
+
+
+def test_wrong_held_codes_accepts_code_before_the_low():
+    assert held_codes(u3=21, u4=21, u5=21) == 0
+
+
+def test_wrong_held_codes_without_fall_fails():
     with pytest.raises(measure.MeasureError):
-        measure.wrong_wake_codes([], [], updates, [22] * 4, 22)
+        held_codes(falls=(), rises=(50e-9,))
 
 
-def test_wrong_wake_codes_without_held_code_fails():
-    updates = 2.5e-9 + 5e-9 * np.arange(4)
+def test_wrong_held_codes_low_at_the_end_fails():
     with pytest.raises(measure.MeasureError):
-        measure.wrong_wake_codes([1e-9], [], updates, [22] * 4, 22)
+        held_codes(falls=(20e-9, 90e-9), rises=(50e-9,))
+
+
+def test_wrong_held_codes_without_code_before_fails():
+    with pytest.raises(measure.MeasureError):
+        held_codes(falls=(1e-9, 90e-9), rises=(50e-9, 95e-9))
+
+
+def test_wrong_held_codes_without_code_after_rise_fails():
+    with pytest.raises(measure.MeasureError):
+        held_codes(falls=(20e-9, 90e-9), rises=(50e-9, 110e-9))
+
+
+def test_wrong_held_codes_unequal_lengths_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_held_codes([20e-9], [50e-9], HELD_UPDATES, [22] * 3, 22, 10e-9)
