@@ -2487,3 +2487,98 @@ counts flash strobes while the ladder is off and short pulses of the gated
 clock. It made 847 checks with no failure and no unknown output after reset,
 in 41 s. The planted fault tests/faults/sixth_trial_farther.patch fails 32 of
 its checks.
+
+3.5 Whole-circuit decks with the new logic
+------------------------------------------
+
+The convert deck holds the IP top (spice/kisfad_ip.spice): the analog core
+with the whole synthesised logic, rst_n setting every trim register to
+mid-code and the search idle with its clock stopped. The following table
+compares it with the deck on the conversion logic alone (``signoff sim
+signoff/kisfad.toml convert --corner tt``, with the 790-cell logic before the
+evaluation stage of Section 3.1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Conversion logic alone
+     - Whole logic
+   * - code_error_lsb (ramp and sine)
+     - 1
+     - 1
+   * - power_mw
+     - 2.0926
+     - 2.1021
+   * - Power from vddd
+     - 0.0908 mW
+     - 0.0990 mW
+   * - CPU time
+     - 14.0 min
+     - 80.6 min
+   * - Peak memory
+     - 1.46 GB
+     - 6.4 GB
+
+The idle calibration logic costs about 9.5 uW, 8.2 uW of it from vddd,
+within the 0.02 mW of the power budget. The deck is 5.8 times slower a
+time point, since the logic's 8,678 transistors (8,150 of them in kisfad_cal,
+4,234 in its flip-flops) are evaluated at every step against the core's
+1,742 devices; parsing takes 217 s and the operating point 24 s, with
+dynamic gmin stepping. ``.options bypass=1`` took 240 s against 309 s on a
+40 ns slice and was not adopted, and a .nodeset on the flash latches made
+the operating point slower (58 s).
+
+The held-input wake run has two more cases after its four sleeps: en low for
+one period, across a clock rise and 1 to 2.5 ns ahead of a flash strobe, and
+a 1.8 ns glitch that the synchroniser misses. Its count now takes the codes on
+every fall of the gated clock: while asleep only the last code and the
+correct one are allowed, after a wake the code held through it and the
+correct one, and after a glitch the code before it and the correct one. A
+scratch copy with ladder_on set back to en AND rst_n reads 10 wrong codes at
+tt (24 registered at three sleep entries, 24 after the one-period low and 23
+after the glitch). The following table gives the run at each corner
+(``signoff sim signoff/kisfad.toml wake_held --corner CORNER``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wake_wrong_codes
+     - Code held through each sleep
+     - CPU time
+   * - tt
+     - 0
+     - 22
+     - 9.0 min
+   * - ss_cold
+     - 0
+     - 22
+     - 9.5 min
+   * - ff_hot
+     - 5
+     - 22
+     - 10.2 min
+
+At ff_hot the first conversion after each of the four wakes, and after the
+one-period low, reads 23 once; counted after the wakes alone that is the 4 of
+step 2. Scratch runs with more nodes saved show comparator 8 firing 1 to 2 ns
+late on the first strobe after each clock stop while comparator 7 stays low,
+with fp - fn within 0.7 mV and tap 7 within 0.4 mV of their steady values.
+The row stays in signoff/pending. The wake bench reads 4.4 cycles at tt.
+
+3.6 CI time
+-----------
+
+``bash .ci/run`` in a fresh clone of commit 369e217 with an empty HOME, on 8
+cores, took 91.8 minutes of wall time and 371 CPU-minutes (22,042 s user and
+205 s system, from /usr/bin/time) and ended SIGNOFF OPEN with exit 0;
+signoff/fold.toml ended SIGNOFF PASS. The specification check of
+signoff/kisfad.toml took 86 minutes (5168 s), set by the convert deck at tt,
+and the two planted faults of that configuration 4.2 minutes. The first try
+of the same run, with the trim searches at four decks each, started about 20
+single-thread decks on the 8 cores, and the convert deck had 3.6 CPU-minutes
+after 12 minutes; it was stopped, and the searches now run one deck at a
+time in the whole run (flash_jobs and sign_jobs of signoff/kisfad.toml), so
+that the convert deck keeps a core. The CI time stands in signoff/pending
+(ci-time).

@@ -33,15 +33,16 @@ search over seeded dies.
 The following table gives each row of the specification at the corner where
 it is worst of tt, ss_cold (ss, 1.7 V, -20 C) and ff_hot (ff, 1.9 V, 85 C),
 from the CI run of `bash .ci/run` (`signoff run signoff/kisfad.toml`) in a
-fresh clone at commit e17bc2f, unless another run is named. The folding stage
+fresh clone at commit 369e217, unless another run is named. The folding stage
 is simulated from its extracted layout (capacitance only, `parasitics = "c"`);
 every other block from its schematic netlist, with junction areas and
-estimated wire loads between blocks.
+estimated wire loads between blocks. The convert deck holds the whole
+synthesised logic, the calibration search included, reset and idle.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
 | function_typical: untrimmed 64-step ramp and near-Nyquist sine, largest code error | at most 1 LSB | 1 LSB | tt (only) | met at its limit |
-| power at 200 MS/s, input near Nyquist | at most 3 mW | 2.09 mW | tt (only) | met |
+| power at 200 MS/s, input near Nyquist | at most 3 mW | 2.102 mW | tt (only) | met |
 | fold_gain: gain at the innermost threshold, loaded by the flash | at least 0.7 | 0.785 | tt | met; the plan's budget of 0.75 is met at every locked and crossed corner |
 | sign_trim_range | at least 60 mV | 67.2 mV | ss_cold | met |
 | sign_trim_step | at most 8 mV | 7.44 mV | ff_hot | met |
@@ -51,40 +52,44 @@ estimated wire loads between blocks.
 | sleep_current: vdda plus refp, asleep | at most 5 uA | 1.10 uA | ff_hot | met |
 | noise (stretch), estimate from .noise | at most 4 mV | 0.84 mV | ff_hot | met |
 | offset_sigma (stretch), outer flash comparator, 20 samples | reported | 9.4 mV | tt | measured |
-| inl, dnl, sndr, function, agreement (model and adc bench) | | | | not built, pending |
-| logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | | | not built, pending |
+| logic_bench: failures of the self-checking logic bench (847 checks) | 0 | 0 | no corner | met |
+| logic_reset: output bits unknown after reset | 0 | 0 | no corner | met |
+| flow_violations | 0 | 0 | no corner | met |
+| flow_setup: worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | -2.32 ns | slow (ss, 1.60 V, -40 C) | missed, pending |
+| flow_hold | at least 0 ns | 0.081 ns | fast | met |
+| inl, dnl, sndr (adc bench), function, agreement (ramp bench) | | | | not built, pending; `make model` at tt reads 0.18 LSB, 0.27 LSB and 30.7 dB |
 
 The project's own rows, from the same run, are listed below.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
 | track_settling: full-scale step at the end of track | at most 7.8 mV | 4.83 mV | tt (6.44 mV at the crossed corner ss_hot, design notes Section 2.10) |
-| wake_wrong_codes: codes after a wake that are neither held nor correct | 0 | 4 (missed, pending: the first code after each wake is one high) | ff_hot (0 elsewhere) |
+| wake_wrong_codes: codes through four sleeps and two lows of en that are neither held nor correct | 0 | 5 (missed, pending: the first conversion after each clock stop is one high) | ff_hot (0 elsewhere) |
 | common_mode_shift: outer threshold for a 10 mV shift | at most 0.5 LSB | 0.36 LSB | ss_cold |
 | sign_trim_min_step | above 0 | 3.94 mV | ss_cold |
 | flash_trim_min_step | above 0 | 2.85 mV | ss_cold |
 | sign_trim_coverage | at least 5 mV | 41.7 mV | ss_cold |
 | flash_trim_coverage | at least 5 mV | 11.4 mV | ss_cold |
 | offset_sigma_0 to offset_sigma_15: each 20-sample sigma against 1.26 times its 50-sample constant | per comparator | all met, closest the sign comparator at 8.53 mV against 9.7 mV | tt |
-| sign_decision on the extracted stage (signoff/fold.toml) | at most 0.4 ns | 0.352 ns | ss_cold |
+| sign_decision on the extracted stage (signoff/fold.toml) | at most 0.4 ns | met, SIGNOFF PASS | ss_cold |
 
-That run took 43.2 minutes on 8 cores (271 CPU-minutes), against the 30 of
-the plan, and ended SIGNOFF FAIL on wake_wrong_codes alone (4 codes at
-ff_hot), which was then put on the pending list with the CI time. Two
-planted faults run in CI. The crossed chopper pair
-gated from the same sign output as the straight one
-(tests/faults/chopper_one_sign.patch, in the schematic and the layout
-script) makes fold.gain_inner negative, and the crossed chopper nfets gated
-from the straight signal in the layout script
-(tests/faults/crossed_gate_from_straight.patch) fail LVS. The sampling
+That run took 91.8 minutes on 8 cores (371 CPU-minutes), against the 30 of
+the plan, and ended SIGNOFF OPEN with every open row in signoff/pending: the
+convert deck alone took about 85 minutes of it, since the idle calibration
+logic is evaluated at every time step (design notes, Section 3.5). Three
+planted faults run in CI. The crossed chopper pair gated from the same sign
+output as the straight one (tests/faults/chopper_one_sign.patch, in the
+schematic and the layout script) makes fold.gain_inner negative, the crossed
+chopper nfets gated from the straight signal in the layout script
+(tests/faults/crossed_gate_from_straight.patch) fail LVS, and a sixth
+calibration trial that keeps the farther code
+(tests/faults/sixth_trial_farther.patch) fails the logic bench. The sampling
 switches are low-Vt transmission gates with half-size dummies in antiphase
 (KISFAD design notes, Section 1.2), every flash comparator has kickback
 neutralisation (Section 1.1), and the sign comparator equalises its
-integration nodes in reset, without which it remembered its last decision
-(Section 1.5). The crossed corners of the specification's ranges are
-recorded in the design notes (Section 2.10, `make crossed`), and the whole
-converter at ss_cold and ff_hot in Section 2.8. Every open item stands with
-its reason in signoff/pending.
+integration nodes in reset (Section 1.5). The calibration logic and the core
+model are described in Section 3 of the design notes. Every open item stands
+with its reason in signoff/pending.
 
 ## 3. Use
 
