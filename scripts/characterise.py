@@ -83,7 +83,7 @@ def residue_share(lead, held, full, residue):
     decision: held follows lead and residue follows full, both samples of
     one value."""
     if not full - lead > 0.1:
-        raise TrimError("full-scale reading %.1f mV too near the lead reading %.1f mV"
+        raise TrimError("full-scale reading %.1f mV too near the reading of the first period, %.1f mV"
                         % (1000 * full, 1000 * lead))
     return (residue - held) / (full - lead)
 
