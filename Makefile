@@ -42,12 +42,13 @@ CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd
 
 logic: $(patsubst %,build/logic/%.spice,$(LOGIC_TOPS))
 
-# one Yosys run writes both netlists
-build/logic/kisfad_convert.json build/logic/kisfad_logic.json &: $(LOGIC_RTL) scripts/synth.tcl
+# One Yosys run maps the whole logic, with kisfad_convert as a module of its
+# own; each subcircuit is written from that one netlist.
+build/logic/kisfad_logic.json: $(LOGIC_RTL) scripts/synth.tcl
 	mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth.tcl
 
-build/logic/%.spice: build/logic/%.json scripts/netlist_to_spice.py $(VENV)/done
+build/logic/%.spice: build/logic/kisfad_logic.json scripts/netlist_to_spice.py $(VENV)/done
 	python3 scripts/netlist_to_spice.py $< --library $(CELL_SPICE) --top $* -o $@
 
 # the logic bench and reset test on the core model, as signoff runs them

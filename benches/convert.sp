@@ -5,6 +5,7 @@
 .include $ROOT/spice/kisfad_ip.spice
 .include $ROOT/spice/kisfad_core.spice
 .include $ROOT/spice/flash.spice
+.include $ROOT/build/logic/kisfad_convert.spice
 .include $ROOT/build/logic/kisfad_logic.spice
 .include $ROOT/benches/reference.spice
 

@@ -367,6 +367,42 @@ the ideal quantiser was fed a value about 30 mV off. Fix: the held value is
 read 0.25 ns after the track edge, once the switch is open and before the
 chopper shares, and the aperture search spans -400 to +400 ps.
 
+**Codes half updated at ss_cold.** Levels that jump between samples were
+converted wrongly at ss_cold: the shuffled deck (64 levels a quarter LSB
+from a threshold in seeded order, each set 0.1 ns after a clock rise) on the
+IP top with the whole logic read up to 3 LSB of error at ss_cold (31 read as
+28, 8 as 11, 0 as 2; a scratch copy of the deck on kisfad_ip at commit
+9bbf5aa, 27 CPU-minutes), where a held input and the same levels at tt
+convert within 1 LSB. In the whole circuit phi_f rises 1.74 ns after the clk
+pin falls at ss_cold, and the gated fall that loads the output register
+comes 3.50 ns after phi_f. A decision a quarter LSB from its threshold set
+the flash latch output q up to 2.57 ns after phi_f; 0.9 ns of that was the
+output buffer and the SR latch, 0.42 um hvt devices with two pull-ups in
+series driving q into the logic. The whole logic, flattened into one
+mapping, then took the encoder through two XNORs and two mux2 levels (2.4 ns
+at the flow's slow library), so the gray inputs were still moving at the
+edge. The conversion logic mapped alone settled them 0.1 ns before it, which
+is why the whole-circuit decks on kisfad_convert saw no error. Fix: the
+flash latch's output buffer pull-ups are 1 um pfet_01v8 at L = 0.18 um and
+its latch pull-ups 1.5 um at L = 0.18 um (1.3 nA/um of leakage at ff_hot,
+Section 2.5), with 0.65 um pull-downs; the synthesis leaves out the kit's
+lpflow cells and the three- and four-input OR and NOR (an or3_1 took 0.9 ns
+of the encoder's 2.0 ns at the slow library; 1.36 ns without them); and one
+mapping of the whole logic keeps kisfad_convert as a module of its own, so
+the decks on the conversion logic simulate the product's cells. The shuffled
+bench (``signoff sim signoff/kisfad.toml shuffled --corner
+ss_cold,tt,ff_hot``, 15.3 CPU-minutes for the three) then reads 1 LSB at
+every corner, q settles within 2.29 ns of phi_f at ss_cold (1.65 ns at tt,
+1.29 ns at ff_hot), and in a scratch copy with the logic's nodes saved the
+gray inputs settle within 2.73 ns, 0.77 ns before the register's edge.
+sleep_current reads 1.19 uA at ff_hot (1.10 before; ``signoff sim
+signoff/kisfad.toml sleep --corner ff_hot``). Wider stages, 2 um buffers and
+3 um latch pull-ups as in the sign comparator, loaded out_x and out_y and
+set q later (2.32 ns against 2.27 with hvt devices of 1 and 1.5 um, in
+scratch copies of the deck at ss_cold on the previous logic), and 0.42 um
+pull-downs gave 2.19 ns against 2.16. The flow's constraints now state the
+latch timing of this bench (Section 1.7).
+
 1.5 Folding stage layout
 ------------------------
 
@@ -1088,6 +1124,28 @@ gating check by 0.34 ns. The flow's repair spends about 480 buffers on these
 paths, and the run takes 14.7 minutes (21 CPU-minutes), against 2 to 3 for
 kisfad_convert alone.
 
+**Flash latch timing in the constraints.** The constraints took the flash and
+sign latches to change at most 1.0 ns after phi_f and phi_f to rise 1.5 ns
+after the clk fall, so the flow saw slack on the thermometer-to-gray paths
+while the whole circuit at ss_cold loaded half-updated codes (Section 1.4).
+Fix: the constraints state the timing of the shuffled bench (``signoff sim
+signoff/kisfad.toml shuffled --corner ss_cold,tt,ff_hot``): phi_f 1.15 to
+1.74 ns after the clk pin falls, the flash latches changing 0.78 to 2.29 ns
+after phi_f, and the sign latch taking the next sample 3.51 to 4.47 ns after
+it. ``python3 scripts/flow.py`` (5.4 minutes of wall time, 8.6 CPU-minutes)
+then reads 0 violations, a hold slack of 0.160 ns and a setup slack of
+-2.27 ns at the slow corner, where 137 endpoints miss: besides the paths
+above, the thermometer into gray0 to gray2 by up to 0.33 ns and into the
+search's decision register by 0.78 ns, and sign_q into the sign register by
+0.10 ns. These figures are optimistic. phi_f is declared on its port from
+clk, with the clock gate of the transistor netlist, where the gate drives
+clk_gated directly (0.24 ns at ss_cold); in the flow's layout clk_gated
+reaches its port 1.91 ns after clk at the slow corner (through the clock
+tree and a clkdlybuf4s15 output buffer) and the output register's clock
+1.39 ns after it, so phi_f would come about 1.7 ns later against that
+register than declared. A generated clock on the clk_gated port gave a
+source latency of 6.5 ns through the gate's latch, and was not adopted.
+
 2. Early measurements
 =====================
 
@@ -1625,7 +1683,10 @@ following table.
 
 No sample is off by more than one code, so the function row of the next
 step starts from 1 LSB untrimmed at both corners; with the trim codes of the
-search those errors are the ones the calibration removes.
+search those errors are the ones the calibration removes. That run came
+before the later phi_f of Section 1.5, on the schematic stage; the shuffled
+bench now holds the whole circuit at every corner on levels that jump
+between samples (Section 1.4).
 
 The thresholds seen through the analog core at ss_cold, by the same search as
 Section 2.7 (``signoff sim signoff/records/characterise.toml core_thresholds
@@ -2366,24 +2427,28 @@ is 7.8 periods (crossed corner ss_hot, Section 2.10), and the first gated
 period comes two to three periods after en. The counter has its own clock
 gate, which stops once it has counted.
 
-The following table gives the logic's size from synthesis to the kit's cells
-at tt (build/logic/*.stat, `make logic`).
+One Yosys run maps the whole logic with kisfad_convert kept as a module of
+its own, so the whole-circuit decks that hold the conversion logic alone
+simulate the same cells as the convert deck. The mapping leaves out the
+kit's lpflow cells and the three- and four-input OR and NOR (Section 1.4).
+The following table gives the logic's size at tt (build/logic/kisfad_logic.stat,
+``make logic``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Top
+   * - Module
      - Cells
      - Flip-flops and latches
      - Area
    * - kisfad_convert
      - 42
      - 10 and 1
-     - 469 um2
+     - 470 um2
    * - kisfad_logic (kisfad_convert and kisfad_cal)
-     - 817
+     - 816
      - 160 and 3
-     - 8055 um2
+     - 8043 um2
 
 3.2 Core model
 --------------
@@ -2403,8 +2468,9 @@ not a measurement.
 
 The parameters at tt (model/parameters_tt.txt) come from ``make
 parameters`` (``signoff sim signoff/records/characterise.toml
-model_parameters --corner tt``, three decks at once, 14.0 minutes of wall
-time and 40.1 CPU-minutes). The following table gives its main figures.
+model_parameters --corner tt``, three decks at once, 5.9 minutes of wall
+time and 17.1 CPU-minutes, after the flash latch change of Section 1.4).
+The following table gives its main figures.
 
 .. list-table::
    :header-rows: 1
@@ -2413,11 +2479,11 @@ time and 40.1 CPU-minutes). The following table gives its main figures.
      - Positive input
      - Negative input
    * - Folding gain, input held, at 1, 2, 4, 8 and 15 LSB
-     - 0.947, 0.913, 0.895, 0.883, 0.871
-     - 0.934, 0.907, 0.892, 0.882, 0.871
+     - 0.946, 0.912, 0.894, 0.883, 0.871
+     - 0.933, 0.906, 0.892, 0.882, 0.871
    * - Residue share of the previous flash input
-     - 0.00075
-     - 0.00079
+     - 0.00074
+     - 0.00078
    * - Feedthrough, flash input per input change in hold
      - 0.0091
      - 0.0090
@@ -2456,16 +2522,18 @@ gives the worst over the dies.
    * - INL
      - 0.180 LSB
    * - DNL
-     - 0.266 LSB
+     - 0.281 LSB
    * - SNDR
-     - 30.69 dB
+     - 30.60 dB
    * - Searches that missed
      - 0
 
-The run took 57 s on one core. Its noise draws follow the order of events in
+The run took 27 s on one core. Its noise draws follow the order of events in
 the simulation, so a change of the logic's timing moves single figures by a
 few hundredths of an LSB: before the evaluation stage of Section 3.1 the same
-run read a DNL of 0.234 LSB and an SNDR of 30.65 dB.
+run read a DNL of 0.234 LSB and an SNDR of 30.65 dB, and on the parameters
+measured before the flash latch change of Section 1.4 a DNL of 0.266 LSB and
+an SNDR of 30.69 dB.
 
 3.4 Logic bench
 ---------------

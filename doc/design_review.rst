@@ -350,3 +350,26 @@ the simulation cost, and stand in signoff/pending until their step.
      - model parameters at tt (recorded run, design notes Section 3); adc
        and agreement rows (Step 3c)
 
+
+6. Findings on step 3a
+======================
+
+A whole-circuit run at ss_cold on the landed step 3a found the fault listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - At ss_cold the latches settled 2.57 ns after phi_f and the encoder
+       took 1 ns more, so jumping levels read 3 LSB off.
+     - high
+     - Faster latch outputs and encoder; constraints from the measured
+       latch timing.
+     - shuffled bench, every corner

@@ -37,7 +37,8 @@ def read_library(path):
     return cells
 
 
-def read_module(path, top):
+def read_modules(path, top):
+    """{name: module} of the netlist, which must hold top."""
     try:
         design = json.loads(Path(path).read_text())
     except OSError as error:
@@ -45,13 +46,18 @@ def read_module(path, top):
     except json.JSONDecodeError as error:
         raise NetlistError(f"the netlist {path} is not JSON: {error}")
     modules = design.get("modules") if isinstance(design, dict) else None
-    if not isinstance(modules, dict) or top not in modules:
+    if not isinstance(modules, dict):
         raise NetlistError(f"the netlist {path} has no module {top}")
-    module = modules[top]
-    for key in ("ports", "cells"):
-        if not isinstance(module.get(key), dict):
-            raise NetlistError(f"module {top} has no {key} table")
-    return module
+    # Yosys writes the Liberty cells it read as black boxes; those are the kit's.
+    modules = {name: module for name, module in modules.items()
+               if not (isinstance(module, dict) and int(str(module.get("attributes", {}).get("blackbox", "0")), 2))}
+    if top not in modules:
+        raise NetlistError(f"the netlist {path} has no module {top}")
+    for name, module in modules.items():
+        for key in ("ports", "cells"):
+            if not isinstance(module.get(key), dict):
+                raise NetlistError(f"module {name} has no {key} table")
+    return modules
 
 
 # ------------------------------------------------------------------------------
@@ -105,9 +111,28 @@ def bit_names(module, supply, ground):
 # ------------------------------------------------------------------------------
 # Writer
 # ------------------------------------------------------------------------------
+def module_pins(instance, kind, submodule, connections, net):
+    """Nets on the ports of a submodule instance, bit by bit in port order."""
+    extra = set(connections) - set(submodule["ports"])
+    if extra:
+        raise NetlistError(f"cell {instance} ({kind}): pins {sorted(extra)} are not ports of {kind}")
+    pins = []
+    for port, body in submodule["ports"].items():
+        width = len(body.get("bits", []))
+        bits = connections.get(port)
+        if not isinstance(bits, list) or len(bits) != width:
+            raise NetlistError(f"cell {instance} ({kind}): port {port} can't be mapped")
+        pins += [net(bit, f"bit {index} of port {port} of {instance}") for index, bit in enumerate(bits)]
+    return pins
+
+
 def convert(netlist, library, top, supply="vddd", ground="vss"):
+    """The subcircuit of top. A module of the same netlist that top
+    instantiates is written as a call of its own subcircuit, whose ports are
+    its bits in port order, LSB first, then the supply and the ground."""
     cells = read_library(library)
-    module = read_module(netlist, top)
+    modules = read_modules(netlist, top)
+    module = modules[top]
     names, ports = bit_names(module, supply, ground)
 
     def net(bit, where):
@@ -118,9 +143,13 @@ def convert(netlist, library, top, supply="vddd", ground="vss"):
     lines = [f".subckt {top} {' '.join(ports)} {supply} {ground}"]
     for instance, body in sorted(module["cells"].items(), key=lambda item: natural(item[0])):
         kind = body.get("type", "")
+        connections = body.get("connections", {})
+        if kind in modules and kind != top:
+            lines.append(f"X{clean(instance)} {' '.join(module_pins(instance, kind, modules[kind], connections, net))}"
+                         f" {supply} {ground} {kind}")
+            continue
         if kind not in cells:
             raise NetlistError(f"cell {instance}: {kind or 'no type'} is not in the library")
-        connections = body.get("connections", {})
         pins = []
         for pin in cells[kind]:
             if pin in SUPPLY_PINS:

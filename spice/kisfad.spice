@@ -15,10 +15,11 @@
 * ------------------------------------------------------------------------------
 * Conversion logic
 * ------------------------------------------------------------------------------
+* The port order is Yosys's.
 xlogic clk en rst_n phi_f sign_q
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ gray0 gray1 gray2 gray3 gray4 clk_gated awake ladder_on track_enable
-+ strobe_enable vddd vss kisfad_convert
++ gray0 gray1 gray2 gray3 gray4 clk_gated ladder_on track_enable strobe_enable
++ awake vddd vss kisfad_convert
 
 * ------------------------------------------------------------------------------
 * Analog core

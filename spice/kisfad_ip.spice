@@ -10,21 +10,20 @@
 * ------------------------------------------------------------------------------
 * Logic
 * ------------------------------------------------------------------------------
-* The port order is Yosys's, not the RTL's. Trim bus bit 5k+b is bit b of
-* comparator k (0 the sign comparator), wired to the core's tk_b pins.
-xlogic clk en rst_n phi_f sign_q
+* The port order is Yosys's. Trim bus bit 5k+b is bit b of comparator k
+* (0 the sign comparator), wired to the core's tk_b pins.
+xlogic clk en rst_n cal_start trim_index0 trim_index1 trim_index2 trim_index3
++ trim_data0 trim_data1 trim_data2 trim_data3 trim_data4 trim_write phi_f sign_q
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ gray0 gray1 gray2 gray3 gray4 clk_gated ladder_on track_enable strobe_enable
++ gray0 gray1 gray2 gray3 gray4 ready cal_sel0 cal_sel1 cal_sel2 cal_sel3
++ trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_miss
++ clk_gated ladder_on track_enable strobe_enable cal
 + st0 st1 st2 st3 st4 t1_0 t1_1 t1_2 t1_3 t1_4 t2_0 t2_1 t2_2 t2_3 t2_4 t3_0
 + t3_1 t3_2 t3_3 t3_4 t4_0 t4_1 t4_2 t4_3 t4_4 t5_0 t5_1 t5_2 t5_3 t5_4 t6_0
 + t6_1 t6_2 t6_3 t6_4 t7_0 t7_1 t7_2 t7_3 t7_4 t8_0 t8_1 t8_2 t8_3 t8_4 t9_0
 + t9_1 t9_2 t9_3 t9_4 t10_0 t10_1 t10_2 t10_3 t10_4 t11_0 t11_1 t11_2 t11_3
 + t11_4 t12_0 t12_1 t12_2 t12_3 t12_4 t13_0 t13_1 t13_2 t13_3 t13_4 t14_0
-+ t14_1 t14_2 t14_3 t14_4 t15_0 t15_1 t15_2 t15_3 t15_4
-+ cal trim_miss trim_q0 trim_q1 trim_q2 trim_q3 trim_q4
-+ cal_sel0 cal_sel1 cal_sel2 cal_sel3 ready
-+ trim_write trim_data0 trim_data1 trim_data2 trim_data3 trim_data4
-+ trim_index0 trim_index1 trim_index2 trim_index3 cal_start vddd vss
++ t14_1 t14_2 t14_3 t14_4 t15_0 t15_1 t15_2 t15_3 t15_4 vddd vss
 + kisfad_logic
 
 * ------------------------------------------------------------------------------

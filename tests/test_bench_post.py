@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_bench_post.py  convert and wake post scripts on made-up records
+# test_bench_post.py  whole-converter post scripts on made-up records
 # ==============================================================================
 import os
 import subprocess
@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
+import shuffled_levels  # noqa: E402
 
 VDD    = 1.8
 PERIOD = 5e-9
@@ -107,6 +108,129 @@ def test_convert_sees_shifted_codes(tmp_path):
 
 def test_convert_missing_record_fails(tmp_path):
     assert run_post("convert_post.py", tmp_path).returncode != 0
+
+
+# ------------------------------------------------------------------------------
+# Shuffled levels
+# ------------------------------------------------------------------------------
+def toggles(time, first, delay):
+    """A latch output that changes delay after each phi_f rise (3.75 ns into each period)."""
+    count = np.floor((time - 3.75e-9 - delay) / PERIOD) + 1
+    return np.where((count > 0) & (np.mod(count, 2) == 1), VDD, 0.0) if first else np.zeros_like(time)
+
+
+def shuffled_record(folder, errors=None, track_end=2.3e-9, latency=1.5, stop=366e-9, latches=(0.4e-9, 2.0e-9)):
+    """The generator's input, tracked until track_end in each period, with
+    the ideal code of each level (plus errors[sample]) on gray after latency.
+    phi_f rises 1.2 ns after each clock fall; q1 and q15 change latches[0]
+    and latches[1] after it."""
+    time = np.arange(0, stop, 10e-12)
+    corners = np.array(shuffled_levels.table())
+    source = np.interp(time, corners[:, 0], corners[:, 1])
+    track = np.where(np.mod(time, PERIOD) < track_end, VDD, 0.0)
+    starts = (shuffled_levels.FIRST + np.arange(64)) * PERIOD
+    codes = measure.ideal_code(np.interp(starts + track_end, time, source))
+    for sample, error in (errors or {}).items():
+        codes[sample] += error
+    bits = gray_bits(time, starts + latency * PERIOD, codes)
+    phase = np.mod(time, PERIOD)
+    columns = {"time": time, "v(level_p)": 0.9 + source / 2, "v(level_n)": 0.9 - source / 2,
+               "v(clk)": clock(time), "v(xdut.xcore.trk)": track,
+               "v(xdut.phi_f)": np.where((phase > 3.75e-9) | (phase < 1.25e-9), VDD, 0.0)}
+    columns["v(xdut.phi_f)"][time < 1e-9] = 0.0
+    for bit, wave in enumerate(bits):
+        columns[f"v(gray{bit})"] = wave
+    for comparator in range(1, 16):
+        delay = {1: latches[0], 15: latches[1]}.get(comparator, 0.0)
+        columns[f"v(xdut.q{comparator})"] = toggles(time, comparator in (1, 15), delay)
+    # the sign latch takes the next sample 3.1 ns after phi_f
+    columns["v(xdut.sign_q)"] = toggles(time, True, 3.1e-9)
+    write_table(folder / "shuffled.dat", columns)
+
+
+def test_shuffled_known_record(tmp_path):
+    shuffled_record(tmp_path)
+    result = run_post("shuffled_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["code_error_lsb"] == 0
+    assert values["wrong_codes"] == 0
+    # each level settles 0.2 ns after the clock rise
+    assert values["flat_ns"] == pytest.approx(2.1, abs=0.02)
+    assert values["phi_f_delay_ns"] == pytest.approx(1.2, abs=0.02)
+    assert values["latch_earliest_ns"] == pytest.approx(0.4, abs=0.02)
+    assert values["latch_latest_ns"] == pytest.approx(2.0, abs=0.02)
+    assert values["sign_earliest_ns"] == pytest.approx(3.1, abs=0.02)
+    assert values["sign_latest_ns"] == pytest.approx(3.1, abs=0.02)
+
+
+def test_shuffled_latch_timing_in_other_order(tmp_path):
+    shuffled_record(tmp_path, latches=(2.0e-9, 0.4e-9))
+    values = figures(run_post("shuffled_post.py", tmp_path).stdout)
+    assert values["latch_earliest_ns"] == pytest.approx(0.4, abs=0.02)
+    assert values["latch_latest_ns"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_shuffled_without_latch_changes_fails(tmp_path):
+    shuffled_record(tmp_path, latches=(0.4e-9, 2.0e-9))
+    lines = (tmp_path / "shuffled.dat").read_text().splitlines()
+    names = lines[0].split()
+    columns = [names.index("v(xdut.q1)"), names.index("v(xdut.q15)")]
+    rows = []
+    for line in lines[1:]:
+        values = line.split()
+        for column in columns:
+            values[column] = "0"
+        rows.append(" ".join(values))
+    (tmp_path / "shuffled.dat").write_text("\n".join([lines[0]] + rows) + "\n")
+    result = run_post("shuffled_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "do not change" in result.stderr
+
+
+@pytest.mark.parametrize("errors, worst, wrong", [({4: 3}, 3, 1), ({4: -1, 9: 2}, 2, 2), ({4: 2, 9: -1}, 2, 2)])
+def test_shuffled_takes_largest_error(tmp_path, errors, worst, wrong):
+    shuffled_record(tmp_path, errors)
+    result = run_post("shuffled_post.py", tmp_path)
+    values = figures(result.stdout)
+    assert values["code_error_lsb"] == worst
+    assert values["wrong_codes"] == wrong
+    assert result.stdout.count("note: level") == wrong
+
+
+def test_shuffled_sees_codes_a_period_late(tmp_path):
+    shuffled_record(tmp_path, latency=2.5, stop=372e-9)
+    assert figures(run_post("shuffled_post.py", tmp_path).stdout)["code_error_lsb"] >= 4
+
+
+def test_shuffled_sees_a_level_moving_at_the_instant(tmp_path):
+    # track ending 0.15 ns after the clock rise, before the level has settled
+    shuffled_record(tmp_path, track_end=0.15e-9)
+    result = run_post("shuffled_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["flat_ns"] < 0.1
+
+
+def test_shuffled_short_record_fails(tmp_path):
+    shuffled_record(tmp_path, stop=300e-9)
+    assert run_post("shuffled_post.py", tmp_path).returncode != 0
+
+
+def test_shuffled_missing_or_garbled_record_fails(tmp_path):
+    assert run_post("shuffled_post.py", tmp_path).returncode != 0
+    shuffled_record(tmp_path)
+    lines = (tmp_path / "shuffled.dat").read_text().splitlines()
+    (tmp_path / "shuffled.dat").write_text("\n".join([lines[0].replace("v(gray3)", "v(grey3)")] + lines[1:]))
+    assert run_post("shuffled_post.py", tmp_path).returncode != 0
+
+
+def test_shuffled_levels_two_a_code_a_quarter_lsb_from_thresholds():
+    levels = shuffled_levels.levels()
+    codes = measure.ideal_code(levels)
+    assert np.array_equal(np.bincount(codes), np.full(32, 2))
+    offsets = np.mod(levels / measure.LSB, 1.0)
+    assert np.allclose(np.sort(np.unique(np.round(offsets, 9))), [0.25, 0.75])
+    assert sorted(shuffled_levels.order()) == list(range(64))
 
 
 # ------------------------------------------------------------------------------

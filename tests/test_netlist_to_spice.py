@@ -81,6 +81,60 @@ def test_command_line(tmp_path):
     assert output.read_text().startswith(".subckt tiny clk data q0 q1 vddd vss\n")
 
 
+def outer_design():
+    """tiny instantiated in a top that feeds its bus from two ports."""
+    outer = {
+        "ports": {
+            "clock": {"direction": "input", "bits": [2]},
+            "d":     {"direction": "input", "bits": [3]},
+            "out":   {"direction": "output", "bits": [8, 9]},
+        },
+        "cells": {
+            "cell_1": {"type": "tiny",
+                       "connections": {"clk": [2], "data": [3], "q": [8, 9]}},
+            "cell_4": {"type": "sky130_fd_sc_hd__inv_1",
+                       "connections": {"A": [9], "Y": [7]}},
+        },
+        "netnames": {"spare": {"hide_name": 0, "bits": [7]}},
+    }
+    inverter = {"attributes": {"blackbox": "00000000000000000000000000000001"},
+                "ports": {"A": {"direction": "input", "bits": [2]}, "Y": {"direction": "output", "bits": [3]}},
+                "cells": {}}
+    return {"modules": {"outer": outer, "tiny": tiny_module(), "sky130_fd_sc_hd__inv_1": inverter}}
+
+
+def test_submodule_instance(tmp_path):
+    netlist, cells = write(tmp_path, tiny_module())
+    netlist.write_text(json.dumps(outer_design()))
+    text = netlist_to_spice.convert(netlist, cells, "outer")
+    assert text.splitlines() == [
+        ".subckt outer clock d out0 out1 vddd vss",
+        "Xcell_1 clock d out0 out1 vddd vss tiny",
+        "Xcell_4 out1 vss vss vddd vddd spare sky130_fd_sc_hd__inv_1",
+        ".ends outer",
+    ]
+    # the submodule from the same netlist, as the other decks include it
+    assert netlist_to_spice.convert(netlist, cells, "tiny").startswith(".subckt tiny clk data q0 q1 vddd vss\n")
+
+
+def test_submodule_bus_width(tmp_path):
+    design = outer_design()
+    design["modules"]["outer"]["cells"]["cell_1"]["connections"]["q"] = [8]
+    netlist, cells = write(tmp_path, tiny_module())
+    netlist.write_text(json.dumps(design))
+    with pytest.raises(netlist_to_spice.NetlistError, match="port q can't be mapped"):
+        netlist_to_spice.convert(netlist, cells, "outer")
+
+
+def test_submodule_unknown_port(tmp_path):
+    design = outer_design()
+    design["modules"]["outer"]["cells"]["cell_1"]["connections"]["reset"] = [2]
+    netlist, cells = write(tmp_path, tiny_module())
+    netlist.write_text(json.dumps(design))
+    with pytest.raises(netlist_to_spice.NetlistError, match="not ports of tiny"):
+        netlist_to_spice.convert(netlist, cells, "outer")
+
+
 def test_kit_port_order():
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     cells = netlist_to_spice.read_library(library)

@@ -57,7 +57,7 @@ synthesised logic, the calibration search included, reset and idle.
 | flow_violations | 0 | 0 | no corner | met |
 | flow_setup: worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | -2.32 ns | slow (ss, 1.60 V, -40 C) | missed, pending |
 | flow_hold | at least 0 ns | 0.081 ns | fast | met |
-| inl, dnl, sndr (adc bench), function, agreement (ramp bench) | | | | not built, pending; `make model` at tt reads 0.18 LSB, 0.27 LSB and 30.7 dB |
+| inl, dnl, sndr (adc bench), function, agreement (ramp bench) | | | | not built, pending; `make model` at tt reads 0.18 LSB, 0.28 LSB and 30.6 dB |
 
 The project's own rows, from the same run, are listed below.
 
@@ -65,6 +65,7 @@ The project's own rows, from the same run, are listed below.
 |---|---|---|---|
 | track_settling: full-scale step at the end of track | at most 7.8 mV | 4.83 mV | tt (6.44 mV at the crossed corner ss_hot, design notes Section 2.10) |
 | wake_wrong_codes: codes through four sleeps and two lows of en that are neither held nor correct | 0 | 5 (missed, pending: the first conversion after each clock stop is one high) | ff_hot (0 elsewhere) |
+| function_shuffled: untrimmed, 64 levels a quarter LSB from a threshold in seeded order, set 0.1 ns after each clock rise, largest code error | at most 1 LSB | 1 LSB (`signoff sim signoff/kisfad.toml shuffled --corner ss_cold,tt,ff_hot`) | every corner |
 | common_mode_shift: outer threshold for a 10 mV shift | at most 0.5 LSB | 0.36 LSB | ss_cold |
 | sign_trim_min_step | above 0 | 3.94 mV | ss_cold |
 | flash_trim_min_step | above 0 | 2.85 mV | ss_cold |
@@ -129,7 +130,7 @@ The repository holds sources only; everything under build/ is made by make.
 | model/ | real-number model of the analog core, its parameters at tt (generated) and the bench of `make model` |
 | flow/ | settings and constraints of the OpenROAD flow of the logic |
 | benches/ | ngspice decks of the sign-off benches and their post scripts |
-| scripts/ | cell netlister, synthesis, kit-cell netlist writer, measurements, the folding stage's Magic layout script and its picture |
+| scripts/ | cell netlister, synthesis, kit-cell netlist writer, measurements, the shuffled bench's input generator, the folding stage's Magic layout script and its picture |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurements, writers and the model's parameter reader, planted faults |
 | doc/ | design notes, the design review table and a picture of the folding stage layout |
