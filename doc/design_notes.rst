@@ -403,6 +403,19 @@ scratch copies of the deck at ss_cold on the previous logic), and 0.42 um
 pull-downs gave 2.19 ns against 2.16. The flow's constraints now state the
 latch timing of this bench (Section 1.7).
 
+**Not fixed: the first conversion after a wake, input moved in sleep.** With
+every trim at 16 and the input moved during the sleep from the centre of
+code 22 to the centre of code 5 (en rising 0.3 ns after a clock rise, the
+input through 50 ohm a side), the first conversion after the wake read 4 at
+tt, 9 at ss_cold, and 9 then 6 at ss, 1.7 V, 85 C, so the first correct code
+came one period after the first conversion (whole-circuit runs at commit
+9bbf5aa). The wake row holds, since its bench counts to the first code after
+which all are correct and moves the input to +0.5, +8.5 and +14.5 LSB; the
+held-input bench holds the input. The Gray code of 9 takes two of its bits
+from 22 and the rest from 5, as the half-updated register above would; the
+4 at tt is not such a mixture and was not traced. It stands in
+signoff/pending with wake_wrong_codes.
+
 1.5 Folding stage layout
 ------------------------
 

@@ -48,7 +48,7 @@ synthesised logic, the calibration search included, reset and idle.
 | sign_trim_step | at most 8 mV | 7.44 mV | ff_hot | met |
 | flash_trim_range (all fifteen comparators) | at least 60 mV | 61.6 mV | ss_cold | met, 3 % of margin |
 | flash_trim_step (all fifteen comparators) | at most 8 mV | 7.16 mV | ff_hot | met |
-| wake: enable to the first correct code | at most 10 cycles | 4.4 cycles | tt | met |
+| wake: enable to the first correct code, input moved in sleep from negative full scale to +0.5, +8.5 and +14.5 LSB | at most 10 cycles | 4.4 cycles | tt | met; with every trim at 16 and the input moved in sleep from the centre of code 22 to the centre of code 5, the first conversion after the wake was one code off at tt (4 for 5; whole-circuit run at commit 9bbf5aa, en rising 0.3 ns after a clock rise), so the first correct code came one period later |
 | sleep_current: vdda plus refp, asleep | at most 5 uA | 1.10 uA | ff_hot | met |
 | noise (stretch), estimate from .noise | at most 4 mV | 0.84 mV | ff_hot | met |
 | offset_sigma (stretch), outer flash comparator, 20 samples | reported | 9.4 mV | tt | measured |
@@ -64,7 +64,7 @@ The project's own rows, from the same run, are listed below.
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
 | track_settling: full-scale step at the end of track | at most 7.8 mV | 4.83 mV | tt (6.44 mV at the crossed corner ss_hot, design notes Section 2.10) |
-| wake_wrong_codes: codes through four sleeps and two lows of en that are neither held nor correct | 0 | 5 (missed, pending: the first conversion after each clock stop is one high) | ff_hot (0 elsewhere) |
+| wake_wrong_codes: codes through four sleeps and two lows of en that are neither held nor correct | 0 | 5 (missed, pending: the first conversion after each clock stop is one high) | ff_hot (0 at tt and ss_cold with the input held; with the input moved during the sleep the first conversion after a wake is wrong at tt and ss_cold too) |
 | function_shuffled: untrimmed, 64 levels a quarter LSB from a threshold in seeded order, set 0.1 ns after each clock rise, largest code error | at most 1 LSB | 1 LSB (`signoff sim signoff/kisfad.toml shuffled --corner ss_cold,tt,ff_hot`) | every corner |
 | common_mode_shift: outer threshold for a 10 mV shift | at most 0.5 LSB | 0.36 LSB | ss_cold |
 | sign_trim_min_step | above 0 | 3.94 mV | ss_cold |
