@@ -191,18 +191,18 @@ C {lab_pin.sym} 1280 930 0 0 {name=l_M_reset_y_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1280 960 0 0 {name=l_M_reset_y_B sig_type=std_logic lab=vdda}
 T {precharge of x, y} 1400 1005 0 0 0.2 0.2 {}
 T {Output buffers} -100 1160 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1280 0 0 {name=M_buffer_px
-L=0.18
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1280 0 0 {name=M_buffer_px
+L=0.15
 W=1
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {lab_pin.sym} 20 1310 0 0 {name=l_M_buffer_px_D sig_type=std_logic lab=set}
 C {lab_pin.sym} -20 1280 0 1 {name=l_M_buffer_px_G sig_type=std_logic lab=out_x}
 C {lab_pin.sym} 20 1250 0 0 {name=l_M_buffer_px_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 1280 0 0 {name=l_M_buffer_px_B sig_type=std_logic lab=vdda}
-T {1 um sets q early; L 0.18 um leaks 1.3 nA/um asleep} 140 1325 0 0 0.2 0.2 {}
+T {hvt, sleep leakage and offset; 1 um sets q early} 140 1325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1280 0 0 {name=M_buffer_nx
 L=0.15
 W=0.42
@@ -215,18 +215,18 @@ C {lab_pin.sym} 400 1280 0 1 {name=l_M_buffer_nx_G sig_type=std_logic lab=out_x}
 C {lab_pin.sym} 440 1310 0 0 {name=l_M_buffer_nx_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 1280 0 0 {name=l_M_buffer_nx_B sig_type=std_logic lab=vss}
 T {same load on both outputs} 560 1325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1280 0 0 {name=M_buffer_py
-L=0.18
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 840 1280 0 0 {name=M_buffer_py
+L=0.15
 W=1
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {lab_pin.sym} 860 1310 0 0 {name=l_M_buffer_py_D sig_type=std_logic lab=clear}
 C {lab_pin.sym} 820 1280 0 1 {name=l_M_buffer_py_G sig_type=std_logic lab=out_y}
 C {lab_pin.sym} 860 1250 0 0 {name=l_M_buffer_py_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 860 1280 0 0 {name=l_M_buffer_py_B sig_type=std_logic lab=vdda}
-T {1 um sets q early; L 0.18 um leaks 1.3 nA/um asleep} 980 1325 0 0 0.2 0.2 {}
+T {hvt, sleep leakage and offset; 1 um sets q early} 980 1325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1280 0 0 {name=M_buffer_ny
 L=0.15
 W=0.42
@@ -240,30 +240,30 @@ C {lab_pin.sym} 1280 1310 0 0 {name=l_M_buffer_ny_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 1280 0 0 {name=l_M_buffer_ny_B sig_type=std_logic lab=vss}
 T {same load on both outputs} 1400 1325 0 0 0.2 0.2 {}
 T {SR latch} -100 1480 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M_q_pa
-L=0.18
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1600 0 0 {name=M_q_pa
+L=0.15
 W=1.5
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 0 {name=l_M_q_pa_D sig_type=std_logic lab=q_mid}
 C {lab_pin.sym} -20 1600 0 1 {name=l_M_q_pa_G sig_type=std_logic lab=clear}
 C {lab_pin.sym} 20 1570 0 0 {name=l_M_q_pa_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 1600 0 0 {name=l_M_q_pa_B sig_type=std_logic lab=vdda}
-T {series pair drives q and the logic; L 0.18 um for leakage} 140 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1600 0 0 {name=M_q_pb
-L=0.18
+T {hvt; series pair drives q and the logic} 140 1645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 1600 0 0 {name=M_q_pb
+L=0.15
 W=1.5
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {lab_pin.sym} 440 1630 0 0 {name=l_M_q_pb_D sig_type=std_logic lab=q}
 C {lab_pin.sym} 400 1600 0 1 {name=l_M_q_pb_G sig_type=std_logic lab=qb}
 C {lab_pin.sym} 440 1570 0 0 {name=l_M_q_pb_S sig_type=std_logic lab=q_mid}
 C {lab_pin.sym} 440 1600 0 0 {name=l_M_q_pb_B sig_type=std_logic lab=vdda}
-T {series pair drives q and the logic; L 0.18 um for leakage} 560 1645 0 0 0.2 0.2 {}
+T {hvt; series pair drives q and the logic} 560 1645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1600 0 0 {name=M_q_na
 L=0.15
 W=0.65
@@ -288,30 +288,30 @@ C {lab_pin.sym} 1240 1600 0 1 {name=l_M_q_nb_G sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1280 1630 0 0 {name=l_M_q_nb_S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 1600 0 0 {name=l_M_q_nb_B sig_type=std_logic lab=vss}
 T {0.65 um, beside the 1.5 um pull-ups} 1400 1645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=M_qb_pa
-L=0.18
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1760 0 0 {name=M_qb_pa
+L=0.15
 W=1.5
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 0 {name=l_M_qb_pa_D sig_type=std_logic lab=qb_mid}
 C {lab_pin.sym} -20 1760 0 1 {name=l_M_qb_pa_G sig_type=std_logic lab=set}
 C {lab_pin.sym} 20 1730 0 0 {name=l_M_qb_pa_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 1760 0 0 {name=l_M_qb_pa_B sig_type=std_logic lab=vdda}
-T {series pair drives qb; L 0.18 um for leakage} 140 1805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1760 0 0 {name=M_qb_pb
-L=0.18
+T {hvt; series pair drives qb} 140 1805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 1760 0 0 {name=M_qb_pb
+L=0.15
 W=1.5
 nf=1
 mult=1
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X}
 C {lab_pin.sym} 440 1790 0 0 {name=l_M_qb_pb_D sig_type=std_logic lab=qb}
 C {lab_pin.sym} 400 1760 0 1 {name=l_M_qb_pb_G sig_type=std_logic lab=q}
 C {lab_pin.sym} 440 1730 0 0 {name=l_M_qb_pb_S sig_type=std_logic lab=qb_mid}
 C {lab_pin.sym} 440 1760 0 0 {name=l_M_qb_pb_B sig_type=std_logic lab=vdda}
-T {series pair drives qb; L 0.18 um for leakage} 560 1805 0 0 0.2 0.2 {}
+T {hvt; series pair drives qb} 560 1805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1760 0 0 {name=M_qb_na
 L=0.15
 W=0.65

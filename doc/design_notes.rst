@@ -383,25 +383,40 @@ mapping, then took the encoder through two XNORs and two mux2 levels (2.4 ns
 at the flow's slow library), so the gray inputs were still moving at the
 edge. The conversion logic mapped alone settled them 0.1 ns before it, which
 is why the whole-circuit decks on kisfad_convert saw no error. Fix: the
-flash latch's output buffer pull-ups are 1 um pfet_01v8 at L = 0.18 um and
-its latch pull-ups 1.5 um at L = 0.18 um (1.3 nA/um of leakage at ff_hot,
-Section 2.5), with 0.65 um pull-downs; the synthesis leaves out the kit's
-lpflow cells and the three- and four-input OR and NOR (an or3_1 took 0.9 ns
-of the encoder's 2.0 ns at the slow library; 1.36 ns without them); and one
-mapping of the whole logic keeps kisfad_convert as a module of its own, so
-the decks on the conversion logic simulate the product's cells. The shuffled
-bench (``signoff sim signoff/kisfad.toml shuffled --corner
-ss_cold,tt,ff_hot``, 15.3 CPU-minutes for the three) then reads 1 LSB at
-every corner, q settles within 2.29 ns of phi_f at ss_cold (1.65 ns at tt,
-1.29 ns at ff_hot), and in a scratch copy with the logic's nodes saved the
-gray inputs settle within 2.73 ns, 0.77 ns before the register's edge.
-sleep_current reads 1.19 uA at ff_hot (1.10 before; ``signoff sim
-signoff/kisfad.toml sleep --corner ff_hot``). Wider stages, 2 um buffers and
-3 um latch pull-ups as in the sign comparator, loaded out_x and out_y and
-set q later (2.32 ns against 2.27 with hvt devices of 1 and 1.5 um, in
-scratch copies of the deck at ss_cold on the previous logic), and 0.42 um
-pull-downs gave 2.19 ns against 2.16. The flow's constraints now state the
-latch timing of this bench (Section 1.7).
+flash latch's output buffer pull-ups are 1 um and its latch pull-ups 1.5 um,
+both pfet_01v8_hvt as before, with 0.65 um pull-downs; the synthesis leaves
+out the kit's lpflow cells and the three- and four-input OR and NOR (an
+or3_1 took 0.9 ns of the encoder's 2.0 ns at the slow library; 1.36 ns
+without them); and one mapping of the whole logic keeps kisfad_convert as a
+module of its own, so the decks on the conversion logic simulate the
+product's cells. The shuffled bench (``signoff sim signoff/kisfad.toml
+shuffled --corner ss_cold,tt,ff_hot``, 15.7 CPU-minutes for the three) then
+reads 1 LSB at every corner, q settles within 2.36 ns of phi_f at ss_cold
+(1.69 ns at tt, 1.30 ns at ff_hot), and in a scratch copy at ss_cold with
+the logic's nodes saved the gray inputs settle within 2.94 ns, 0.56 ns
+before the register's edge. sleep_current reads 1.10 uA at ff_hot as before
+(``signoff sim signoff/kisfad.toml sleep --corner ff_hot``). Wider stages,
+2 um buffers and 3 um latch pull-ups as in the sign comparator, loaded out_x
+and out_y and set q later (2.32 ns against 2.27 with the present sizes, in
+scratch copies of the deck at ss_cold on the previous logic). The flow's
+constraints now state the latch timing of this bench (Section 1.7).
+
+**Standard-Vt output buffers raised the flash offset.** A first cut of the
+fix above used pfet_01v8 at L = 0.18 um for the buffer and latch pull-ups,
+which set q 0.07 ns sooner at ss_cold. The CI run of commit 86d386c (``bash
+.ci/run`` in a fresh clone) then read the 20-sample offset sigma of
+comparators 2, 3 and 13 at 15.3, 14.9 and 15.1 mV against their rows of
+13.1, 13.7 and 12.3 mV, and the fifteen flash comparators' sigmas pooled
+12.1 mV against 10.6 mV with hvt buffers of the same size (``signoff sim
+signoff/kisfad.toml offset --corner tt --samples 20``, scratch copies). The
+kit draws each device's mismatch in netlist order, so a change of model
+also redraws the devices after it, and single comparators can't be compared
+between the two; the pooled figure is the evidence. The buffer's size did
+not matter (0.42 and 1 um hvt buffers read the same to 0.02 mV). Fix: every
+pull-up of the output stage stays pfet_01v8_hvt, which also keeps the draws
+of the CI seeds: the same offset run then meets every row, the closest
+still the sign comparator (8.53 mV against 9.7 mV) and then flash
+comparator 2 (11.56 mV against 13.1 mV).
 
 **Not fixed: the first conversion after a wake, input moved in sleep.** With
 every trim at 16 and the input moved during the sleep from the centre of
@@ -1142,20 +1157,20 @@ sign latches to change at most 1.0 ns after phi_f and phi_f to rise 1.5 ns
 after the clk fall, so the flow saw slack on the thermometer-to-gray paths
 while the whole circuit at ss_cold loaded half-updated codes (Section 1.4).
 Fix: the constraints state the timing of the shuffled bench (``signoff sim
-signoff/kisfad.toml shuffled --corner ss_cold,tt,ff_hot``): phi_f 1.15 to
-1.74 ns after the clk pin falls, the flash latches changing 0.78 to 2.29 ns
-after phi_f, and the sign latch taking the next sample 3.51 to 4.47 ns after
-it. ``python3 scripts/flow.py`` (5.4 minutes of wall time, 8.6 CPU-minutes)
-then reads 0 violations, a hold slack of 0.160 ns and a setup slack of
--2.27 ns at the slow corner, where 137 endpoints miss: besides the paths
-above, the thermometer into gray0 to gray2 by up to 0.33 ns and into the
-search's decision register by 0.78 ns, and sign_q into the sign register by
+signoff/kisfad.toml shuffled --corner ss_cold,tt,ff_hot``): phi_f 1.16 to
+1.74 ns after the clk pin falls, the flash latches changing 0.78 to 2.36 ns
+after phi_f, and the sign latch taking the next sample 3.50 to 4.47 ns after
+it. ``python3 scripts/flow.py`` (4.5 minutes of wall time, 6.9 CPU-minutes)
+then reads 0 violations, a hold slack of 0.163 ns and a setup slack of
+-2.27 ns at the slow corner, where 128 endpoints miss: besides the paths
+above, the thermometer into gray0 to gray2 by up to 0.45 ns and into the
+search's decision register by 0.80 ns, and sign_q into the sign register by
 0.10 ns. These figures are optimistic. phi_f is declared on its port from
 clk, with the clock gate of the transistor netlist, where the gate drives
 clk_gated directly (0.24 ns at ss_cold); in the flow's layout clk_gated
 reaches its port 1.91 ns after clk at the slow corner (through the clock
 tree and a clkdlybuf4s15 output buffer) and the output register's clock
-1.39 ns after it, so phi_f would come about 1.7 ns later against that
+1.41 ns after it, so phi_f would come about 1.7 ns later against that
 register than declared. A generated clock on the clk_gated port gave a
 source latency of 6.5 ns through the gate's latch, and was not adopted.
 
@@ -2481,8 +2496,8 @@ not a measurement.
 
 The parameters at tt (model/parameters_tt.txt) come from ``make
 parameters`` (``signoff sim signoff/records/characterise.toml
-model_parameters --corner tt``, three decks at once, 5.9 minutes of wall
-time and 17.1 CPU-minutes, after the flash latch change of Section 1.4).
+model_parameters --corner tt``, three decks at once, 5.5 minutes of wall
+time and 16.2 CPU-minutes, after the flash latch change of Section 1.4).
 The following table gives its main figures.
 
 .. list-table::
@@ -2493,9 +2508,9 @@ The following table gives its main figures.
      - Negative input
    * - Folding gain, input held, at 1, 2, 4, 8 and 15 LSB
      - 0.946, 0.912, 0.894, 0.883, 0.871
-     - 0.933, 0.906, 0.892, 0.882, 0.871
+     - 0.933, 0.907, 0.892, 0.882, 0.871
    * - Residue share of the previous flash input
-     - 0.00074
+     - 0.00075
      - 0.00078
    * - Feedthrough, flash input per input change in hold
      - 0.0091
@@ -2535,18 +2550,17 @@ gives the worst over the dies.
    * - INL
      - 0.180 LSB
    * - DNL
-     - 0.281 LSB
+     - 0.266 LSB
    * - SNDR
-     - 30.60 dB
+     - 30.57 dB
    * - Searches that missed
      - 0
 
-The run took 27 s on one core. Its noise draws follow the order of events in
+The run took 24 s on one core. Its noise draws follow the order of events in
 the simulation, so a change of the logic's timing moves single figures by a
 few hundredths of an LSB: before the evaluation stage of Section 3.1 the same
 run read a DNL of 0.234 LSB and an SNDR of 30.65 dB, and on the parameters
-measured before the flash latch change of Section 1.4 a DNL of 0.266 LSB and
-an SNDR of 30.69 dB.
+measured before the flash latch change of Section 1.4 an SNDR of 30.69 dB.
 
 3.4 Logic bench
 ---------------

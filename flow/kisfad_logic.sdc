@@ -12,7 +12,7 @@ set period 5.0
 create_clock -name clk -period $period [get_ports clk]
 
 # phi_f rises T_d after the clk fall and falls T_d after the next clk rise.
-# In the whole circuit T_d is 1.74 ns at ss_cold and 1.15 ns at ff_hot, from
+# In the whole circuit T_d is 1.74 ns at ss_cold and 1.16 ns at ff_hot, from
 # the clk pin through the clock gate and the clock generator (the shuffled
 # bench below). The clock carries the latest edges, which bound setup from phi_f
 # into clk; the hold uncertainty from phi_f to clk covers the earliest. The
@@ -40,12 +40,12 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [list $user_inputs $latch_inpu
 set_input_delay [expr {0.4 * $period}] -clock clk $user_inputs
 
 # Flash latches: a decision a quarter LSB from its threshold changes q up to
-# 2.29 ns after the phi_f rise at ss_cold, and the earliest change comes
+# 2.36 ns after the phi_f rise at ss_cold, and the earliest change comes
 # 0.78 ns after it at ff_hot. The sign latch takes the next sample's decision
-# after the end of track, 3.51 ns (ff_hot) to 4.47 ns (ss_cold) after the
+# after the end of track, 3.50 ns (ff_hot) to 4.47 ns (ss_cold) after the
 # phi_f rise of the sample before, and holds it past the next one. All from
 # signoff sim signoff/kisfad.toml shuffled --corner ss_cold,tt,ff_hot.
-set_input_delay -max 2.3  -clock phi_f [get_ports {therm[*]}]
+set_input_delay -max 2.4  -clock phi_f [get_ports {therm[*]}]
 set_input_delay -min 0.75 -clock phi_f [get_ports {therm[*]}]
 set_input_delay -max 4.5  -clock phi_f [get_ports sign_q]
 set_input_delay -min 3.5  -clock phi_f [get_ports sign_q]

@@ -57,7 +57,7 @@ synthesised logic, the calibration search included, reset and idle.
 | flow_violations | 0 | 0 | no corner | met |
 | flow_setup: worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | -2.32 ns | slow (ss, 1.60 V, -40 C) | missed, pending |
 | flow_hold | at least 0 ns | 0.081 ns | fast | met |
-| inl, dnl, sndr (adc bench), function, agreement (ramp bench) | | | | not built, pending; `make model` at tt reads 0.18 LSB, 0.28 LSB and 30.6 dB |
+| inl, dnl, sndr (adc bench), function, agreement (ramp bench) | | | | not built, pending; `make model` at tt reads 0.18 LSB, 0.27 LSB and 30.6 dB |
 
 The project's own rows, from the same run, are listed below.
 
