@@ -2675,5 +2675,17 @@ of the same run, with the trim searches at four decks each, started about 20
 single-thread decks on the 8 cores, and the convert deck had 3.6 CPU-minutes
 after 12 minutes; it was stopped, and the searches now run one deck at a
 time in the whole run (flash_jobs and sign_jobs of signoff/kisfad.toml), so
-that the convert deck keeps a core. The CI time stands in signoff/pending
-(ci-time).
+that the convert deck keeps a core.
+
+``bash .ci/run`` in a fresh clone of commit 6ee5f9c with an empty HOME, on 8
+cores, took 41.2 minutes of wall time and 160 CPU-minutes (9485 s user and
+122 s system) and ended SIGNOFF OPEN with exit 0; signoff/fold.toml ended
+SIGNOFF PASS. The specification check took 38.5 minutes (2309 s) and the
+two planted faults 1.9 minutes. The convert deck ran 38.4 minutes on one
+thread, against about 85 in the run above; its logic is now the mapping of
+Section 3.1 with kisfad_convert as a module of its own and without the lpflow
+cells, and the cause of the difference was not traced. The shuffled bench
+took 15.7 CPU-minutes over its three corners. The run of commit 86d386c, the
+first cut of the flash latch change, took 44.2 minutes and 164 CPU-minutes
+and ended SIGNOFF FAIL on three offset rows (Section 1.4). The CI time
+stands in signoff/pending (ci-time), against the plan's 30 minutes.

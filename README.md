@@ -33,7 +33,7 @@ search over seeded dies.
 The following table gives each row of the specification at the corner where
 it is worst of tt, ss_cold (ss, 1.7 V, -20 C) and ff_hot (ff, 1.9 V, 85 C),
 from the CI run of `bash .ci/run` (`signoff run signoff/kisfad.toml`) in a
-fresh clone at commit 369e217, unless another run is named. The folding stage
+fresh clone at commit 6ee5f9c, unless another run is named. The folding stage
 is simulated from its extracted layout (capacitance only, `parasitics = "c"`);
 every other block from its schematic netlist, with junction areas and
 estimated wire loads between blocks. The convert deck holds the whole
@@ -42,12 +42,12 @@ synthesised logic, the calibration search included, reset and idle.
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
 | function_typical: untrimmed 64-step ramp and near-Nyquist sine, largest code error | at most 1 LSB | 1 LSB | tt (only) | met at its limit |
-| power at 200 MS/s, input near Nyquist | at most 3 mW | 2.102 mW | tt (only) | met |
-| fold_gain: gain at the innermost threshold, loaded by the flash | at least 0.7 | 0.785 | tt | met; the plan's budget of 0.75 is met at every locked and crossed corner |
+| power at 200 MS/s, input near Nyquist | at most 3 mW | 2.133 mW | tt (only) | met |
+| fold_gain: gain at the innermost threshold, loaded by the flash | at least 0.7 | 0.784 | tt | met; the plan's budget of 0.75 is met at every locked and crossed corner |
 | sign_trim_range | at least 60 mV | 67.2 mV | ss_cold | met |
 | sign_trim_step | at most 8 mV | 7.44 mV | ff_hot | met |
-| flash_trim_range (all fifteen comparators) | at least 60 mV | 61.6 mV | ss_cold | met, 3 % of margin |
-| flash_trim_step (all fifteen comparators) | at most 8 mV | 7.16 mV | ff_hot | met |
+| flash_trim_range (all fifteen comparators) | at least 60 mV | 61.4 mV | ss_cold | met, 2 % of margin |
+| flash_trim_step (all fifteen comparators) | at most 8 mV | 7.17 mV | ff_hot | met |
 | wake: enable to the first correct code, input moved in sleep from negative full scale to +0.5, +8.5 and +14.5 LSB | at most 10 cycles | 4.4 cycles | tt | met; with every trim at 16 and the input moved in sleep from the centre of code 22 to the centre of code 5, the first conversion after the wake was one code off at tt (4 for 5; whole-circuit run at commit 9bbf5aa, en rising 0.3 ns after a clock rise), so the first correct code came one period later |
 | sleep_current: vdda plus refp, asleep | at most 5 uA | 1.10 uA | ff_hot | met |
 | noise (stretch), estimate from .noise | at most 4 mV | 0.84 mV | ff_hot | met |
@@ -55,8 +55,8 @@ synthesised logic, the calibration search included, reset and idle.
 | logic_bench: failures of the self-checking logic bench (847 checks) | 0 | 0 | no corner | met |
 | logic_reset: output bits unknown after reset | 0 | 0 | no corner | met |
 | flow_violations | 0 | 0 | no corner | met |
-| flow_setup: worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | -2.32 ns | slow (ss, 1.60 V, -40 C) | missed, pending |
-| flow_hold | at least 0 ns | 0.081 ns | fast | met |
+| flow_setup: worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | -2.27 ns | slow (ss, 1.60 V, -40 C) | missed, pending; the constraints hold the flash latch timing of the shuffled bench, and phi_f is declared without the flow's latency on clk_gated (design notes, Section 1.7) |
+| flow_hold | at least 0 ns | 0.163 ns | fast | met |
 | inl, dnl, sndr (adc bench), function, agreement (ramp bench) | | | | not built, pending; `make model` at tt reads 0.18 LSB, 0.27 LSB and 30.6 dB |
 
 The project's own rows, from the same run, are listed below.
@@ -65,19 +65,20 @@ The project's own rows, from the same run, are listed below.
 |---|---|---|---|
 | track_settling: full-scale step at the end of track | at most 7.8 mV | 4.83 mV | tt (6.44 mV at the crossed corner ss_hot, design notes Section 2.10) |
 | wake_wrong_codes: codes through four sleeps and two lows of en that are neither held nor correct | 0 | 5 (missed, pending: the first conversion after each clock stop is one high) | ff_hot (0 at tt and ss_cold with the input held; with the input moved during the sleep the first conversion after a wake is wrong at tt and ss_cold too) |
-| function_shuffled: untrimmed, 64 levels a quarter LSB from a threshold in seeded order, set 0.1 ns after each clock rise, largest code error | at most 1 LSB | 1 LSB (`signoff sim signoff/kisfad.toml shuffled --corner ss_cold,tt,ff_hot`) | every corner |
-| common_mode_shift: outer threshold for a 10 mV shift | at most 0.5 LSB | 0.36 LSB | ss_cold |
+| function_shuffled: untrimmed, 64 levels a quarter LSB from a threshold in seeded order, set 0.1 ns after each clock rise, largest code error | at most 1 LSB | 1 LSB | every corner |
+| common_mode_shift: outer threshold for a 10 mV shift | at most 0.5 LSB | 0.37 LSB | ss_cold |
 | sign_trim_min_step | above 0 | 3.94 mV | ss_cold |
-| flash_trim_min_step | above 0 | 2.85 mV | ss_cold |
+| flash_trim_min_step | above 0 | 2.84 mV | ss_cold |
 | sign_trim_coverage | at least 5 mV | 41.7 mV | ss_cold |
 | flash_trim_coverage | at least 5 mV | 11.4 mV | ss_cold |
 | offset_sigma_0 to offset_sigma_15: each 20-sample sigma against 1.26 times its 50-sample constant | per comparator | all met, closest the sign comparator at 8.53 mV against 9.7 mV | tt |
-| sign_decision on the extracted stage (signoff/fold.toml) | at most 0.4 ns | met, SIGNOFF PASS | ss_cold |
+| sign_decision on the extracted stage (signoff/fold.toml) | at most 0.4 ns | 0.352 ns, SIGNOFF PASS | ss_cold |
 
-That run took 91.8 minutes on 8 cores (371 CPU-minutes), against the 30 of
+That run took 41.2 minutes on 8 cores (160 CPU-minutes), against the 30 of
 the plan, and ended SIGNOFF OPEN with every open row in signoff/pending: the
-convert deck alone took about 85 minutes of it, since the idle calibration
-logic is evaluated at every time step (design notes, Section 3.5). Three
+convert deck alone took 38.4 minutes of it on one thread, since the idle
+calibration logic is evaluated at every time step (design notes, Section
+3.5). Three
 planted faults run in CI. The crossed chopper pair gated from the same sign
 output as the straight one (tests/faults/chopper_one_sign.patch, in the
 schematic and the layout script) makes fold.gain_inner negative, the crossed
