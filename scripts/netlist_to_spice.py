@@ -37,6 +37,13 @@ def read_library(path):
     return cells
 
 
+def is_blackbox(name, module):
+    flag = str(module.get("attributes", {}).get("blackbox", "0")) if isinstance(module, dict) else "0"
+    if not re.fullmatch(r"[01]+", flag):
+        raise NetlistError(f"module {name} has a blackbox attribute {flag!r} that is not binary")
+    return int(flag, 2) != 0
+
+
 def read_modules(path, top):
     """{name: module} of the netlist, which must hold top."""
     try:
@@ -49,8 +56,7 @@ def read_modules(path, top):
     if not isinstance(modules, dict):
         raise NetlistError(f"the netlist {path} has no module {top}")
     # Yosys writes the Liberty cells it read as black boxes; those are the kit's.
-    modules = {name: module for name, module in modules.items()
-               if not (isinstance(module, dict) and int(str(module.get("attributes", {}).get("blackbox", "0")), 2))}
+    modules = {name: module for name, module in modules.items() if not is_blackbox(name, module)}
     if top not in modules:
         raise NetlistError(f"the netlist {path} has no module {top}")
     for name, module in modules.items():

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-LSB    = 1.0 / 32
-CODES  = 32
+from measure import CODES, LSB
+
 SEED   = 20
 FIRST  = 8          # period of the first level
 PERIOD = 5e-9

@@ -12,8 +12,11 @@ set sources {rtl/kisfad_encoder.sv rtl/kisfad_clock_gate.sv rtl/kisfad_convert.s
 # The lpflow cells are the kit's isolation and power cells, not logic gates.
 # The three- and four-input OR and NOR stack three or four pfets: an or3_1
 # took 0.9 ns of the encoder's 2.0 ns at the slow library.
+set handle [open $liberty]
+set library [read $handle]
+close $handle
 set dont_use {}
-foreach cell [regexp -all -inline {sky130_fd_sc_hd__lpflow_[a-z0-9_]+} [read [open $liberty]]] {
+foreach cell [regexp -all -inline {sky130_fd_sc_hd__lpflow_[a-z0-9_]+} $library] {
     if {[lsearch -exact $dont_use $cell] < 0} {
         lappend dont_use $cell
     }

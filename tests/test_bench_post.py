@@ -224,6 +224,10 @@ def test_shuffled_missing_or_garbled_record_fails(tmp_path):
     assert run_post("shuffled_post.py", tmp_path).returncode != 0
 
 
+def test_shuffled_levels_file_is_the_generators():
+    assert (ROOT / "benches" / "shuffled_levels.spice").read_text() == shuffled_levels.deck_text()
+
+
 def test_shuffled_levels_two_a_code_a_quarter_lsb_from_thresholds():
     levels = shuffled_levels.levels()
     codes = measure.ideal_code(levels)

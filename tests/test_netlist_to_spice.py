@@ -135,6 +135,15 @@ def test_submodule_unknown_port(tmp_path):
         netlist_to_spice.convert(netlist, cells, "outer")
 
 
+def test_garbled_blackbox_attribute(tmp_path):
+    design = outer_design()
+    design["modules"]["sky130_fd_sc_hd__inv_1"]["attributes"]["blackbox"] = "yes"
+    netlist, cells = write(tmp_path, tiny_module())
+    netlist.write_text(json.dumps(design))
+    with pytest.raises(netlist_to_spice.NetlistError, match="not binary"):
+        netlist_to_spice.convert(netlist, cells, "outer")
+
+
 def test_kit_port_order():
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     cells = netlist_to_spice.read_library(library)
