@@ -2687,5 +2687,9 @@ Section 3.1 with kisfad_convert as a module of its own and without the lpflow
 cells, and the cause of the difference was not traced. The shuffled bench
 took 15.7 CPU-minutes over its three corners. The run of commit 86d386c, the
 first cut of the flash latch change, took 44.2 minutes and 164 CPU-minutes
-and ended SIGNOFF FAIL on three offset rows (Section 1.4). The CI time
-stands in signoff/pending (ci-time), against the plan's 30 minutes.
+and ended SIGNOFF FAIL on three offset rows (Section 1.4). The same run on
+commit 904f7b4 (clean-ups of the synthesis and netlist scripts and of the
+shuffled bench's generator, no circuit change) took 45.7 minutes and 181
+CPU-minutes (10,729 s user and 123 s system), read the same figures and
+ended SIGNOFF OPEN with exit 0. The CI time stands in signoff/pending
+(ci-time), against the plan's 30 minutes.
